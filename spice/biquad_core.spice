@@ -1,5 +1,6 @@
-* Fleischer-Laker bandpass biquad with E-type damping: OTAs, switches and wiring
-* The capacitor arrays sit in each section's own file; their plates reach this cell as ports.
+* Fleischer-Laker bandpass biquad with E-type damping: OTAs and switches
+* The capacitor arrays and the estimated wire loads of an undrawn section sit in the section's
+* own file, so that the drawn section's schematic holds only devices.
 
 .subckt biquad_core in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vbn vbp vcn vcp vdd vss vg1 v2 vg2 in_bot in_top cp_bot cp_top fr_bot fr_top
@@ -31,14 +32,4 @@ Xfr_vcm fr_top vcm phi2 vss sw_n w=6
 * 60 deg, and costs OTA2 little, since its own transfer is small.
 XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* wire loads
-* virtual grounds run the length of the capacitor array
-Cw_vg1 vg1 vss 15f
-Cw_vg2 vg2 vss 15f
-* outputs also run to sum_sh
-Cw_out out vss 40f
-Cw_v2 v2 vss 20f
-Cw_in in_bot vss 5f
-Cw_cp cp_bot vss 5f
-Cw_fr fr_bot vss 5f
 .ends biquad_core

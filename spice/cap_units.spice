@@ -1,14 +1,12 @@
 * Unit capacitor arrays for the ratioed capacitors
 * Each unit is its own cap_mim_m3_1 instance so that it takes its own mismatch draw.
 
-* 100 fF unit with estimated plate loads
+* 100 fF unit
+* vss is not used inside. It stays a port so that every array keeps one form, and the plate
+* loads of an undrawn block (2 fF a met3 bottom plate, 0.2 fF a top-plate strap) sit beside it.
 .subckt cu1 top bot vss
 * 6.92 um square plus the kit's 0.15 um edge gives 7.07 um, 100 fF at 2 fF/um2
 XC top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* met3 bottom plate over field, 64 um2 area plus fringe
-Cbot bot vss 2f
-* met4 strap to the top plate
-Ctop top vss 0.2f
 .ends cu1
 
 .subckt cu2 top bot vss

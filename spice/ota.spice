@@ -28,16 +28,4 @@ xnc_p mir vcn low_p vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.5
 * wide-swing mirror, gate on the cascode drain
 xmir_n low_n mir vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 17 at 0.17 V, lvt for a quarter of the regular nfet's flicker
 xmir_p low_p mir vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 17 at 0.17 V, lvt for a quarter of the regular nfet's flicker
-
-* estimated wire loads
-cw_tail tail vss 3f
-cw_fold_n fold_n vss 5f
-cw_fold_p fold_p vss 5f
-cw_mir mir vss 4f
-cw_low_n low_n vss 2f
-cw_low_p low_p vss 2f
-cw_out out vss 5f
-cw_inn inn vss 3f
-cw_inp inp vss 3f
-
 .ends ota
