@@ -46,9 +46,23 @@ def corner_from_environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def listed_cells(corner):
+    """Subcircuits that signoff's netlist defines: the listed cells, drawn or not."""
+    try:
+        text = Path(corner.netlist).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the signoff netlist {corner.netlist}: {error}") from None
+    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+
+
 def includes(corner, blocks):
+    """The signoff header and netlist, then the project's files of the blocks that it lacks.
+
+    A listed cell's own file is never included, so that the deck holds signoff's copy alone.
+    """
+    listed = listed_cells(corner)
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT}/spice/{block}.spice" for block in blocks]
+    lines += [f".include {ROOT}/spice/{block}.spice" for block in blocks if block.lower() not in listed]
     return "\n".join(lines)
 
 
