@@ -15,12 +15,12 @@ xdiode_cn vcn vcn drop_cn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=
 xrdrop_cn drop_cn vss vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 0.17 V at tt for the OTA mirror's vds
 
 * vcp, one resistor drop below a diode at the OTA cascode's density
-xrdrop_cp vdd drop_cp vss sky130_fd_pr__res_high_po w=0.35 l=37 $ 0.17 V at tt for the OTA sources' vsd
+xrdrop_cp vdd drop_cp vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 0.16 V at tt for the OTA sources' vsd, the rest of the headroom to the cascode
 xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ the OTA cascode's density, 64 um at 5 uA against 72 um at 5.8 uA
 xsink_cp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * vbp, diode of the folding sources
-xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 13.5/68 of the OTA source, whose 0.17 V of vsd costs it 12% against this diode
+xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1.5 ad=7.83 as=7.83 pd=55.58 ps=55.58 $ 27/136 of the OTA source, whose 0.15 V of vsd costs it 12% against this diode
 xsink_bp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * start-up, pulls pgate down while vbn is low

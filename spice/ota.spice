@@ -8,12 +8,12 @@ xin_p fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 23/3.5 of the reference diode, 33 uA
 
 * folding current sources
-xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 13 at 22 uA, low gm for noise yet saturated at 0.17 V
-xsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 13 at 22 uA, low gm for noise yet saturated at 0.17 V
+xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1.5 ad=39.44 as=39.44 pd=272.6 ps=272.6 $ gm/ID 15 at 22 uA, wide enough to stay saturated on 0.16 V at ff, 1.62 V, 85 C
+xsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1.5 ad=39.44 as=39.44 pd=272.6 ps=272.6 $ gm/ID 15 at 22 uA, wide enough to stay saturated on 0.16 V at ff, 1.62 V, 85 C
 
 * The folding sources carry less than the tail, so in a large step one folding node would fall
 * onto the tail and let the far input device steal slew current. These diodes hold it about
-* 0.75 V below vdd instead, and they stay off with the node at vdd - 0.17 V.
+* 0.75 V below vdd instead, and they stay off with the node at vdd - 0.16 V.
 xclamp_n vdd vdd fold_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supplies the tail's excess in a step
 xclamp_p vdd vdd fold_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supplies the tail's excess in a step
 
