@@ -3,9 +3,9 @@
 .subckt ota inp inn out vbn vbp vcn vcp vdd vss
 
 * input pair and tail
-xin_n fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 22 for 360 uS at 16.4 uA, long for low flicker
-xin_p fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 22 for 360 uS at 16.4 uA, long for low flicker
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 23/3.5 of the reference diode, 33 uA
+xin_n fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 22 for 390 uS at 17.7 uA, long for low flicker
+xin_p fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ gm/ID 22 for 390 uS at 17.7 uA, long for low flicker
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 23/3.5 of the reference diode, 35 uA at tt
 
 * folding current sources
 xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1.5 ad=39.44 as=39.44 pd=272.6 ps=272.6 $ gm/ID 15 at 22 uA, wide enough to stay saturated on 0.16 V at ff, 1.62 V, 85 C
