@@ -151,3 +151,13 @@ With gear integration the ``filter`` run took 457 s at tt but 970 s at ff_cold w
 corners ran together. ff_cold needed 6.2 Newton iterations a time point against 3.7 at tt. The
 bench now uses trapezoidal integration, which took 297 s at tt and 730 s at ff_cold in single
 runs. The 10 kHz gain moved by 0.03 dB against gear at both corners.
+
+Start-up pull-up drawing over 1 uA
+----------------------------------
+
+The pull-up of the ``bias_ref`` start-up was one pfet_01v8_lvt of 0.42/20 um with its gate at vss,
+meant to draw well under 1 uA. At the operating point of ``bias_ref`` alone it drew 1.13 uA at tt
+and 2.11 uA at ff_cold, because the device is in strong inversion with the whole supply on its
+gate. It is now four such devices in series, which draw 0.29 uA at tt, 0.15 uA at ss_hot, 0.17 uA
+at ss_cold and 0.56 uA at ff_cold. ``bias_start`` still reads 2.6 to 4.3 us over the four corners,
+and the planted fault ``startup_kick_gate`` still holds the reference at zero current.

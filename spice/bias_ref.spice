@@ -24,7 +24,12 @@ xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 ad=3.915 as=3.915
 xsink_bp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * start-up, pulls pgate down while vbn is low
-xstart_up kick vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+* Four long devices in series keep the pull-up at 0.15 to 0.56 uA over the corners, where a
+* single one drew 2.1 uA at ff_cold.
+xstart_up1 up_1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_up2 up_2 vss up_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_up3 up_3 vss up_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_up4 kick vss up_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_kick pgate kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
