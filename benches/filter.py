@@ -25,8 +25,7 @@ def initial_conditions(design, vcm):
     The clock is low for the first half period, so the run opens in phi2 and the first input
     sample is taken when phi2 falls, just after the first rising clock edge.
     """
-    first_sample = bench.PERIOD / 2 + bench.EDGE / 2
-    states = statespace.steady_state(design, AMPLITUDE, FREQUENCY, t0=first_sample, index=-1)
+    states = statespace.steady_state(design, AMPLITUDE, FREQUENCY, t0=bench.FIRST_SAMPLE, index=-1)
     lines = []
     for name in lerner.NAMES:
         v1, v2 = states[f"v1_{name}"], states[f"v2_{name}"]
@@ -76,7 +75,10 @@ def main():
     _, data = measure.read_wrdata(corner.folder / "filter.dat")
     time_axis, vout, vcm, supply = data[:, 0], data[:, 3], data[:, 5], data[:, 7]
     window = (STOP - FIT_WINDOW, STOP)
-    fit = measure.gain_fit(time_axis, vout - vcm, FREQUENCY, *window, AMPLITUDE)
+
+    # Fit the held samples, not the raw points: ngspice packs its points into the dips of vout
+    # when Cd connects in phi1 and at the start of phi2, and the raw fit read 0.23 dB low at tt.
+    fit = bench.held_tone_fit(time_axis, vout - vcm, FREQUENCY, *window, AMPLITUDE)
     tail = time_axis >= window[0]
     current = -np.trapezoid(supply[tail], time_axis[tail]) / (time_axis[tail][-1] - time_axis[tail][0])
 

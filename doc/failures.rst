@@ -161,3 +161,15 @@ and 2.11 uA at ff_cold, because the device is in strong inversion with the whole
 gate. It is now four such devices in series, which draw 0.29 uA at tt, 0.15 uA at ss_hot, 0.17 uA
 at ss_cold and 0.56 uA at ff_cold. ``bias_start`` still reads 2.6 to 4.3 us over the four corners,
 and the planted fault ``startup_kick_gate`` still holds the reference at zero current.
+
+Filter gain fitted to the dips of vout
+--------------------------------------
+
+``filter`` first fitted the 10 kHz tone to ngspice's own points of vout. These are unevenly
+spaced, and most of them fall in the short dips of vout when Cd connects in phi1 and at the start
+of phi2, so the fit leaned on the dips and read -0.660 dB at tt. The bench now fits the held
+output, read 30 ns before the end of each phi2 over the last 0.2 ms, as a sampled sine whose
+phase is taken at the centre of each stair (the input sample plus one period). On the tt run
+(``signoff sim signoff/haclin.toml filter --corner tt --samples 0``) it reads -0.434 dB and a
+phase of 91.60 deg, against 91.60 deg from the state-space model of the netlists' units with
+ideal OTAs.

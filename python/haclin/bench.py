@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haclin import lerner
+from haclin import lerner, measure
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = lerner.T
@@ -113,11 +113,38 @@ wrdata {title.replace(" ", "_")}.dat {saved}
 """
 
 
+# Held vout is read this long before phi2 ends, clear of the falling edge's charge injection.
+HOLD_READ = 30e-9
+
+# The run opens in phi2, so input sample n is taken when phi2 falls just after clock edge n.
+FIRST_SAMPLE = PERIOD / 2 + EDGE / 2
+
+
+def held_instants(periods):
+    """Read times of the held output of periods 0 to periods - 1 (the clock starts low)."""
+    return PERIOD / 2 + (np.arange(periods) + 1) * PERIOD - HOLD_READ
+
+
 def held_samples(time_axis, v, periods, reference):
     """v at the end of each phi2 (the clock starts low), less its value at period `reference`."""
-    ends = PERIOD / 2 + (np.arange(periods) + 1) * PERIOD - 30e-9
-    samples = np.interp(ends, time_axis, v)
+    samples = measure.values_at(time_axis, v, held_instants(periods))
     return samples - samples[reference]
+
+
+def held_tone_fit(time_axis, v, f, t_start, t_stop, amplitude_in):
+    """Sine fit of the held output of the periods read between t_start and t_stop.
+
+    Each held value answers the input sample of its own period, and the phase is taken against
+    the continuous input at that sample plus one period, the centre of the stair. It is then the
+    phase of the sampled response with the hold's latency, as in statespace.response.
+    """
+    periods = int(np.floor((t_stop - PERIOD / 2 + HOLD_READ) / PERIOD))
+    index = np.arange(max(periods, 0))
+    instants = held_instants(len(index))
+    chosen = instants >= t_start
+    samples = measure.values_at(time_axis, v, instants[chosen])
+    centres = FIRST_SAMPLE + (index[chosen] + 1) * PERIOD
+    return measure.gain_fit(centres, samples, f, -np.inf, np.inf, amplitude_in)
 
 
 def supplies(corner):

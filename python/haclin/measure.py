@@ -33,6 +33,22 @@ def gain_fit(t, v, f, t_start, t_stop, amplitude_in):
     }
 
 
+def values_at(t, v, instants):
+    """v read at the given instants by linear interpolation, each within the record."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    instants = np.asarray(instants, float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value shapes differ ({t.shape} and {v.shape})")
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time axis is not strictly increasing")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(instants))):
+        raise ValueError("non-finite value or instant")
+    if len(instants) and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise ValueError(f"instants {instants.min():.4g} to {instants.max():.4g} s lie outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    return np.interp(instants, t, v)
+
+
 def group_delay(freqs, h):
     """-d(phase)/d(omega) from the unwrapped phase, in seconds."""
     freqs = np.asarray(freqs, float)
