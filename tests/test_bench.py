@@ -81,6 +81,14 @@ def test_held_fit_catches_a_sample_off_by_one_period():
     assert fit["phase_deg"] == pytest.approx(expected_phase(-20.0) - 6.606, abs=0.05)
 
 
+def test_held_fit_takes_a_repeated_time_point():
+    t, v = staircase(0.9, -20.0)
+    k = len(t) // 3
+    t, v = np.insert(t, k, t[k]), np.insert(v, k, v[k])
+    fit = bench.held_tone_fit(t, v, F, STOP - 0.2e-3, STOP, AMPLITUDE)
+    assert fit["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.005)
+
+
 def test_held_fit_needs_a_record_that_covers_the_window():
     t, v = staircase(0.9, -20.0)
     short = t <= 0.25e-3
@@ -94,7 +102,7 @@ def test_held_fit_rejects_garbled_records():
     bad[len(bad) // 2] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
         bench.held_tone_fit(t, bad, F, STOP - 0.2e-3, STOP, AMPLITUDE)
-    with pytest.raises(ValueError, match="increasing"):
+    with pytest.raises(ValueError, match="backwards"):
         bench.held_tone_fit(t[::-1], v[::-1], F, STOP - 0.2e-3, STOP, AMPLITUDE)
     with pytest.raises(ValueError, match="shapes"):
         bench.held_tone_fit(t, v[:-1], F, STOP - 0.2e-3, STOP, AMPLITUDE)

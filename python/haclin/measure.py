@@ -40,8 +40,9 @@ def values_at(t, v, instants):
     instants = np.asarray(instants, float)
     if t.ndim != 1 or t.shape != v.shape:
         raise ValueError(f"time and value shapes differ ({t.shape} and {v.shape})")
-    if len(t) < 2 or np.any(np.diff(t) <= 0):
-        raise ValueError("time axis is not strictly increasing")
+    # ngspice can write one time point twice at a breakpoint, so only a step back is refused
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("time axis runs backwards or has no length")
     if not (np.all(np.isfinite(v)) and np.all(np.isfinite(instants))):
         raise ValueError("non-finite value or instant")
     if len(instants) and (instants.min() < t[0] or instants.max() > t[-1]):
