@@ -146,6 +146,16 @@ parts, both taken 6.67 to 13.33 kHz at the held vout:
   leaves a virtual ground at the end of its phase keeps that error as charge, so OTA1's error
   enters like a sample on c_in and c_freq, OTA2's on c_couple, and the sum_sh OTA's on every Cs
   and on Cd.
+- Sampled OTA outputs: a capacitor whose plate sits on an OTA output when its phase ends keeps
+  that output's error too. In phi2 c_couple (and a negative section's Cs) samples v1 from the
+  holding OTA1, which ``.noise`` gives at OTA1's output in that phase, section by section. At
+  the end of phi1 a positive section's Cs samples v1 and c_freq samples v2, and these errors are
+  OTA1's and OTA2's virtual-ground errors of the same instant, times 1 + c_damp/c_int1 and 1. The
+  held vout carries the sum_sh OTA's error of the end of phi2, and Cd samples vout from the
+  holding sum_sh OTA in phi1. Errors of one instant are added in amplitude and the rest in power.
+
+For example, at tt the sampled outputs give 182 uV alone (132 uV through v1, 125 uV through
+v2 and c_freq, 11 uV from sum_sh), and all the OTA terms together give 248 uV.
 
 The bias and vcm sources are not part of the estimate. The biquad OTAs use the mean unit counts of
 the six sections.

@@ -173,3 +173,17 @@ phase is taken at the centre of each stair (the input sample plus one period). O
 (``signoff sim signoff/haclin.toml filter --corner tt --samples 0``) it reads -0.434 dB and a
 phase of 91.60 deg, against 91.60 deg from the state-space model of the netlists' units with
 ideal OTAs.
+
+OTA output noise sampled by the capacitors left out
+---------------------------------------------------
+
+The first ``noise`` bench took the OTAs' noise only from their virtual grounds. It left out the
+error that a capacitor keeps when it samples an OTA output, above all c_couple taking v1 from
+OTA1 while it holds in phi2 with a light load (18 nV/rtHz flat to 30 MHz, 134 uV rms above half
+the clock at tt in the 10.833 kHz section), and c_freq taking v2 at the end of phi1. With these
+terms (``signoff sim signoff/haclin.toml noise --corner tt --samples 0``) the estimate rose from
+251 to 318.7 uV at tt and from 276 to 350.9 uV at ss_hot, over the 300 uV limit at both. The
+sampled outputs alone give 181.9 uV at tt and 201.3 uV at ss_hot. The noise row is missed and
+stays so until the OTA or the capacitor sizes change. The same run also showed that the 1 Gohm
+resistor that holds each noise testbench's DC point added 32 nV/rtHz at 10 kHz to the output of
+an OTA with a 2 pF feedback capacitor, so it is now noiseless.
