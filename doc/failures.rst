@@ -186,4 +186,5 @@ terms (``signoff sim signoff/haclin.toml noise --corner tt --samples 0``) the es
 sampled outputs alone give 181.9 uV at tt and 201.3 uV at ss_hot. The noise row is missed and
 stays so until the OTA or the capacitor sizes change. The same run also showed that the 1 Gohm
 resistor that holds each noise testbench's DC point added 32 nV/rtHz at 10 kHz to the output of
-an OTA with a 2 pF feedback capacitor, so it is now noiseless.
+an OTA with a 2 pF feedback capacitor, so it is now noiseless. That alone moved the
+virtual-ground part from 151.1 to 145.6 uV at tt.
