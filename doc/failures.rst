@@ -188,3 +188,19 @@ stays so until the OTA or the capacitor sizes change. The same run also showed t
 resistor that holds each noise testbench's DC point added 32 nV/rtHz at 10 kHz to the output of
 an OTA with a 2 pF feedback capacitor, so it is now noiseless. That alone moved the
 virtual-ground part from 151.1 to 145.6 uV at tt.
+
+Phase margin missed on the real section netlists
+------------------------------------------------
+
+The first ``ota_loop`` deck put each OTA in a lumped copy of a few feedback configurations and
+missed the worst one. The bench now breaks the loop at the input gate of every OTA inside the
+real section and sum_sh netlists, held in static phi1 and phi2 by DC levels on the phase lines,
+each loop with its own bias_ref and vcm. A section's output carries the real sum_sh, and sum_sh
+is driven by the six real sections. The loop gain comes from Middlebrook's double injection
+(voltage and current), which is exact whatever the gate and network impedances, where the
+voltage probe alone read 5 deg high on the worst loop. With ``signoff sim signoff/haclin.toml
+ota_loop --corner X`` the worst loop is OTA1 of the 6.667 kHz section in phi1 at every corner:
+51.9 deg at tt, 56.4 deg at ss_hot, 45.4 deg at ss_cold and 46.4 deg at ff_cold, against the
+55 deg limit. In phi1 a negative section's output carries neither c_couple nor its summing
+capacitor, so OTA1 runs with only c_int1 and wiring on its output and reaches the folding-node
+pole. The OTA or the section load must change to meet the row.
