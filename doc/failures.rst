@@ -151,3 +151,56 @@ With gear integration the ``filter`` run took 457 s at tt but 970 s at ff_cold w
 corners ran together. ff_cold needed 6.2 Newton iterations a time point against 3.7 at tt. The
 bench now uses trapezoidal integration, which took 297 s at tt and 730 s at ff_cold in single
 runs. The 10 kHz gain moved by 0.03 dB against gear at both corners.
+
+Start-up pull-up drawing over 1 uA
+----------------------------------
+
+The pull-up of the ``bias_ref`` start-up was one pfet_01v8_lvt of 0.42/20 um with its gate at vss,
+meant to draw well under 1 uA. At the operating point of ``bias_ref`` alone it drew 1.13 uA at tt
+and 2.11 uA at ff_cold, because the device is in strong inversion with the whole supply on its
+gate. It is now four such devices in series, which draw 0.29 uA at tt, 0.15 uA at ss_hot, 0.17 uA
+at ss_cold and 0.56 uA at ff_cold. ``bias_start`` still reads 2.6 to 4.3 us over the four corners,
+and the planted fault ``startup_kick_gate`` still holds the reference at zero current.
+
+Filter gain fitted to the dips of vout
+--------------------------------------
+
+``filter`` first fitted the 10 kHz tone to ngspice's own points of vout. These are unevenly
+spaced, and most of them fall in the short dips of vout when Cd connects in phi1 and at the start
+of phi2, so the fit leaned on the dips and read -0.660 dB at tt. The bench now fits the held
+output, read 30 ns before the end of each phi2 over the last 0.2 ms, as a sampled sine whose
+phase is taken at the centre of each stair (the input sample plus one period). On the tt run
+(``signoff sim signoff/haclin.toml filter --corner tt --samples 0``) it reads -0.434 dB and a
+phase of 91.60 deg, against 91.60 deg from the state-space model of the netlists' units with
+ideal OTAs.
+
+OTA output noise sampled by the capacitors left out
+---------------------------------------------------
+
+The first ``noise`` bench took the OTAs' noise only from their virtual grounds. It left out the
+error that a capacitor keeps when it samples an OTA output, above all c_couple taking v1 from
+OTA1 while it holds in phi2 with a light load (18 nV/rtHz flat to 30 MHz, 134 uV rms above half
+the clock at tt in the 10.833 kHz section), and c_freq taking v2 at the end of phi1. With these
+terms (``signoff sim signoff/haclin.toml noise --corner tt --samples 0``) the estimate rose from
+251 to 318.7 uV at tt and from 276 to 350.9 uV at ss_hot, over the 300 uV limit at both. The
+sampled outputs alone give 181.9 uV at tt and 201.3 uV at ss_hot. The noise row is missed and
+stays so until the OTA or the capacitor sizes change. The same run also showed that the 1 Gohm
+resistor that holds each noise testbench's DC point added 32 nV/rtHz at 10 kHz to the output of
+an OTA with a 2 pF feedback capacitor, so it is now noiseless. That alone moved the
+virtual-ground part from 151.1 to 145.6 uV at tt.
+
+Phase margin missed on the real section netlists
+------------------------------------------------
+
+The first ``ota_loop`` deck put each OTA in a lumped copy of a few feedback configurations and
+missed the worst one. The bench now breaks the loop at the input gate of every OTA inside the
+real section and sum_sh netlists, held in static phi1 and phi2 by DC levels on the phase lines,
+each loop with its own bias_ref and vcm. A section's output carries the real sum_sh, and sum_sh
+is driven by the six real sections. The loop gain comes from Middlebrook's double injection
+(voltage and current), which is exact whatever the gate and network impedances, where the
+voltage probe alone read 5 deg high on the worst loop. With ``signoff sim signoff/haclin.toml
+ota_loop --corner X`` the worst loop is OTA1 of the 6.667 kHz section in phi1 at every corner:
+51.9 deg at tt, 56.4 deg at ss_hot, 45.4 deg at ss_cold and 46.4 deg at ff_cold, against the
+55 deg limit. In phi1 a negative section's output carries neither c_couple nor its summing
+capacitor, so OTA1 runs with only c_int1 and wiring on its output and reaches the folding-node
+pole. The OTA or the section load must change to meet the row.
