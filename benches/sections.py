@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Every capacitor of the six sections and sum_sh under the run's mismatch draw, the OTA's DC
+gain, and the response that the state-space model gives from them."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from haclin import bench, lerner, netlist, statespace  # noqa: E402
+
+FREQUENCY = 100e3
+GAIN_FREQUENCY = 0.1
+BLOCKS = ["switches", "cap_units", "biquad_core"] + [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh"]
+PHASES = ("phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db")
+
+# Each capacitor is read as the current into its read plate with only its drive plate moving.
+# The read plate is the one on an OTA input where there is one, because the OTA's gm would
+# otherwise add a transadmittance of its own.
+SECTION_PLATES = {
+    "c_int1": ("out", "vg1"),
+    "c_int2": ("v2", "vg2"),
+    "c_damp": ("v2", "vg1"),
+    "c_in": ("in_bot", "in_top"),
+    "c_couple": ("cp_bot", "cp_top"),
+    "c_freq": ("fr_bot", "fr_top"),
+}
+SUM_PLATES = {
+    **{f"cs_{name}": (f"b{name}", f"t{name}") for name in lerner.NAMES},
+    "cf": ("out", "vg"),
+    "cd": ("cd_top", "vcm"),
+}
+RESULT = re.compile(r"^\s*(cap_[a-z0-9_]+|ota_gain)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+# out and vcm are ports of the instances, every other plate net is internal
+def section_net(name, net):
+    return f"out_{name}" if net == "out" else f"xs_{name}.{net}"
+
+
+def sum_net(net):
+    return {"out": "out_sum", "vcm": "vcm_sum"}.get(net, f"xsum.{net}")
+
+
+def capacitors():
+    """(figure key, instance, drive node, read node) of every capacitor, sections first."""
+    found = []
+    for name in lerner.NAMES:
+        for cap in netlist.SECTION_CAPS:
+            drive, read = SECTION_PLATES[cap]
+            found.append((f"{name}_{cap}", f"xs_{name}", section_net(name, drive), section_net(name, read)))
+    for cap in netlist.SUM_CAPS:
+        drive, read = SUM_PLATES[cap]
+        found.append((f"sum_{cap}", "xsum", sum_net(drive), sum_net(read)))
+    return found
+
+
+def source_name(node):
+    return "v_" + node.replace(".", "_")
+
+
+def drive_groups(caps):
+    """Drive nodes of each .ac run, at most one plate of each instance moving at a time.
+
+    Instances share only nets that are held, so the sections and sum_sh are read together.
+    """
+    drives = {}
+    for _, instance, drive, _ in caps:
+        if drive not in drives.setdefault(instance, []):
+            drives[instance].append(drive)
+    runs = max(len(nodes) for nodes in drives.values())
+    return [sorted(nodes[i] for nodes in drives.values() if i < len(nodes)) for i in range(runs)]
+
+
+def deck(corner, caps, groups):
+    vcm = corner.vcm
+    nets = sorted({node for _, _, drive, read in caps for node in (drive, read)})
+    holds = "\n".join(f"{source_name(node)} {node} 0 dc {vcm} ac 0" for node in nets)
+    phases = "\n".join(
+        f"V{phase} {phase} 0 {corner.vdd if phase.endswith('b') else 0}" for phase in PHASES
+    )
+    sections = "\n".join(
+        f"Xs_{name} in out_{name} vcm {' '.join(PHASES)} vbn vbp vcn vcp vdd 0 biquad_{name}"
+        for name in lerner.NAMES
+    )
+    inputs = " ".join(f"in_sum_{name}" for name in lerner.NAMES)
+    sum_inputs = "\n".join(f"Vin_sum_{name} in_sum_{name} 0 {vcm}" for name in lerner.NAMES)
+
+    runs = []
+    for group in groups:
+        lines = [f"alter @{source_name(node)}[acmag] = {1 if node in group else 0}" for node in nets]
+        lines.append(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+        for key, _, drive, read in caps:
+            if drive in group:
+                lines.append(
+                    f"let cap_{key} = real(imag(i({source_name(read)})))/(2*pi*{FREQUENCY})"
+                )
+                lines.append(f"print cap_{key}")
+        runs.append("\n".join(lines))
+    off = "\n".join(f"alter @{source_name(node)}[acmag] = 0" for node in nets)
+
+    return f"""* section capacitors in place
+{bench.includes(corner, BLOCKS)}
+
+Vdd vdd 0 {corner.vdd}
+Vvcm vcm 0 {vcm}
+Vin in 0 {vcm}
+{phases}
+Xbias vbn vbp vcn vcp vdd 0 bias_ref
+
+* sections and sum_sh with every switch open and every plate net held at vcm
+{sections}
+{sum_inputs}
+Xsum {inputs} out_sum vcm_sum {' '.join(PHASES)} vbn vbp vcn vcp vdd 0 sum_sh
+{holds}
+
+* OTA DC gain, output held at vcm by the inductor's DC path
+Xota_gain vcm gate_gain out_gain vbn vbp vcn vcp vdd 0 ota
+Vinj_gain gate_gain ret_gain dc 0 ac 0
+Lfb_gain out_gain ret_gain 1e6
+Cl_gain out_gain 0 5p
+
+.control
+set num_threads=1
+set numdgt=12
+op
+{chr(10).join(runs)}
+{off}
+alter @vinj_gain[acmag] = 1
+ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}
+let ota_gain = real(db(-v(ret_gain)/v(gate_gain)))
+print ota_gain
+.endc
+.end
+"""
+
+
+def read_results(path, caps):
+    """Capacitances (F) and the OTA gain (dB) that the deck printed, each exactly once."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line)
+        if match is None:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise ValueError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(match[2].split(",")[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number ({match[2]!r})") from None
+
+    wanted = [f"cap_{key}" for key, *_ in caps] + ["ota_gain"]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no result for {', '.join(missing[:4])}" + (" ..." if len(missing) > 4 else ""))
+    values = {name: found[name] for name in wanted}
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    if bad:
+        raise ValueError(f"{path}: {', '.join(bad)} not a positive number")
+    return {name[4:]: value for name, value in values.items() if name != "ota_gain"}, values["ota_gain"]
+
+
+def corner_unit(measured, expected):
+    """The corner's unit capacitance, the median of every capacitor over its netlist count.
+
+    The kit's cap corners move every MIM by about 14%, so a fixed 100 fF would misread them.
+    A median is not moved by a few wrong capacitors.
+    """
+    missing = sorted(set(expected) - set(measured))
+    if missing:
+        raise ValueError(f"no measurement for {', '.join(missing)}")
+    return float(np.median([measured[key] / units for key, units in expected.items()]))
+
+
+def unit_errors(measured, expected, unit):
+    """Capacitors whose measured capacitance over one unit does not round to the netlist's count."""
+    missing = sorted(set(expected) - set(measured))
+    if missing:
+        raise ValueError(f"no measurement for {', '.join(missing)}")
+    return sorted(key for key, units in expected.items() if round(measured[key] / unit) != units)
+
+
+def expected_units(root):
+    sections, summer = netlist.read_design_units(root)
+    expected = {f"{name}_{cap}": units for name in lerner.NAMES for cap, units in sections[name].items()}
+    expected.update({f"sum_{cap}": units for cap, units in summer.items()})
+    return expected
+
+
+def main():
+    corner = bench.corner_from_environment()
+    caps = capacitors()
+    bench.run_ngspice(corner, "sections", deck(corner, caps, drive_groups(caps)))
+    measured, gain_db = read_results(corner.folder / "sections.log", caps)
+
+    expected = expected_units(bench.ROOT)
+    unit = corner_unit(measured, expected)
+    errors = unit_errors(measured, expected, unit)
+    for key in errors:
+        print(f"# {key}: {measured[key] / unit:.3f} units, {expected[key]} in the netlist", file=sys.stderr)
+
+    design = statespace.design_from_capacitances(measured)
+    gain = 10 ** (gain_db / 20)
+    parts = statespace.decompose(design, gain)
+    figures = lerner.figures(statespace.response(design, gain=gain))
+
+    for key in sorted(measured):
+        print(f"cap_{key}_ff = {measured[key] * 1e15:.4f}")
+    print(f"unit_ff = {unit * 1e15:.4f}")
+    print(f"ota_gain_db = {gain_db:.3f}")
+    print(f"unit_errors = {len(errors)}")
+    for k, name in enumerate(lerner.NAMES):
+        pole = parts["poles"][k]
+        print(f"radius_{name} = {abs(pole):.8f}")
+        print(f"angle_{name}_deg = {np.degrees(np.angle(pole)):.6f}")
+        print(f"residue_{name} = {parts['residues'][k]:.7f}")
+        print(f"zero_{name} = {parts['zeros'][k]:.8f}")
+    print(f"hold_pole = {parts['hold']:.7f}")
+    print(f"gain_10k_db = {figures['gain_10k_db']:.4f}")
+    print(f"ripple_db = {figures['ripple_db']:.4f}")
+    print(f"delay_min_us = {figures['delay_min'] * 1e6:.3f}")
+    print(f"delay_max_us = {figures['delay_max'] * 1e6:.3f}")
+    print(f"stopband_db = {figures['stopband_db']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, ValueError, OSError) as error:
+        sys.exit(f"sections: {error}")
