@@ -102,3 +102,70 @@ def test_filter_noise_near_budget():
     assert statespace.noise_rms(DESIGN, 300.15) == pytest.approx(220e-6, rel=0.05)
     assert statespace.noise_rms(DESIGN, 358.15) / statespace.noise_rms(DESIGN, 300.15) == pytest.approx(
         np.sqrt(358.15 / 300.15))
+
+
+def float_design(design, unit=100e-15):
+    values = {}
+    for name, section in zip(lerner.NAMES, design.sections):
+        for cap in ("c_int1", "c_int2", "c_in", "c_couple", "c_freq", "c_damp"):
+            values[f"{name}_{cap}"] = getattr(section, cap) * unit
+    for name, cs in zip(lerner.NAMES, design.summer.cs):
+        values[f"sum_cs_{name}"] = cs * unit
+    values["sum_cf"], values["sum_cd"] = design.summer.cf * unit, design.summer.cd * unit
+    return values
+
+
+def test_measured_capacitances_give_the_integer_response():
+    f = np.linspace(2e3, 30e3, 57)
+    for unit in (100e-15, 114.5e-15):
+        measured = statespace.design_from_capacitances(float_design(DESIGN, unit))
+        assert isinstance(measured.sections[0].c_int1, float)
+        for gain in (np.inf, 10 ** (66 / 20)):
+            assert np.allclose(statespace.response(measured, gain)(f), statespace.response(DESIGN, gain)(f), rtol=1e-12)
+
+
+def test_fractional_capacitance_moves_the_pole():
+    values = float_design(DESIGN)
+    values["6k67_c_freq"] *= 1.01
+    measured = statespace.design_from_capacitances(values)
+    r, theta = units.pole_of(61, 69, 5, 5.05, 16)
+    pole = statespace.decompose(measured)["poles"][0]
+    assert abs(pole) == pytest.approx(r, rel=1e-12)
+    assert np.angle(pole) == pytest.approx(theta, rel=1e-12)
+    assert np.angle(pole) > np.angle(DESIGN.sections[0].pole)
+
+
+def test_missing_or_negative_capacitance_fails():
+    values = float_design(DESIGN)
+    del values["sum_cd"]
+    with pytest.raises(ValueError, match="sum_cd"):
+        statespace.design_from_capacitances(values)
+    values = float_design(DESIGN)
+    values["9k17_c_in"] = -1e-13
+    with pytest.raises(ValueError, match="9k17_c_in"):
+        statespace.design_from_capacitances(values)
+
+
+def test_decomposition_with_ideal_otas():
+    parts = statespace.decompose(DESIGN)
+    for k, section in enumerate(DESIGN.sections):
+        assert parts["poles"][k] == pytest.approx(section.pole, rel=1e-12)
+        assert parts["poles"][k].imag > 0
+        assert parts["zeros"][k] == pytest.approx(1.0, abs=1e-14)
+        expected = lerner.SIGNS[k] * section.k_in * DESIGN.summer.cs[k] / DESIGN.summer.cf
+        assert parts["residues"][k] == pytest.approx(expected, rel=1e-12)
+    assert parts["hold"] == pytest.approx(DESIGN.summer.damping, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [np.inf, 10 ** (66 / 20), 300.0])
+def test_decomposition_rebuilds_the_response(gain):
+    f = np.linspace(100.0, 250e3, 301)
+    parts = statespace.decompose(DESIGN, gain)
+    zi = lerner.unit_delay(f)
+    total = np.zeros(len(f), complex)
+    for pole, zero, residue in zip(parts["poles"], parts["zeros"], parts["residues"]):
+        total += residue * (1 - zero * zi) / ((1 - pole * zi) * (1 - np.conj(pole) * zi))
+    total *= zi / (1 - parts["hold"] * zi)
+    assert np.allclose(total, statespace.response(DESIGN, gain)(f), rtol=1e-9, atol=1e-12)
+    if np.isfinite(gain):
+        assert np.all(parts["zeros"] < 1) and np.all(np.abs(parts["poles"]) < np.abs(statespace.decompose(DESIGN)["poles"]))

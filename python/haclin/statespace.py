@@ -1,4 +1,8 @@
-"""Charge-equation state-space model of the biquads and sum_sh from unit counts."""
+"""Charge-equation state-space model of the biquads and sum_sh.
+
+Capacitors are in units of UNIT_CAP: the netlists' integer counts, or measured capacitances
+over UNIT_CAP as floats.
+"""
 
 import numpy as np
 
@@ -71,6 +75,44 @@ def matrices(design, gain=np.inf, settling=0.0):
     a = step(design, np.eye(size), 0.0, gain=gain, settling=settling)
     b = step(design, np.zeros(size), 1.0, gain=gain, settling=settling)
     return a, b
+
+
+def design_from_capacitances(capacitances, rho=None, unit=UNIT_CAP):
+    """Design of measured capacitances (F), keyed NAME_CAP for the sections and sum_CAP for sum_sh."""
+    from haclin.units import Design, Section, Summer
+
+    def value(key):
+        try:
+            farads = float(capacitances[key])
+        except KeyError:
+            raise ValueError(f"no capacitance {key}") from None
+        if not np.isfinite(farads) or farads <= 0:
+            raise ValueError(f"capacitance {key} is {farads}")
+        return farads / unit
+
+    caps = ("c_int1", "c_int2", "c_in", "c_couple", "c_freq", "c_damp")
+    sections = tuple(Section(**{cap: value(f"{name}_{cap}") for cap in caps}) for name in lerner.NAMES)
+    summer = Summer(tuple(value(f"sum_cs_{name}") for name in lerner.NAMES), value("sum_cf"), value("sum_cd"))
+    return Design(sections, summer, rho)
+
+
+def decompose(design, gain=np.inf, settling=0.0):
+    """Pole, zero and residue of each section and the hold's pole, exactly as the matrices give them.
+
+    vout(z) = sum_k residue_k (1 - zero_k z^-1) / ((1 - p_k z^-1)(1 - p_k* z^-1)) / (1 - hold z^-1),
+    with the pole of positive angle. The residue is section k's first sample at vout, which
+    with ideal OTAs is its sign times k_in Cs/Cf. The zero leaves z = 1 only with finite gain.
+    """
+    a, b = matrices(design, gain, settling)
+    poles, zeros, residues = [], [], []
+    for k in range(len(design.sections)):
+        block = a[2 * k:2 * k + 2, 2 * k:2 * k + 2]
+        eigenvalues = np.linalg.eigvals(block)
+        poles.append(eigenvalues[np.argmax(eigenvalues.imag)])
+        zeros.append(block[1, 1])
+        # vout takes c_k of the new v1, so its column for an old v1 is c_k times A[v1, v1]
+        residues.append(a[-1, 2 * k] / a[2 * k, 2 * k] * b[2 * k])
+    return {"poles": np.array(poles), "zeros": np.array(zeros), "residues": np.array(residues), "hold": a[-1, -1]}
 
 
 def noise_inputs(design):
