@@ -169,3 +169,17 @@ def test_decomposition_rebuilds_the_response(gain):
     assert np.allclose(total, statespace.response(DESIGN, gain)(f), rtol=1e-9, atol=1e-12)
     if np.isfinite(gain):
         assert np.all(parts["zeros"] < 1) and np.all(np.abs(parts["poles"]) < np.abs(statespace.decompose(DESIGN)["poles"]))
+
+
+def test_settling_per_ota():
+    f = np.linspace(5e3, 15e3, 21)
+    same = {"ota1": 1e-3, "ota2": 1e-3, "sum": 1e-3}
+    assert np.allclose(statespace.response(DESIGN, settling=same)(f), statespace.response(DESIGN, settling=1e-3)(f), rtol=1e-14)
+    parts = statespace.decompose(DESIGN, settling={"ota1": 0.0, "ota2": 0.0, "sum": 0.1})
+    ideal = statespace.decompose(DESIGN)
+    assert np.allclose(parts["poles"], ideal["poles"], rtol=1e-14)
+    # a tenth of each sum_sh transfer left behind: the hold pole moves to 0.9 a + 0.1
+    assert parts["hold"] == pytest.approx(0.9 * DESIGN.summer.damping + 0.1, rel=1e-12)
+    assert np.allclose(parts["residues"], 0.9 * ideal["residues"], rtol=1e-12)
+    left = statespace.decompose(DESIGN, settling={"ota1": 0.0, "ota2": 0.01, "sum": 0.0})
+    assert not np.allclose(left["poles"], ideal["poles"], rtol=1e-6)

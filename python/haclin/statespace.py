@@ -28,9 +28,13 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
     state has shape (13, ...). noise maps (section index or "sum", cap name) to an
     equivalent voltage added to what that cap samples. gain is the OTA DC gain A0, so
     every virtual ground sits at -v_out/A0. settling is the fraction of each step left
-    unsettled at the end of its phase.
+    unsettled at the end of its phase, one for every OTA or a dict with keys ota1, ota2 and sum.
     """
     noise = noise or {}
+    if isinstance(settling, dict):
+        left1, left2, left_sum = settling["ota1"], settling["ota2"], settling["sum"]
+    else:
+        left1 = left2 = left_sum = settling
     beta = 0.0 if np.isinf(gain) else 1.0 / gain
     new = np.zeros_like(state, dtype=np.result_type(state, x, float))
 
@@ -44,7 +48,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
 
         # vg2 in phi1: c_couple dumps v1 of the last phi2
         v2_new = (c_int2 * (1 + beta) * v2 + c_couple * (v1 + e_couple)) / (c_int2 * (1 + beta) + c_couple * beta)
-        v2_new = v2_new - settling * (v2_new - v2)
+        v2_new = v2_new - left2 * (v2_new - v2)
 
         # vg1 in phi1: c_in, c_freq and the unswitched c_damp
         v1_new = (
@@ -54,7 +58,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
             - (c_damp + c_freq) * v2_new
             - c_freq * e_freq
         ) / (c_int1 * (1 + beta) + (c_damp + c_in + c_freq) * beta)
-        v1_new = v1_new - settling * (v1_new - v1)
+        v1_new = v1_new - left1 * (v1_new - v1)
 
         new[2 * k], new[2 * k + 1] = v1_new, v2_new
 
@@ -65,7 +69,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
     for k, cs in enumerate(summer.cs):
         charge = charge + lerner.SIGNS[k] * cs * (new[2 * k] + noise.get(("sum", f"cs_{k}"), 0.0))
     vout_new = charge / (summer.cf * (1 + beta) + beta * (sum(summer.cs) + summer.cd))
-    new[-1] = vout_new - settling * (vout_new - vout)
+    new[-1] = vout_new - left_sum * (vout_new - vout)
     return new
 
 
