@@ -8,7 +8,7 @@ CONFIG := signoff/haclin.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter plots pytest signoff pending test clean
+.PHONY: all setup tables design filter filter-mismatch plots pytest signoff pending test clean
 
 all: tables design
 
@@ -31,6 +31,15 @@ design: setup
 # main job: the whole filter on transistors at the typical corner
 filter: setup
 	signoff sim $(CONFIG) filter --corner tt --samples 0
+
+# the whole filter at tt with four fixed mismatch seeds, then each OTA's input offset under the
+# same draws; about 15 minutes on two cores
+MISMATCH_RUN := build/signoff/filter_mismatch
+OFFSETS_RUN := build/signoff/filter_offsets
+filter-mismatch: setup
+	signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
+	signoff sim $(CONFIG) filter_offsets --corner tt --samples 4 -j 2 --out $(OFFSETS_RUN)
+	$(PYTHON) -m haclin.offsets $(MISMATCH_RUN) $(OFFSETS_RUN)
 
 # response of the netlists' units, and the last whole-filter run at tt if there is one
 FILTER_DATA := build/signoff/haclin/spec/filter/tt/filter.dat
