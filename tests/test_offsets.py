@@ -74,7 +74,7 @@ def test_summary_attributes_the_offset(tmp_path):
     assert where == "tt_sample_1"
     expected = -gains["sum"] + 2 * gains["ota2_7k50"]
     assert sum(parts.values()) == pytest.approx(expected, rel=1e-9)
-    assert "ota1_9k17 +5.000" in offsets.report(gains, rows)
+    assert "sum " + format(-gains["sum"], "+.2f") in offsets.report(gains, rows)
 
 
 def test_summary_refuses_another_draw(tmp_path):

@@ -80,6 +80,14 @@ def points(filter_run, offsets_run):
     return [(where, filters / where, twins / where) for where in found]
 
 
+def nominal(filter_run):
+    """Gain and offset of the run's point without mismatch, if it has one."""
+    folder = Path(filter_run) / "spec" / "filter" / "tt"
+    if not folder.is_dir():
+        return None
+    return read_figures(folder / "command.log", ["gain_10k_db", "offset_mv"])
+
+
 def summary(filter_run, offsets_run, root="."):
     design = netlist.design_from_netlists(root, rho=None)
     gains = dc_gains(design)
@@ -95,17 +103,20 @@ def summary(filter_run, offsets_run, root="."):
     return gains, rows
 
 
-def report(gains, rows):
+def report(gains, rows, without_mismatch=None):
     lines = ["output offset per mV of input offset: " + ", ".join(f"{name} {gains[name]:+.3f}" for name in OTAS), ""]
     lines.append(f"{'point':>12} {'gain dB':>8} {'offset mV':>10} {'from OTAs':>10} {'rest':>8} "
-                 f"{'sum OTA mV':>10} {'largest biquad OTA':>22}")
+                 f"{'sum OTA mV':>10} {'largest part, mV':>22}")
+    if without_mismatch is not None:
+        lines.append(f"{'tt':>12} {without_mismatch['gain_10k_db']:>8.3f} {without_mismatch['offset_mv']:>10.2f}"
+                     "   no mismatch")
     for where, measured, offsets, parts in rows:
         predicted = sum(parts.values())
-        biquad = max((name for name in OTAS if name != "sum"), key=lambda name: abs(offsets[f"vos_{name}_mv"]))
+        largest = max(OTAS, key=lambda name: abs(parts[name]))
         lines.append(
             f"{where:>12} {measured['gain_10k_db']:>8.3f} {measured['offset_mv']:>10.2f} {predicted:>10.2f} "
             f"{measured['offset_mv'] - predicted:>8.2f} {offsets['vos_sum_mv']:>10.3f} "
-            f"{biquad + ' ' + format(offsets[f'vos_{biquad}_mv'], '+.3f'):>22}"
+            f"{largest + ' ' + format(parts[largest], '+.2f'):>22}"
         )
     return "\n".join(lines)
 
@@ -117,7 +128,8 @@ def main(argv=None):
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
-        print(report(*summary(args.filter_run, args.offsets_run, args.root)))
+        gains, rows = summary(args.filter_run, args.offsets_run, args.root)
+        print(report(gains, rows, nominal(args.filter_run)))
     except (ValueError, OSError) as error:
         sys.exit(f"offsets: {error}")
 
