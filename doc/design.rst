@@ -149,3 +149,180 @@ parts, both taken 6.67 to 13.33 kHz at the held vout:
 
 The bias and vcm sources are not part of the estimate. The biquad OTAs use the mean unit counts of
 the six sections.
+
+Capacitors in place
+-------------------
+
+The ``sections`` bench measures every ratioed capacitor of the six sections and of sum_sh in its
+own subcircuit, under the run's mismatch draw, and feeds the values to the state-space model. Each
+capacitor is the cross capacitance between its two plate nets. A DC source holds every plate net
+of every section and of sum_sh at vcm, all switches are open and the OTAs are biased by
+``bias_ref``. In each of eight ``.ac`` runs at 100 kHz one plate of each instance is given 1 V of
+AC, and the current into the source of the other plate gives C = Im(I)/(2 pi f). The instances
+share only nets that are held, so they are measured together. Where an OTA sits across a
+capacitor (c_int1, c_int2, cf) we drive its output and read its inverting input, because the OTA's
+gm would otherwise add a transadmittance of its own. Wiring between the two plate nets counts, so
+on the drawn section the extracted coupling is part of the figure. The OTA's DC gain is measured
+in the same deck, in unity feedback through a 1 MH inductor with its output at vcm.
+
+The unit count read back is each capacitance over the corner's unit, rounded. The kit's cap
+corners move every MIM by about 14% (114.48 fF a unit at ss_hot and ss_cold, 86.60 fF at ff_cold),
+so the unit is the median over all 44 capacitors of value over netlist count, and the unit itself
+is held to 99 to 101 fF at tt. The response is then taken from the measured capacitances and the
+measured gain (same gain for all 13 OTAs, no settling error).
+
+The figures below are the bench's, and the model of the next stage takes its parameters from
+them:
+
+==========================  ===============================================================
+Figure                      Meaning
+==========================  ===============================================================
+``cap_NAME_CAP_ff``         each capacitor in fF (``cap_7k50_c_int1_ff``, ``cap_sum_cs_7k50_ff``)
+``unit_ff``                 the corner's unit capacitance
+``unit_errors``             capacitors whose read-back count differs from the netlist
+``ota_gain_db``             OTA DC gain, output at vcm
+``radius_NAME``             pole radius of section NAME (``6k67`` to ``13k33``)
+``angle_NAME_deg``          pole angle
+``residue_NAME``            the section's first sample at vout, signed (sign k_in Cs/Cf)
+``zero_NAME``               the section's zero, 1 with ideal OTAs
+``hold_pole``               pole of sum_sh, 1 - Cd/Cf with ideal OTAs
+``gain_10k_db``             10 kHz gain of the model
+``ripple_db``               ripple 7.5 to 12.5 kHz
+``delay_min_us``            least group delay 7.5 to 12.5 kHz, vin to the held vout
+``delay_max_us``            greatest group delay over the same band
+``stopband_db``             stopband below the 10 kHz gain (under 3.33 kHz, 26.7 to 272.5 kHz)
+==========================  ===============================================================
+
+So vout(z) = z^-1 / (1 - hold z^-1) times the sum over the sections of
+residue (1 - zero z^-1) / ((1 - p z^-1)(1 - p* z^-1)), with p = radius exp(j angle), and this
+is exactly the state-space model (``tests/test_statespace.py``).
+
+Run: ``signoff sim signoff/haclin.toml sections -j 2 --out build/signoff/sections_all`` on commit
+575c7ef, 8 samples at each corner, schematic. Each row lists the least and greatest of the 8.
+
+=========  ===========  =============  =============  ===========  ============  ===========
+Corner     Ripple (dB)  Least delay    Greatest       Stopband     OTA gain      Unit errors
+                        (us)           delay (us)     (dB)         (dB)
+=========  ===========  =============  =============  ===========  ============  ===========
+tt         1.143-1.183  263.85-264.28  334.65-335.59  49.91-50.97  76.79-81.39   0
+ss_hot     1.143-1.183  263.86-264.29  334.64-335.58  49.91-50.96  76.47-80.66   0
+ss_cold    1.145-1.184  263.84-264.27  334.68-335.61  49.91-50.96  77.62-83.17   0
+ff_cold    1.144-1.185  263.83-264.27  334.67-335.62  49.91-50.98  77.83-82.59   0
+=========  ===========  =============  =============  ===========  ============  ===========
+
+Without mismatch at tt the bench reads a unit of 99.970 fF, an OTA gain of 79.78 dB, a ripple of
+1.167 dB, a delay of 264.18 to 334.98 us, a stopband of 50.10 dB and a 10 kHz gain of -0.221 dB.
+The kit's capacitor draw does not change with the process corner, so the four corners differ
+only by the OTA gain, which moves the delay by less than 0.05 us. Note that a run of 8 samples
+says little about the tails. A run of 40 samples at tt
+(``signoff sim signoff/haclin.toml sections --corner tt --samples 40 -j 2``, same commit) gave a
+least delay of 263.12 us and a greatest of 335.59 us, a ripple up to 1.202 dB and a stopband
+down to 49.26 dB. Over those 40 samples each capacitor's relative spread, times the square root of
+its unit count, is 0.0660% (1,760 values), against the kit's 0.0665% a unit, and the spread of the
+figures matches the Python draws of the error budget:
+
+================  =====================  =====================
+Shift from        40 samples in ngspice  1000 draws in Python
+nominal           (mean, sigma)          (mean, sigma)
+================  =====================  =====================
+ripple (dB)       -0.001, 0.019          0.000, 0.016
+least delay (us)  -0.29, 0.33            -0.22, 0.38
+greatest (us)     +0.01, 0.30            0.00, 0.27
+stopband (dB)     +0.04, 0.46            0.00, 0.45
+================  =====================  =====================
+
+Whole filter with mismatch
+--------------------------
+
+``make filter-mismatch`` runs the ``filter`` bench at tt without mismatch and with the fixed seeds
+1 to 4, then the ``filter_offsets`` bench with the same seeds, then ``python -m haclin.offsets``.
+``filter_offsets`` builds the filter bench's own deck, keeps its netlist and adds at the top level
+a resistor from each OTA's output to its inverting input. It first runs 20 ns of the filter's
+transient with the resistors open (1e15 ohm), then shorts them (1 mohm) and takes the operating
+point with the clock held low, so each OTA sits in unity feedback inside its section and its
+output is vcm plus its input offset. The added elements draw no mismatch, so every device keeps
+the value it has in the filter run of the same seed. The summary checks this: the supply current
+at the first point agrees with the filter run to 1e-7, where two seeds differ by 1% or more.
+
+Run: the two ``signoff sim`` commands of the target with ``-j 2`` on commit 749905e (filter) and
+2e716b7 (offsets), both on the filter bench that fits raw points over the last 0.2 ms. The
+summary is ``python -m haclin.offsets build/signoff/filter_mismatch build/signoff/filter_offsets``.
+
+=========  =============  ===========  ===========  ======  ============  =======================
+Seed       10 kHz gain    Offset       From OTA     Rest    sum_sh OTA    Largest part
+           (dB)           (mV)         offsets      (mV)    offset (mV)   (mV)
+=========  =============  ===========  ===========  ======  ============  =======================
+none       -0.660         -12.39
+1          -0.647         -10.36       +1.70        -12.06  +0.083        OTA2 of 7k50, +0.91
+2          -0.726         -4.92        +7.33        -12.25  +1.407        sum_sh OTA, +9.26
+3          -0.654         -2.73        +9.93        -12.65  +1.363        sum_sh OTA, +8.96
+4          -0.567         -13.96       -1.42        -12.54  -0.395        sum_sh OTA, -2.60
+=========  =============  ===========  ===========  ======  ============  =======================
+
+The OTA input offsets of the four seeds lie between -2.7 and +2.3 mV. Their share of the output
+offset follows from the charge equations, because an offset holds a virtual ground off vcm in
+every phase, so each capacitor switched onto it brings that much more charge:
+
+- The sum_sh OTA's offset is multiplied by (sum of Cs + Cd)/Cd = 125/19 = 6.58, since every
+  summing capacitor and Cd is switched onto its virtual ground each period. It dominates.
+- In steady state c_couple brings no net charge, so v1 settles at minus the offset of OTA2. Each
+  section passes that on with its own Cs/Cd (0.53 to 1.21).
+- The offset of OTA1 only moves the DC level of v2 and does not reach vout.
+
+What is left after the OTA offsets is -12.06 to -12.65 mV in the four seeds, the -12.39 mV of the
+run without mismatch. That part is the charge of the switches and the clock feedthrough, and it
+hardly depends on the draw. The 10 kHz gain moves by -0.07 to +0.09 dB from its value without
+mismatch.
+
+Error budget
+------------
+
+``python -m haclin.budget`` splits the ripple, the least and greatest delay and the stopband into
+five parts, each taken alone. The reference is the ideal response (ideal poles and residues, with
+the corrector weight fitted to the netlists' residues, rho = 0.4442, and the hold pole of
+Cd/Cf = 19/20). Rounding is the response of the netlists' units against it. The other parts are
+taken against the netlists' units with ideal OTAs:
+
+- mismatch: 1000 draws from seed 1 in Python, every unit drawn on its own at 0.0665%, taken as the
+  mean shift plus three sigma on the worse side;
+- OTA gain: the least ``sections.ota_gain_db`` of the run, for all 13 OTAs;
+- settling: the fraction of each transfer left at the end of its phase, for OTA1, OTA2 and the
+  sum_sh OTA (``settle.residue_ota1_ppm``, ``residue_ota2_ppm``, ``residue_sum_ppm``);
+- parasitics: the drawn section's capacitances (``sections.cap_7k50_*_ff`` on the extracted
+  netlist, at tt without mismatch) less its unit counts times the measured unit, added to every
+  section.
+
+Each measured input is read from the run folder given with ``--run`` (the figures that its benches
+printed and its ``values.csv``), and the budget stops if one is missing. An input can instead be
+given on the command line, and the budget then prints that it was given by hand. Every part is
+then taken at its full size on the worse side, added up and in quadrature.
+
+Run: ``python -m haclin.budget --run build/signoff/sections_all --residue-ota1-ppm 500
+--residue-ota2-ppm 500 --residue-sum-ppm 500 --parasitics-ff
+c_int1=2,c_int2=2,c_damp=2,c_in=0.5,c_couple=0.5,c_freq=0.5`` on commit 575c7ef, with the sections
+run above. The settle bench does not print residues yet, so 500 ppm (0.05%, the settling row's
+bound at 400 ns, far more than is left at the end of an 880 ns phase) was given by hand for all
+three OTAs. No section is drawn yet, so the parasitics were given by hand as a guess: 2 fF between
+the plate nets of the integrating and damping capacitors and 0.5 fF on the switched ones. The OTA
+gain is 76.47 dB (ss_hot, sample 4).
+
+===========  ==========  ===============  ================  ============
+Part         Ripple      Least delay      Greatest delay    Stopband
+             (dB)        (us)             (us)              (dB)
+===========  ==========  ===============  ================  ============
+reference    1.081       263.077          334.772           47.789
+rounding     +0.092      +1.003           +0.374            +2.317
+mismatch     +0.049      -1.353           +0.811            -1.332
+OTA gain     -0.008      +0.152           -0.236            -0.016
+settling     -0.011      +0.109           +0.038            +0.004
+parasitics   +0.024      +0.306           +0.382            +0.467
+adverse sum  1.265       260.155          336.613           43.653
+quadrature   1.189       261.356          335.772           45.077
+limit        2 at most   260 at least     340 at most       36 at least
+===========  ==========  ===============  ================  ============
+
+The rounding misses the design targets of the plan (angle 0.051% against 0.02%, radius 6.8e-5
+against 3e-5, residue 0.72% against 0.3%), yet its own shift of the delay is small and mostly in
+our favour. With every part added on the worse side the delay window is 260.16 to 336.61 us, so it
+still holds, with 0.16 us to spare at the low end. In quadrature it is 261.36 to 335.77 us. The
+low end is set by mismatch (1.35 us at three sigma) and by the rounding taken against us (1.00 us).

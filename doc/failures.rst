@@ -151,3 +151,14 @@ With gear integration the ``filter`` run took 457 s at tt but 970 s at ff_cold w
 corners ran together. ff_cold needed 6.2 Newton iterations a time point against 3.7 at tt. The
 bench now uses trapezoidal integration, which took 297 s at tt and 730 s at ff_cold in single
 runs. The 10 kHz gain moved by 0.03 dB against gear at both corners.
+
+Unit count misread at the cap corners
+-------------------------------------
+
+The first ``sections`` bench read each capacitor's unit count as its capacitance over 100 fF.
+At tt it read every count right, but at ss_hot, ss_cold and ff_cold it found 38 of the 44
+capacitors wrong in every sample, because the kit's cap corners move every MIM by +14.5% (cap
+high) and -13.4% (cap low), so 80 units read as 92 or 69. The ratios, which are all the filter
+depends on, were unchanged. The bench now divides by the corner's unit, the median over all
+capacitors of value over netlist count, which one wrong capacitor cannot move, and a row holds
+that unit to 99 to 101 fF at tt.
