@@ -36,10 +36,12 @@ filter: setup
 # same draws; about 15 minutes on two cores
 MISMATCH_RUN := build/signoff/filter_mismatch
 OFFSETS_RUN := build/signoff/filter_offsets
+# signoff sim exits non-zero while the filter's model row has no figure, so its status is left
+# to the summary, which fails on any point without its figures.
 filter-mismatch: setup
-	signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
+	-signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
 	signoff sim $(CONFIG) filter_offsets --corner tt --samples 4 -j 2 --out $(OFFSETS_RUN)
-	$(PYTHON) -m haclin.offsets $(MISMATCH_RUN) $(OFFSETS_RUN)
+	$(PYTHON) -m haclin.offsets $(MISMATCH_RUN) $(OFFSETS_RUN) --samples 4
 
 # response of the netlists' units, and the last whole-filter run at tt if there is one
 FILTER_DATA := build/signoff/haclin/spec/filter/tt/filter.dat

@@ -244,9 +244,12 @@ output is vcm plus its input offset. The added elements draw no mismatch, so eve
 the value it has in the filter run of the same seed. The summary checks this: the supply current
 at the first point agrees with the filter run to 1e-7, where two seeds differ by 1% or more.
 
-Run: the two ``signoff sim`` commands of the target with ``-j 2`` on commit 749905e (filter) and
-2e716b7 (offsets), both on the filter bench that fits raw points over the last 0.2 ms. The
-summary is ``python -m haclin.offsets build/signoff/filter_mismatch build/signoff/filter_offsets``.
+Run: ``make filter-mismatch`` on commit 575c7ef, with the filter bench that fits raw points over
+the last 0.2 ms. The two later steps of the target were then run by hand, with the same commands,
+because at that commit the target stopped when the filter run exited non-zero (the model row has
+no figure yet). The same filter commands run by hand on commit 749905e gave the same figures to
+the last digit. The offsets run holds seeds 1 to 4 only, so the row without mismatch has no OTA
+offsets.
 
 =========  =============  ===========  ===========  ======  ============  =======================
 Seed       10 kHz gain    Offset       From OTA     Rest    sum_sh OTA    Largest part

@@ -114,3 +114,10 @@ def test_twin_deck_keeps_the_netlist():
 def test_twin_deck_refuses_a_changed_filter_deck():
     with pytest.raises(bench.BenchError, match="one .tran"):
         filter_offsets.deck(None, FILTER_DECK.replace(".tran", "* no analysis"))
+
+
+def test_summary_needs_every_seed(tmp_path):
+    filter_run, twin_run = make_runs(tmp_path, -10.0, {})
+    assert len(offsets.summary(filter_run, twin_run, ROOT, samples=1)[1]) == 1
+    with pytest.raises(ValueError, match="tt_sample_2"):
+        offsets.summary(filter_run, twin_run, ROOT, samples=2)

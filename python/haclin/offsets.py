@@ -70,13 +70,20 @@ def same_draw(filter_data, twin_data):
     return abs(twin[0, 7] / first[0, 7] - 1)
 
 
-def points(filter_run, offsets_run):
-    """(where, filter folder, offsets folder) of every point that both runs have."""
+def points(filter_run, offsets_run, samples=None):
+    """(where, filter folder, offsets folder) of every point that both runs have.
+
+    With samples given, tt_sample_1 to tt_sample_N must all be there.
+    """
     filters = Path(filter_run) / "spec" / "filter"
     twins = Path(offsets_run) / "spec" / "filter_offsets"
     found = sorted(folder.name for folder in filters.glob("*") if (twins / folder.name).is_dir())
     if not found:
         raise ValueError(f"no point is in both {filters} and {twins}")
+    if samples is not None:
+        missing = [f"tt_sample_{n}" for n in range(1, samples + 1) if f"tt_sample_{n}" not in found]
+        if missing:
+            raise ValueError(f"{', '.join(missing)} not in both {filters} and {twins}")
     return [(where, filters / where, twins / where) for where in found]
 
 
@@ -88,11 +95,11 @@ def nominal(filter_run):
     return read_figures(folder / "command.log", ["gain_10k_db", "offset_mv"])
 
 
-def summary(filter_run, offsets_run, root="."):
+def summary(filter_run, offsets_run, root=".", samples=None):
     design = netlist.design_from_netlists(root, rho=None)
     gains = dc_gains(design)
     rows = []
-    for where, filter_folder, twin_folder in points(filter_run, offsets_run):
+    for where, filter_folder, twin_folder in points(filter_run, offsets_run, samples):
         measured = read_figures(filter_folder / "command.log", ["gain_10k_db", "offset_mv"])
         offsets = read_figures(twin_folder / "command.log", [f"vos_{name}_mv" for name in OTAS])
         difference = same_draw(filter_folder / "filter.dat", twin_folder / "twin.dat")
@@ -126,9 +133,10 @@ def main(argv=None):
     parser.add_argument("filter_run", help="signoff folder of the filter bench run with samples")
     parser.add_argument("offsets_run", help="signoff folder of the filter_offsets bench run with the same samples")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--samples", type=int, help="seeds 1 to N that both runs must have")
     args = parser.parse_args(argv)
     try:
-        gains, rows = summary(args.filter_run, args.offsets_run, args.root)
+        gains, rows = summary(args.filter_run, args.offsets_run, args.root, args.samples)
         print(report(gains, rows, nominal(args.filter_run)))
     except (ValueError, OSError) as error:
         sys.exit(f"offsets: {error}")
