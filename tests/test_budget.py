@@ -90,6 +90,7 @@ def test_command_line_on_a_run(capsys):
     assert "74.50 dB, least of sections.ota_gain_db (ss_cold_sample_1)" in out
     assert "90 ppm, greatest of settle.residue_sum_ppm (ss_cold)" in out
     assert "extracted biquad_7k50, c_int1 +2.00 fF" in out
+    assert "worst angle 0.051% (target 0.02%), radius 6.8e-05 (target 3e-05), residue 0.72% (target 0.3%)" in out
     assert "delay window, adverse sum" in out
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haclin import lerner, netlist, statespace
+from haclin import lerner, netlist, statespace, units
 from haclin.measure import group_delay
 from haclin.units import Section, Summer
 
@@ -85,8 +85,8 @@ def ideal_figures(rho, damping):
 def drawn(design, rng, unit_sigma=UNIT_MISMATCH):
     """One mismatch draw: every capacitor the sum of its own units, each drawn apart."""
 
-    def draw(units):
-        return units * (1 + unit_sigma / np.sqrt(units) * rng.standard_normal())
+    def draw(count):
+        return count * (1 + unit_sigma / np.sqrt(count) * rng.standard_normal())
 
     sections = tuple(
         Section(*(draw(getattr(section, cap)) for cap in netlist.SECTION_CAPS)) for section in design.sections
@@ -136,15 +136,15 @@ def split(design, reference, gain, residues, parasitic_units, draws=DRAWS, seed=
     Rounding is the netlists' units against the ideal response. The others are taken
     against the units with ideal OTAs.
     """
-    units = figures(design)
-    shifts = {"rounding": {name: units[name] - reference[name] for name in units}}
+    nominal = figures(design)
+    shifts = {"rounding": {name: nominal[name] - reference[name] for name in nominal}}
     shifts["mismatch"] = mismatch_shift(design, draws, seed)
     for part, found in (
         ("ota_gain", figures(design, gain=gain)),
         ("settling", figures(design, settling=residues)),
         ("parasitics", figures(with_parasitics(design, parasitic_units))),
     ):
-        shifts[part] = {name: found[name] - units[name] for name in units}
+        shifts[part] = {name: found[name] - nominal[name] for name in nominal}
     return Split(reference, shifts)
 
 
@@ -271,7 +271,7 @@ def inputs(args, design):
         sections, _ = netlist.read_design_units(args.root)
         parasitics = drawn_parasitics(found, sections[DRAWN_SECTION])
         sources["parasitics"] = "extracted biquad_" + DRAWN_SECTION + ", " + ", ".join(
-            f"{cap} {units * 100:+.2f} fF" for cap, units in parasitics.items())
+            f"{cap} {added * 100:+.2f} fF" for cap, added in parasitics.items())
 
     settling = {ota: 1e-6 * value for ota, value in residues.items()}
     return 10 ** (gain_db / 20), settling, parasitics, sources
@@ -331,8 +331,12 @@ def main(argv=None):
     rho = fitted_rho(design)
     reference = ideal_figures(rho, design.summer.damping)
     result = split(design, reference, gain, settling, parasitics, args.draws, args.seed)
+    errors = replace(design, rho=rho).errors()
 
     print(f"reference: ideal poles and residues, rho {rho:.4f}, hold pole {design.summer.damping:.4f}")
+    print(f"rounding: the netlists' units, worst angle {100 * errors['angle'].max():.3f}% (target "
+          f"{100 * units.LIMIT_ANGLE:.2f}%), radius {errors['radius'].max():.1e} (target {units.LIMIT_RADIUS:.0e}), "
+          f"residue {100 * errors['residue'].max():.2f}% (target {100 * units.LIMIT_RESIDUE:.1f}%)")
     print(f"mismatch: {args.draws} draws from seed {args.seed}, {100 * UNIT_MISMATCH:.4f}% per 100 fF unit, mean plus 3 sigma")
     for name, text in sources.items():
         print(f"{name}: {text}")
