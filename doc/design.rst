@@ -302,7 +302,7 @@ then taken at its full size on the worse side, added up and in quadrature.
 
 Run: ``python -m haclin.budget --run build/signoff/sections_all --residue-ota1-ppm 500
 --residue-ota2-ppm 500 --residue-sum-ppm 500 --parasitics-ff
-c_int1=2,c_int2=2,c_damp=2,c_in=0.5,c_couple=0.5,c_freq=0.5`` on commit 575c7ef, with the sections
+c_int1=2,c_int2=2,c_damp=2,c_in=0.5,c_couple=0.5,c_freq=0.5`` on commit 669f953, with the sections
 run above. The settle bench does not print residues yet, so 500 ppm (0.05%, the settling row's
 bound at 400 ns, far more than is left at the end of an 880 ns phase) was given by hand for all
 three OTAs. No section is drawn yet, so the parasitics were given by hand as a guess: 2 fF between
