@@ -204,3 +204,13 @@ ota_loop --corner X`` the worst loop is OTA1 of the 6.667 kHz section in phi1 at
 55 deg limit. In phi1 a negative section's output carries neither c_couple nor its summing
 capacitor, so OTA1 runs with only c_int1 and wiring on its output and reaches the folding-node
 pole. The OTA or the section load must change to meet the row.
+Unit count misread at the cap corners
+-------------------------------------
+
+The first ``sections`` bench read each capacitor's unit count as its capacitance over 100 fF.
+At tt it read every count right, but at ss_hot, ss_cold and ff_cold it found 38 of the 44
+capacitors wrong in every sample, because the kit's cap corners move every MIM by +14.5% (cap
+high) and -13.4% (cap low), so 80 units read as 92 or 69. The ratios, which are all the filter
+depends on, were unchanged. The bench now divides by the corner's unit, the median over all
+capacitors of value over netlist count, which one wrong capacitor cannot move, and a row holds
+that unit to 99 to 101 fF at tt.

@@ -1,4 +1,8 @@
-"""Charge-equation state-space model of the biquads and sum_sh from unit counts."""
+"""Charge-equation state-space model of the biquads and sum_sh.
+
+Capacitors are in units of UNIT_CAP: the netlists' integer counts, or measured capacitances
+over UNIT_CAP as floats.
+"""
 
 import numpy as np
 
@@ -24,9 +28,13 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
     state has shape (13, ...). noise maps (section index or "sum", cap name) to an
     equivalent voltage added to what that cap samples. gain is the OTA DC gain A0, so
     every virtual ground sits at -v_out/A0. settling is the fraction of each step left
-    unsettled at the end of its phase.
+    unsettled at the end of its phase, one for every OTA or a dict with keys ota1, ota2 and sum.
     """
     noise = noise or {}
+    if isinstance(settling, dict):
+        left1, left2, left_sum = settling["ota1"], settling["ota2"], settling["sum"]
+    else:
+        left1 = left2 = left_sum = settling
     beta = 0.0 if np.isinf(gain) else 1.0 / gain
     new = np.zeros_like(state, dtype=np.result_type(state, x, float))
 
@@ -40,7 +48,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
 
         # vg2 in phi1: c_couple dumps v1 of the last phi2
         v2_new = (c_int2 * (1 + beta) * v2 + c_couple * (v1 + e_couple)) / (c_int2 * (1 + beta) + c_couple * beta)
-        v2_new = v2_new - settling * (v2_new - v2)
+        v2_new = v2_new - left2 * (v2_new - v2)
 
         # vg1 in phi1: c_in, c_freq and the unswitched c_damp
         v1_new = (
@@ -50,7 +58,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
             - (c_damp + c_freq) * v2_new
             - c_freq * e_freq
         ) / (c_int1 * (1 + beta) + (c_damp + c_in + c_freq) * beta)
-        v1_new = v1_new - settling * (v1_new - v1)
+        v1_new = v1_new - left1 * (v1_new - v1)
 
         new[2 * k], new[2 * k + 1] = v1_new, v2_new
 
@@ -61,7 +69,7 @@ def step(design, state, x, noise=None, gain=np.inf, settling=0.0):
     for k, cs in enumerate(summer.cs):
         charge = charge + lerner.SIGNS[k] * cs * (new[2 * k] + noise.get(("sum", f"cs_{k}"), 0.0))
     vout_new = charge / (summer.cf * (1 + beta) + beta * (sum(summer.cs) + summer.cd))
-    new[-1] = vout_new - settling * (vout_new - vout)
+    new[-1] = vout_new - left_sum * (vout_new - vout)
     return new
 
 
@@ -71,6 +79,44 @@ def matrices(design, gain=np.inf, settling=0.0):
     a = step(design, np.eye(size), 0.0, gain=gain, settling=settling)
     b = step(design, np.zeros(size), 1.0, gain=gain, settling=settling)
     return a, b
+
+
+def design_from_capacitances(capacitances, rho=None, unit=UNIT_CAP):
+    """Design of measured capacitances (F), keyed NAME_CAP for the sections and sum_CAP for sum_sh."""
+    from haclin.units import Design, Section, Summer
+
+    def value(key):
+        try:
+            farads = float(capacitances[key])
+        except KeyError:
+            raise ValueError(f"no capacitance {key}") from None
+        if not np.isfinite(farads) or farads <= 0:
+            raise ValueError(f"capacitance {key} is {farads}")
+        return farads / unit
+
+    caps = ("c_int1", "c_int2", "c_in", "c_couple", "c_freq", "c_damp")
+    sections = tuple(Section(**{cap: value(f"{name}_{cap}") for cap in caps}) for name in lerner.NAMES)
+    summer = Summer(tuple(value(f"sum_cs_{name}") for name in lerner.NAMES), value("sum_cf"), value("sum_cd"))
+    return Design(sections, summer, rho)
+
+
+def decompose(design, gain=np.inf, settling=0.0):
+    """Pole, zero and residue of each section and the hold's pole, exactly as the matrices give them.
+
+    vout(z) = sum_k residue_k (1 - zero_k z^-1) / ((1 - p_k z^-1)(1 - p_k* z^-1)) / (1 - hold z^-1),
+    with the pole of positive angle. The residue is section k's first sample at vout, which
+    with ideal OTAs is its sign times k_in Cs/Cf. The zero leaves z = 1 only with finite gain.
+    """
+    a, b = matrices(design, gain, settling)
+    poles, zeros, residues = [], [], []
+    for k in range(len(design.sections)):
+        block = a[2 * k:2 * k + 2, 2 * k:2 * k + 2]
+        eigenvalues = np.linalg.eigvals(block)
+        poles.append(eigenvalues[np.argmax(eigenvalues.imag)])
+        zeros.append(block[1, 1])
+        # vout takes c_k of the new v1, so its column for an old v1 is c_k times A[v1, v1]
+        residues.append(a[-1, 2 * k] / a[2 * k, 2 * k] * b[2 * k])
+    return {"poles": np.array(poles), "zeros": np.array(zeros), "residues": np.array(residues), "hold": a[-1, -1]}
 
 
 def noise_inputs(design):
