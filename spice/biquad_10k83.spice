@@ -44,4 +44,9 @@ Cw_cp_top cp_top vss 1.4f $ 7 top plates
 Cw_fr_bot fr_bot vss 23f $ 5 wire, 9 bottom plates
 Cw_fr_top fr_top vss 1.8f $ 9 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
+
+* In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
+* at 54 deg of phase margin at ff_cold. The 7.5 kHz section, whose c_couple and c_int1 are
+* larger, holds 55 deg without it.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends biquad_10k83

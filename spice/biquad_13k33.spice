@@ -41,4 +41,9 @@ Cw_cp_top cp_top vss 1.6f $ 8 top plates
 Cw_fr_bot fr_bot vss 37f $ 5 wire, 16 bottom plates
 Cw_fr_top fr_top vss 3.2f $ 16 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
+
+* In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
+* at 54 deg of phase margin at ff_cold. The 7.5 kHz section, whose c_couple and c_int1 are
+* larger, holds 55 deg without it.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends biquad_13k33

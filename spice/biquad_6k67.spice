@@ -39,4 +39,9 @@ Cw_cp_top cp_top vss 0.8f $ 4 top plates
 Cw_fr_bot fr_bot vss 15f $ 5 wire, 5 bottom plates
 Cw_fr_top fr_top vss 1f $ 5 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
+
+* In phi1 a negative section's output carries neither c_couple nor its summing capacitor, which
+* left OTA1 at 45 deg of phase margin at ss_cold. This load gives it the c_int1-plus-Cs load
+* that a positive section has there.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends biquad_6k67
