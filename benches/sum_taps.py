@@ -15,6 +15,9 @@ PERIODS = 10
 # a tap counts as moved at a tenth of the step, a quarter of the smallest weight
 THRESHOLD = 0.1
 BLOCKS = ["switches", "cap_units", "sum_sh"]
+# At the default reltol the held output drifted by 5 mV a sample at 1.98 V and 85 C, which
+# moved the weights by up to 9%. The run is repeated at a tenfold tighter tolerance.
+RELTOL = 1e-5
 
 
 def step_source(name, corner):
@@ -33,21 +36,22 @@ def sum_instance(name, vcm):
     )
 
 
-def deck(corner):
+def deck(corner, reltol):
     sources = "\n".join(step_source(name, corner) for name in lerner.NAMES)
     instances = "\n".join(sum_instance(name, corner.vcm) for name in lerner.NAMES)
     outputs = [f"v(out_{name})" for name in lerner.NAMES]
-    return bench.clocked_deck(corner, "sum taps", BLOCKS, f"{sources}\n{instances}", outputs, PERIODS)
+    options = f"method=gear maxord=2 reltol={reltol:g}"
+    return bench.clocked_deck(corner, "sum taps", BLOCKS, f"{sources}\n{instances}", outputs, PERIODS, options)
 
 
-def main():
-    corner = bench.corner_from_environment()
-    _, summer = netlist.read_design_units(bench.ROOT)
-    bench.run_ngspice(corner, "sum_taps", deck(corner))
-    _, data = measure.read_wrdata(corner.folder / "sum_taps.dat")
+def taps(corner, reltol):
+    """Sign, weight and sample delay of each section's tap at one tolerance."""
+    text = deck(corner, reltol).replace("sum_taps.dat", f"sum_taps_{reltol:g}.dat")
+    bench.run_ngspice(corner, f"sum_taps_{reltol:g}", text)
+    _, data = measure.read_wrdata(corner.folder / f"sum_taps_{reltol:g}.dat")
     time_axis = data[:, 0]
 
-    delays, sign_errors = [], 0
+    result = {}
     for k, name in enumerate(lerner.NAMES):
         vout = data[:, 2 * k + 1]
         response = bench.held_samples(time_axis, vout, PERIODS, STEP_PERIOD - 1)
@@ -55,18 +59,35 @@ def main():
         # A tap that never shows is reported as late by the whole run, with no sign.
         first = moved[0] if moved.size else PERIODS + STEP_PERIOD
         weight = response[first] / STEP if moved.size else 0.0
+        leak = (response[first + 1] - response[first]) / response[first] if moved.size and first + 1 < PERIODS else None
+        result[name] = (weight, first - STEP_PERIOD, leak)
+    return result
+
+
+def main():
+    corner = bench.corner_from_environment()
+    _, summer = netlist.read_design_units(bench.ROOT)
+    found = taps(corner, RELTOL)
+    tight = taps(corner, RELTOL / 10)
+
+    delays, sign_errors, spread = [], 0, []
+    for k, name in enumerate(lerner.NAMES):
+        weight, delay, leak = found[name]
         design = summer[f"cs_{name}"] / summer["cf"]
         print(f"sign_{name} = {int(np.sign(weight))}")
         print(f"weight_{name} = {abs(weight):.5f}")
         print(f"weight_error_pct_{name} = {(abs(weight) / design - 1) * 100:.3f}")
-        print(f"delay_{name} = {first - STEP_PERIOD}")
-        if first + 1 < PERIODS:
-            print(f"leak_{name} = {(response[first + 1] - response[first]) / response[first]:.4f}")
-        delays.append(abs(first - STEP_PERIOD))
+        print(f"delay_{name} = {delay}")
+        if leak is not None:
+            print(f"leak_{name} = {leak:.4f}")
+        # a tap missing at either tolerance counts as a whole weight apart
+        both = weight != 0.0 and tight[name][0] != 0.0
+        spread.append(abs(tight[name][0] / weight - 1) * 100 if both else 100.0)
+        delays.append(abs(delay))
         sign_errors += np.sign(weight) != lerner.SIGNS[k]
     print(f"delay_worst = {max(delays)}")
     print(f"sign_errors = {sign_errors}")
-
+    print(f"weight_tolerance_pct = {max(spread):.4f}")
 
 if __name__ == "__main__":
     try:
