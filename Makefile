@@ -8,7 +8,7 @@ CONFIG := signoff/haclin.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter filter-mismatch plots pytest signoff pending test clean
+.PHONY: crossings all setup tables design filter filter-mismatch plots pytest signoff pending test clean
 
 all: tables design
 
@@ -64,3 +64,16 @@ test: pytest
 
 clean:
 	rm -rf build
+
+# short benches at the crossings of the supply, temperature and process ranges, outside CI;
+# the whole filter only at the two crossings nearest its headroom limits
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := ota_swing ota_loop phase_gap bias_start switch_sweep settle sum_taps
+crossings: setup tables
+	mkdir -p build/crossings
+	for name in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$name -j 2 --samples 0 > build/crossings/$$name.txt 2>&1 || exit 1; \
+	done
+	for corner in ff_low_hot ss_low_cold_passives_low; do \
+	    signoff sim $(CROSSINGS) filter --corner $$corner --samples 0 > build/crossings/filter_$$corner.txt 2>&1; \
+	done

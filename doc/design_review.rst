@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and arithmetic. Each finding
 below is a concrete case that broke the plan, and the design follows the fix. Findings 10 and 11
-came from a second reading of the plan and the specification. Where the table names a run, it is
+came from a second reading of the plan and the specification, and findings 12 to 19 from a
+review of the first landed netlists and benches, with runs at one corner and at the crossings. Where the table names a run, it is
 a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
 
 .. list-table::
@@ -105,3 +106,75 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
        output step and half a period of hold) and centres rho on that window. The model must
        report the same held-output delay.
      - ``tests/test_lerner.py`` and ``tests/test_units.py``; model rows (model not built yet)
+   * - 12
+     - The filter bench fitted the 10 kHz gain to ngspice's raw, unevenly spaced points of vout,
+       which dip when Cd connects in phi1 and at the start of phi2, where the solver packs its
+       points. On one tt waveform the raw fit gave -0.660 dB, a uniform grid -0.631 dB and the
+       held value -0.432 dB, so the model agreement row would carry 0.23 dB of bench error.
+     - serious
+     - The gain is fitted to the held samples, vout 30 ns before the end of each phi2, over the
+       last 0.2 ms, with the phase taken at the centre of each stair. At a09d92f, ``signoff sim
+       signoff/haclin.toml filter --corner tt --samples 0`` read -0.434 dB and 91.60 deg, where
+       the state-space model of the same units gives 91.60 deg.
+     - bench ``filter``; ``tests/test_bench.py`` (staircase with glitches, factor of 2, sign,
+       one-sample shift)
+   * - 13
+     - The phase-margin bench used lumped copies of four feedback configurations and missed the
+       worst one. On the real section netlists, by double injection at the OTA input gate, OTA1
+       of the negative sections in phi1 read 45.4 deg at ss_cold, because their output carries
+       neither c_couple nor a summing capacitor then. With that fixed, OTA1 of the 10.8 kHz
+       section in phi2 read 53.9 deg at ff_cold.
+     - serious for the row
+     - ``ota_loop`` breaks all 26 loops (both OTAs of every section in static phi1 and phi2, and
+       sum_sh in both phases) in copies of the real netlists, each with its own bias_ref. The
+       negative sections carry a 2 pF MIM load on their output and the 10.8 and 13.3 kHz
+       sections 1 pF. At d34e601 the worst loop is OTA1 of the 7.5 kHz section in phi2, 55.02
+       deg at ff_cold and 58.9 deg at ss_cold.
+     - bench ``ota_loop``, row ``ota_phase_margin``
+   * - 14
+     - The settle bench started from a preset charge with phi1 already on, so it left out the
+       phase lag, the switch RC and OTA1 following OTA2 within phi1.
+     - serious
+     - ``settle`` opens in phi2 with both states at the low end of the swing and vin at the top
+       of the full-scale sine, and counts from the phi1 edge, both OTAs moving through their
+       real switches. A run of each section at ss_cold found the 13.3 kHz section slowest (347
+       ns at the first bias), and the bias current was raised 8%, which gave 325 ns. The drawn
+       section is the 7.5 kHz one (see the layout notes).
+     - bench ``settle``, row ``ota_settling``, in both configurations
+   * - 15
+     - The sum_sh OTA is the biquads' cell and leaves part of its phi2 transfer unsettled.
+     - moderate
+     - Kept, and budgeted. The bench measures the transfer left at the end of phi2 against the
+       phase held a period longer (about 1% at ss_cold). The error acts as a pole near the
+       origin in the held output, and the state-space model moves the group delay by 0.02 us
+       for 1% and 0.06 us for 3%, so our own row allows 2%.
+     - row ``settle_residue_sum``; ``python -m haclin.budget``
+   * - 16
+     - The noise estimate left out the OTA output noise sampled by c_couple, c_freq and the
+       sum_sh capacitors.
+     - serious for the row
+     - Added, as ``noise_sampled_uv``. It came to about 180 uV at tt, not the 30 uV first
+       estimated, because OTA1 holds in phi2 with a light load and its broadband output noise
+       folds into the band. The noise row is now missed and stands in ``signoff/pending``.
+     - bench ``noise``
+   * - 17
+     - At ff, 1.62 V and 85 C the OTA's gain at the top of the swing was 64.1 dB against 66 dB,
+       with the folding sources at the edge of saturation.
+     - serious for the row
+     - The folding sources are twice as wide (136/1.5 um) and their bias diode with them. The
+       crossing read 67.2 dB at dbfa6dd and 66.5 dB after the bias current rose 8%.
+     - row ``ota_gain_swing_high_fast_hot``
+   * - 18
+     - At 1.98 V and 85 C the tap benches read section weights 7.7% low to 9.5% high, from a
+       5 mV drift of the held output from sample to sample at the default reltol.
+     - serious for the model
+     - ``sum_taps`` runs at reltol 1e-5 and again at 1e-6. At that crossing every weight was
+       within 0.25% of its units and the two runs agreed to 0.004% (40fd305).
+     - row ``sum_tap_tolerance``
+   * - 19
+     - The start-up pull-up of bias_ref drew 1.1 uA at tt and 2.1 uA at ff_cold, against a
+       comment of well under 1 uA.
+     - minor
+     - Four of the 0.42/20 um devices in series draw 0.29 uA at tt and 0.56 uA at ff_cold.
+       Start-up takes 2.6 to 4.3 us.
+     - bench ``bias_start``, fault ``startup_kick_gate``
