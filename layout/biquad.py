@@ -29,6 +29,7 @@ CAPM = (89, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 TRACK = 0.8         # met3 track and met4 trunk pitch
+WIDE = 2.0          # pitch of the long trunks of the capacitor nets
 WIRE = 0.4          # met3 and met4 width
 STUB = 0.28         # met2 stub width
 LINE2 = 0.6         # met2 line pitch in the array channels
@@ -332,6 +333,17 @@ def row_pins(item, x, y, devices):
 
 # Capacitor array
 
+ORDER = ["vg1", "vg2", "in_top", "cp_top", "fr_top", "out", "v2", "in_bot", "cp_bot", "fr_bot"]
+
+
+def shielded(nets):
+    """Lines of one channel zone, with a vss line between every two signal lines."""
+    lines = []
+    for net in sorted(nets - {"vss"}, key=ORDER.index):
+        lines += ["vss", net] if lines else [net]
+    return lines if "vss" in lines or "vss" not in nets else lines + ["vss"]
+
+
 def plan_array(units, plate, top):
     """Units and channel lines of the array, with x from 0 at its left edge and y from 0 at its foot."""
     size = array_size(units)
@@ -343,8 +355,6 @@ def plan_array(units, plate, top):
         for row in range(count):
             name = grid.get((column - half, row - half))
             nets[column, row] = PLATES[name] if name else ("vss", "vss")
-    order = ["vg1", "vg2", "in_top", "cp_top", "fr_top", "out", "v2", "in_bot", "cp_bot", "fr_bot", "vss"]
-
     (px0, py0), (px1, py1) = plate
     (tx0, ty0), (tx1, ty1) = top
     top_x = (tx0 + tx1) / 2 - px0
@@ -353,29 +363,34 @@ def plan_array(units, plate, top):
     line_y = {}
     y = 0.0
     for channel in range(count + 1):
-        tops = sorted({nets[c, channel - 1][0] for c in range(count)}, key=order.index) if channel else []
-        bottoms = sorted({nets[c, channel][1] for c in range(count)}, key=order.index) if channel < count else []
+        tops = shielded({nets[c, channel - 1][0] for c in range(count)}) if channel else []
+        bottoms = shielded({nets[c, channel][1] for c in range(count)}) if channel < count else []
         # met3 must keep 1.2 um from a bottom plate and 1.34 um from capm
         y += PLATE_CLEAR if tops else 0.6
-        for net in tops:
-            line_y["top", channel, net] = y + WIRE / 2
+        for k, net in enumerate(tops):
+            line_y["top", channel, net, k] = y + WIRE / 2
             y += TRACK
         y += PLATE_CLEAR if tops and bottoms else 0.0
-        for net in bottoms:
-            line_y["bottom", channel, net] = y + 0.15
+        for k, net in enumerate(bottoms):
+            line_y["bottom", channel, net, k] = y + 0.15
             y += LINE2
         y += 0.6
         if channel == count:
             break
+        above = shielded({nets[c, channel][0] for c in range(count)})
         for c in range(count):
             origin = (c * UNIT_PITCH - px0, y - py0)
+            top_net, bottom_net = nets[c, channel]
             units_at.append((origin, grid.get((c - half, channel - half))))
-            stubs.append(("top", c * UNIT_PITCH + top_x, y + ty1 - py0 - 0.2, ("top", channel + 1, nets[c, channel][0])))
-            stubs.append(("bottom", c * UNIT_PITCH + tab_x, y + 0.2, ("bottom", channel, nets[c, channel][1])))
+            stubs.append(("top", c * UNIT_PITCH + top_x, y + ty1 - py0 - 0.2,
+                          ("top", channel + 1, top_net, above.index(top_net))))
+            stubs.append(("bottom", c * UNIT_PITCH + tab_x, y + 0.2,
+                          ("bottom", channel, bottom_net, bottoms.index(bottom_net))))
         y += py1 - py0
-    for (side, channel, net), at in line_y.items():
-        xs = [x for kind, x, _, key in stubs if key == (side, channel, net)]
-        lines.append((net, at, M3 if side == "top" else M2, max(xs)))
+    widest = max(x for _, x, _, _ in stubs)
+    for (side, channel, net, index), at in line_y.items():
+        xs = [x for kind, x, _, key in stubs if key == (side, channel, net, index)]
+        lines.append((net, at, M3 if side == "top" else M2, max(xs, default=widest)))
     stubs = [(kind, x, y0, line_y[key], key[2]) for kind, x, y0, key in stubs]
     return units_at, lines, stubs, count * UNIT_PITCH, y, grid, size
 
@@ -448,11 +463,11 @@ def build(folder):
     groups = [{n for n in spans if n.startswith("phi")}, {n for n in spans if n not in array_nets and not n.startswith("phi")},
               {n for n in spans if n in array_nets}]
     trunk_x, x = {}, column_right + 1.0
-    for group in groups:
+    for group, pitch in zip(groups, (TRACK, TRACK, WIDE)):
         columns, width = pack({n: spans[n] for n in group})
         for net, k in columns.items():
-            trunk_x[net] = x + k * TRACK + WIRE / 2
-        x += width * TRACK + 1.0
+            trunk_x[net] = x + k * pitch + WIRE / 2
+        x += width * pitch + 1.0
     array_trunk_x = {}
     array_spans = {}
     for net in array_nets:
@@ -461,8 +476,8 @@ def build(folder):
     columns, width = pack(array_spans)
     x += 1.0
     for net, k in columns.items():
-        array_trunk_x[net] = x + k * TRACK + WIRE / 2
-    array_x = x + width * TRACK + 2.0
+        array_trunk_x[net] = x + k * WIDE + WIRE / 2
+    array_x = x + width * WIDE + 2.0
 
     cell = Layout(CELL)
     draw = cell.top
