@@ -4,11 +4,13 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
+CONFIGS := $(CONFIG) signoff/haclin_biquad.toml
+GDS := build/gds/biquad_7k50.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter plots pytest signoff pending test clean
+.PHONY: all setup tables design filter plots layout layout-plot pytest signoff pending test clean
 
 all: tables design
 
@@ -37,18 +39,25 @@ FILTER_DATA := build/signoff/haclin/spec/filter/tt/filter.dat
 plots: setup
 	$(PYTHON) -m haclin.plots $(if $(wildcard $(FILTER_DATA)),--filter-data $(FILTER_DATA))
 
+# the drawn 7.5 kHz section; Magic's device generators run inside
+layout: setup
+	$(PYTHON) layout/biquad.py --out $(GDS)
+
+layout-plot: setup
+	$(PYTHON) layout/biquad.py --out $(GDS) --plot doc/plots/layout.png
+
 pytest: setup tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup tables
-	signoff run $(CONFIG)
+signoff: setup tables layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest
-	status=0; signoff run $(CONFIG) || status=$$?; \
+test: pytest layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -32,7 +32,8 @@ TRACK = 0.8         # met3 track and met4 trunk pitch
 WIDE = 2.0          # pitch of the long trunks of the capacitor nets
 WIRE = 0.4          # met3 and met4 width
 STUB = 0.28         # met2 stub width
-LINE2 = 0.6         # met2 line pitch in the array channels
+LINE3 = 1.4         # met3 line pitch in the array channels
+LINE2 = 1.0         # met2 line pitch in the array channels
 UNIT_PITCH = 10.0   # array column pitch
 ROW_GAP = 0.7       # clearance between a row of devices and its tracks
 PLATE_CLEAR = 1.5   # met3 clearance to a MIM bottom plate that it does not belong to
@@ -360,33 +361,43 @@ def plan_array(units, plate, top):
     top_x = (tx0 + tx1) / 2 - px0
     tab_x = px1 - 0.8 - px0
     units_at, lines, stubs = [], [], []
-    line_y = {}
+    line_y, zone = {}, {}
+    rows = range(count)
+
+    # Even rows send their top plates up and their bottom plates down, odd rows the other way, so
+    # that one channel serves the rows on both its sides and every line is shared by two rows.
+    def top_channel(row):
+        return row + 1 if row % 2 == 0 else row
+
+    def bottom_channel(row):
+        return row if row % 2 == 0 else row + 1
+
     y = 0.0
     for channel in range(count + 1):
-        tops = shielded({nets[c, channel - 1][0] for c in range(count)}) if channel else []
-        bottoms = shielded({nets[c, channel][1] for c in range(count)}) if channel < count else []
+        side = "bottom" if channel % 2 == 0 else "top"
+        plate_side = 0 if side == "top" else 1
+        owner = top_channel if side == "top" else bottom_channel
+        zone[channel] = shielded({nets[c, r][plate_side] for c in range(count) for r in rows if owner(r) == channel})
         # met3 must keep 1.2 um from a bottom plate and 1.34 um from capm
-        y += PLATE_CLEAR if tops else 0.6
-        for k, net in enumerate(tops):
-            line_y["top", channel, net, k] = y + WIRE / 2
-            y += TRACK
-        y += PLATE_CLEAR if tops and bottoms else 0.0
-        for k, net in enumerate(bottoms):
-            line_y["bottom", channel, net, k] = y + 0.15
-            y += LINE2
-        y += 0.6
+        y += PLATE_CLEAR
+        for k, net in enumerate(zone[channel]):
+            line_y[side, channel, net, k] = y + (WIRE / 2 if side == "top" else 0.15)
+            y += LINE3 if side == "top" else LINE2
+        y += PLATE_CLEAR
         if channel == count:
             break
-        above = shielded({nets[c, channel][0] for c in range(count)})
+        row = channel
+        up = row % 2 == 0
         for c in range(count):
             origin = (c * UNIT_PITCH - px0, y - py0)
-            top_net, bottom_net = nets[c, channel]
-            units_at.append((origin, grid.get((c - half, channel - half))))
-            stubs.append(("top", c * UNIT_PITCH + top_x, y + ty1 - py0 - 0.2,
-                          ("top", channel + 1, top_net, above.index(top_net))))
-            stubs.append(("bottom", c * UNIT_PITCH + tab_x, y + 0.2,
-                          ("bottom", channel, bottom_net, bottoms.index(bottom_net))))
+            top_net, bottom_net = nets[c, row]
+            units_at.append((origin, grid.get((c - half, row - half))))
+            stubs.append(("top", c * UNIT_PITCH + top_x + (-1.5 if up else 1.5),
+                          y + (ty1 - py0 - 0.2 if up else ty0 - py0 + 0.2), ("top", top_channel(row), top_net)))
+            stubs.append(("bottom", c * UNIT_PITCH + tab_x - (0 if up else 2.0),
+                          y + (0.2 if up else py1 - py0 - 0.2), ("bottom", bottom_channel(row), bottom_net)))
         y += py1 - py0
+    stubs = [(kind, x, y0, (key[0], key[1], key[2], zone[key[1]].index(key[2]))) for kind, x, y0, key in stubs]
     widest = max(x for _, x, _, _ in stubs)
     for (side, channel, net, index), at in line_y.items():
         xs = [x for kind, x, _, key in stubs if key == (side, channel, net, index)]
@@ -588,10 +599,35 @@ def array_map(grid, size):
     return "\n".join(rows)
 
 
+def plot(cell, path):
+    """A small picture of the drawn section: wells, diffusion, poly, metals 2 to 4 and MIM plates."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    shown = [(NWELL, "#c8e6c9"), ((65, 20), "#66bb6a"), ((66, 20), "#e53935"), (M2, "#42a5f5"),
+             (M3, "#ab47bc"), (CAPM, "#ffca28"), (M4, "#26a69a")]
+    flat = cell.copy(cell.name + "_flat").flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    figure, axes = plt.subplots(figsize=(6, 6 * (y1 - y0) / (x1 - x0)))
+    for layer, colour in shown:
+        polygons = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.55))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"{CELL}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/biquad_7k50.gds")
     parser.add_argument("--map", action="store_true", help="print the array's assignment of units")
+    parser.add_argument("--plot", help="also draw a PNG of the layout here")
     args = parser.parse_args()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -599,6 +635,8 @@ def main():
     cell.library.write_gds(str(out))
     if args.map:
         print(array_map(grid, size))
+    if args.plot:
+        plot(cell.top, args.plot)
     (x0, y0), (x1, y1) = cell.top.bounding_box()
     print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
