@@ -590,7 +590,7 @@ class Layout:
 
 
 def array_map(grid, size):
-    """Text map of the array, top row first; one letter a unit, D a dummy."""
+    """Text map of the array, top row first: one letter a unit, a dot for a dummy."""
     letters = {"c_int1": "A", "c_int2": "B", "c_in": "I", "c_couple": "C", "c_freq": "F", "c_damp": "D"}
     half = size // 2 + 1
     rows = []
