@@ -149,3 +149,120 @@ parts, both taken 6.67 to 13.33 kHz at the held vout:
 
 The bias and vcm sources are not part of the estimate. The biquad OTAs use the mean unit counts of
 the six sections.
+
+Layout
+------
+
+One section, ``biquad_7k50``, is drawn by ``layout/biquad.py`` (``make layout`` writes
+``build/gds/biquad_7k50.gds``, ``make layout-plot`` redraws ``doc/plots/layout.png``). The script
+calls Magic's device generators for every transistor, each with its own guard ring, and places
+and wires everything itself with gdstk. There is no router.
+
+.. image:: plots/layout.png
+
+Floorplan
+~~~~~~~~~
+
+The transistors sit in a column of rows on the left: OTA1 (folding sources, pmos cascodes, nmos
+cascodes and clamps, mirror, input pair and tail), the near-vcm switches, the ground-side switches
+and the transmission-gate nfets, the transmission-gate pfets, then OTA2 in the opposite order and
+the 2 pF load on v2 at the foot. Every source and drain is taken up on met2 to a met3 track above
+its row, and every gate down to a track below it. The gap between two rows holds the upper row's
+gate tracks and the lower row's strip tracks with a vss track between them, so clock tracks never
+run beside a virtual-ground track. Vertical met4 trunks right of the column join the rows. The
+clock trunks are packed next to the devices and the capacitor nets next to the array, on a 2 um
+pitch.
+
+The capacitor array is on the right. Each unit is a 6.92 um cap_mim_m3_1 from the generator,
+with its met3 bottom plate on the driven side and its top plate towards the virtual ground.
+Horizontal channels between the unit rows carry the lines: top-plate lines on met3 and
+bottom-plate lines on met2, with a vss line between every two signal lines. Even rows take their
+top plates up and odd rows down (and the other way for the bottom plates), so each channel
+serves the rows on both its sides. The lines end on met4 trunks left of the array, and one met3
+jumper for each net joins those trunks to the column's at a height that no track or line uses.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+The 194 units take a 15 x 15 grid with a ring of dummy units around it (289 units in all).
+Every capacitor is placed about the centre so that its centroid is exactly the array's centre:
+the smallest odd count (c_couple) takes the centre unit, the next odd counts take triples of
+units near the centre whose coordinates sum to zero, and the rest go in point-mirrored pairs
+handed out by radius to whichever capacitor is furthest behind its share. So every capacitor
+has the same radial spread. Units left over (the corners and three cells beside the triples) are
+dummies. Dummies have both plates on vss, and LVS drops them. The unit counts are the table
+``UNITS`` at the top of the script, so another section's counts give its own map. The map of
+this section (``layout/biquad.py --map``, top row first):
+
+::
+
+   . . . . . . . . . . . . . . . . .
+   . . . . B A B A B B B B . . . . .
+   . . . A A B A B A B B A A A . . .
+   . . D D A B I B A A D A A A B . .
+   . A B D B A A B A B B D A B F . .
+   . B A A B A A B A B A D B F B A .
+   . A B B B D B B B A A B A A A D .
+   . A D A A A . F D . D F C B A B .
+   . C B A B B A D C F A B B A B C .
+   . B A B C F D B F D B A A A D A .
+   . D A A A B A A B . B D B B B A .
+   . A B F B D A B A B A A B A A B .
+   . . F B A D B B A B A A B D B A .
+   . . B A A A D A A B I B A D D . .
+   . . . A A A B B A B A B A A . . .
+   . . . . . B B B B A B A B . . . .
+   . . . . . . . . . . . . . . . . .
+
+A is c_int1, B c_int2, I c_in, C c_couple, F c_freq, D c_damp, and a dot a dummy.
+
+Matching
+~~~~~~~~
+
+The input pair, the folding sources and the mirror are each one multi-finger device whose
+fingers are shared between the two halves on the drain strips (ABBAABBA, or ABBA for the
+mirror), with a dummy finger at each end whose every terminal is on the common source. The
+cascode pairs have no common node, so each is four separate segments in the order ABBA. Finger
+widths add up exactly to the schematic's widths.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/haclin_biquad.toml`` passed on every check (lock, drc with the KLayout deck
+and Magic's full rules, lvs, pex, spec and the planted fault). It reported an area
+(``biquad_7k50.area_um2``) of 72,048 um2, 3,903 fF of extracted wiring capacitance, and the
+following settling of OTA1 on the extracted netlist (``settle.settle_ns``, no mismatch):
+
+==========  ==========  ==========  ==========
+tt          ss_hot      ss_cold     ff_cold
+==========  ==========  ==========  ==========
+283.0 ns    364.4 ns    398.8 ns    213.4 ns
+==========  ==========  ==========  ==========
+
+The limit is 400 ns, so ss_cold has only 1.2 ns to spare. The schematic gave 333.5 ns there
+(``signoff sim signoff/haclin_biquad.toml settle --corner ss_cold --samples 0 --schematic``).
+The planted fault ``layout_couple_to_freq`` moves one c_couple unit onto the c_freq lines, and lvs
+fails on it.
+
+The section's phi1b and phi2b have no device inside. They are drawn as short labelled met4
+stubs, and LVS accepts them as ports with nothing on them.
+
+The extracted wiring capacitance of the main nets (``signoff extract`` on the same commit), against
+the estimates that the schematics of the undrawn sections carry:
+
+=====  ===========================================  =================================
+Net    Extracted, to every other net                 Estimate of the schematics
+=====  ===========================================  =================================
+vg1    860 fF (413 out, 243 vss, 144 v2, 24 vg2)     15 fF wire and 0.2 fF a top plate
+vg2    685 fF (376 v2, 226 vss, 24 vg1, 23 out)      15 fF wire and 0.2 fF a top plate
+out    856 fF (413 vg1, 304 vss, 61 v2, 23 vg2)      40 fF wire and 2 fF a bottom plate
+v2     1104 fF (460 vss, 376 vg2, 144 vg1, 61 out)   20 fF wire and 2 fF a bottom plate
+=====  ===========================================  =================================
+
+About 5.4 fF of every unit appears as wiring capacitance from its top plate to its bottom
+plate (27 fF between cp_top and cp_bot for the 5 units of c_couple), close to the generator's
+perimeter figure of 0.19 fF/um along the unit's 27.7 um edge. That is the same share of every unit, so it does not move the ratios,
+but it adds to vg1 against out, vg2 against v2 and vg1 against v2. The rest is mostly the
+channel lines against the substrate and the vss lines. The plate estimate holds (Magic's met3
+figures give about 2.1 fF a bottom plate against the substrate), but the wire estimates are low
+by more than ten times, because each large net has well over a millimetre of channel line.

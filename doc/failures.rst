@@ -151,3 +151,24 @@ With gear integration the ``filter`` run took 457 s at tt but 970 s at ff_cold w
 corners ran together. ff_cold needed 6.2 Newton iterations a time point against 3.7 at tt. The
 bench now uses trapezoidal integration, which took 297 s at tt and 730 s at ff_cold in single
 runs. The 10 kHz gain moved by 0.03 dB against gear at both corners.
+
+Dummy fingers that LVS kept
+---------------------------
+
+The first layout ended the input pair with dummy fingers whose gates were on vss and whose
+strips were on the tail. LVS counted 26 nfet_01v8_lvt against 24, because it drops only dummies
+with every terminal on one net. The dummies of every interdigitated device now have their gates
+on the common source as well, and LVS matches.
+
+Settling lost to the array's channel lines
+------------------------------------------
+
+On the first extracted layout OTA1 settled in 421 ns at ss_cold against 333.5 ns on the
+schematic (limit 400). Every unit row had its own top-plate and bottom-plate lines across the
+whole array, and their capacitance to the substrate and to the neighbouring lines loaded vg1
+and out by 360 and 490 fF to vss. A vss line between every two signal lines and wider line
+pitches cut the coupling between signal nets (vg1 to vg2 from 213 to 22 fF) but only reached
+412 ns, and a wider unit pitch made it worse (414 ns) because the lines got longer. Letting
+even rows take their plates up and odd rows down, so that one channel serves the rows on both
+its sides, halved the channel lines and gave 398.8 ns. The margin at ss_cold is now only
+1.2 ns.
