@@ -228,7 +228,7 @@ widths add up exactly to the schematic's widths.
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/haclin_biquad.toml`` passed on every check (lock, drc with the KLayout deck
+``signoff run signoff/haclin_biquad.toml`` on commit d06a4aa passed on every check (lock, drc with the KLayout deck
 and Magic's full rules, lvs, pex, spec and the planted fault). It reported an area
 (``biquad_7k50.area_um2``) of 72,048 um2, 3,903 fF of extracted wiring capacitance, and the
 following settling of OTA1 on the extracted netlist (``settle.settle_ns``, no mismatch):
