@@ -417,19 +417,20 @@ widths add up exactly to the schematic's widths.
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/haclin_biquad.toml`` on commit d06a4aa passed on every check (lock, drc with the KLayout deck
-and Magic's full rules, lvs, pex, spec and the planted fault). It reported an area
-(``biquad_7k50.area_um2``) of 72,048 um2, 3,903 fF of extracted wiring capacitance, and the
-following settling of OTA1 on the extracted netlist (``settle.settle_ns``, no mismatch):
+``signoff run signoff/haclin_biquad.toml`` on commit d91e64c passed on every check (lock, drc
+with the KLayout deck and Magic's full rules, lvs, pex, spec and the planted fault). It reported
+an area (``biquad_7k50.area_um2``) of 72,048 um2, 3,903 fF of extracted wiring capacitance, and
+the following settling on the extracted netlist (``settle.settle_ns``, the slower of the two
+OTAs, no mismatch):
 
 ==========  ==========  ==========  ==========
 tt          ss_hot      ss_cold     ff_cold
 ==========  ==========  ==========  ==========
-283.0 ns    364.4 ns    398.8 ns    213.4 ns
+258.9 ns    341.1 ns    351.0 ns    192.4 ns
 ==========  ==========  ==========  ==========
 
-The limit is 400 ns, so ss_cold has only 1.2 ns to spare. The schematic gave 333.5 ns there
-(``signoff sim signoff/haclin_biquad.toml settle --corner ss_cold --samples 0 --schematic``).
+The limit is 400 ns. ``signoff sim signoff/haclin.toml settle --corner tt --samples 0``, where
+the drawn section is a listed cell of the whole-filter configuration, gave the same 258.9 ns.
 The planted fault ``layout_couple_to_freq`` moves one c_couple unit onto the c_freq lines, and lvs
 fails on it.
 

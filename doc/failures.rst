@@ -225,12 +225,12 @@ on the common source as well, and LVS matches.
 Settling lost to the array's channel lines
 ------------------------------------------
 
-On the first extracted layout OTA1 settled in 421 ns at ss_cold against 333.5 ns on the
+With the earlier settle deck, which measured OTA1 alone, the first extracted layout settled in 421 ns at ss_cold against 333.5 ns on the
 schematic (limit 400). Every unit row had its own top-plate and bottom-plate lines across the
 whole array, and their capacitance to the substrate and to the neighbouring lines loaded vg1
 and out by 360 and 490 fF to vss. A vss line between every two signal lines and wider line
 pitches cut the coupling between signal nets (vg1 to vg2 from 213 to 22 fF) but only reached
 412 ns, and a wider unit pitch made it worse (414 ns) because the lines got longer. Letting
 even rows take their plates up and odd rows down, so that one channel serves the rows on both
-its sides, halved the channel lines and gave 398.8 ns. The margin at ss_cold is now only
-1.2 ns.
+its sides, halved the channel lines and gave 398.8 ns. The present deck measures both OTAs and gives
+351.0 ns at ss_cold on the same layout.
