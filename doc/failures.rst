@@ -214,3 +214,23 @@ high) and -13.4% (cap low), so 80 units read as 92 or 69. The ratios, which are 
 depends on, were unchanged. The bench now divides by the corner's unit, the median over all
 capacitors of value over netlist count, which one wrong capacitor cannot move, and a row holds
 that unit to 99 to 101 fF at tt.
+Dummy fingers that LVS kept
+---------------------------
+
+The first layout ended the input pair with dummy fingers whose gates were on vss and whose
+strips were on the tail. LVS counted 26 nfet_01v8_lvt against 24, because it drops only dummies
+with every terminal on one net. The dummies of every interdigitated device now have their gates
+on the common source as well, and LVS matches.
+
+Settling lost to the array's channel lines
+------------------------------------------
+
+With the earlier settle deck, which measured OTA1 alone, the first extracted layout settled in 421 ns at ss_cold against 333.5 ns on the
+schematic (limit 400). Every unit row had its own top-plate and bottom-plate lines across the
+whole array, and their capacitance to the substrate and to the neighbouring lines loaded vg1
+and out by 360 and 490 fF to vss. A vss line between every two signal lines and wider line
+pitches cut the coupling between signal nets (vg1 to vg2 from 213 to 22 fF) but only reached
+412 ns, and a wider unit pitch made it worse (414 ns) because the lines got longer. Letting
+even rows take their plates up and odd rows down, so that one channel serves the rows on both
+its sides, halved the channel lines and gave 398.8 ns. The present deck measures both OTAs and gives
+351.0 ns at ss_cold on the same layout.
