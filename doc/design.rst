@@ -89,22 +89,72 @@ OTA and bias
 ------------
 
 All 13 amplifiers are the same single-ended folded cascode (``ota``). The nfet_01v8_lvt input
-pair (68/1 um) runs at gm/ID 22 for about 360 uS at tt, long enough to keep its flicker noise
-small. The pfet folding sources run at gm/ID 13, so their noise refers to the input at a fraction
-of the pair's, and they carry less than the tail. Two small lvt diodes from vdd hold the folding
-nodes up during a large step, so that the whole source current slews the output. The wide-swing
-nmos mirror is lvt too, for its lower flicker. Each OTA takes about 44 uA at tt, set by
-``python -m haclin.ota_sizing`` from the gm/ID tables.
+pair (68/1 um) runs at gm/ID 22 for about 390 uS at tt, long enough to keep its flicker noise
+small. The pfet folding sources (136/1.5 um) run at gm/ID 15, so their noise refers to the input
+at a fraction of the pair's, and they carry less than the tail. They are wide so that they stay
+saturated on the 0.16 V that the top of the swing leaves them at ff, 1.62 V and 85 C, where the
+first 68 um devices gave the OTA only 64.1 dB of gain. Two small lvt diodes from vdd hold the
+folding nodes up during a large step, so that the whole source current slews the output. The
+wide-swing nmos mirror is lvt too, for its lower flicker. Each OTA takes about 48 uA at tt.
 
-``bias_ref`` is a beta multiplier (K = 4, res_high_po) whose 5 uA branch current gives vbn, with
+``bias_ref`` is a beta multiplier (K = 4, res_high_po) whose 5.4 uA branch current gives vbn, with
 resistor drops above and below two diodes for the cascode gates vcn and vcp, and a diode for vbp.
-A weak pull-up senses vbn and kicks the core while it is low, and it is off in normal operation.
+The branch current was raised from 5 uA by 8% to give the OTAs settling margin in the slowest
+section (below). A pull-up of four long pfets in series senses vbn and kicks the core while it is
+low, and it draws under 0.6 uA at every corner.
 
-The OTA works in four feedback configurations. In phi1 an integrator has a feedback factor of
-0.70 or more, and in phi2 each OTA holds with little or nothing on its virtual ground. OTA2 then
-sees only c_damp on its output, which left it 35 deg of phase margin at ss_cold, so each biquad
-has a 2 pF MIM load on v2. sum_sh works at a feedback factor near 0.14 in phi2 and drives the
-5 pF load.
+The OTA works in four feedback configurations, and ``ota_loop`` breaks all 26 loops of the
+filter (both OTAs of every section in static phi1 and static phi2, and sum_sh in both phases) in
+copies of the real netlists, by double injection at the OTA's input gate. In phi2 each OTA holds
+with little or nothing on its virtual ground. OTA2 then sees only c_damp on its output, so each
+biquad has a 2 pF MIM load on v2. OTA1 of a negative section carries neither c_couple nor its
+summing capacitor in phi1, which left it at 45 deg at ss_cold, so those sections have a 2 pF MIM
+on their output. The 10.8 and 13.3 kHz sections carry 1 pF there for their OTA1 in phi2, where
+only c_couple loads it. The drawn 7.5 kHz section has neither, and its OTA1 in phi2 is the worst
+loop of the schematics, at 55.0 deg at ff_cold. Extracted, its wiring loads the output and the
+same loop reads 76.7 deg at tt.
+
+Settling
+~~~~~~~~
+
+``settle`` clocks one section with phase_gen and counts from the rising phi1 edge to the last
+time that each OTA's output leaves 0.05% of its own transfer in that phase. The run opens in
+phi2 with both states at the low end of the swing (vcm - 0.45 V) and vin at the top of the
+full-scale sine, so that phi1 brings the largest transfers that operation can, through the real
+switches and phases: c_couple into vg2, and c_in, c_freq and c_damp into vg1 while OTA2 moves.
+The section's summing capacitor and sum_sh are its load. The same run is repeated at reltol 1e-7,
+and once more with phi1 and the following phi2 held a whole period longer, which gives what is
+left of each transfer at the normal end of its phase (``residue_*_ppm``).
+
+We first pushed a charge for a 0.4 V step into each virtual ground within 5 ns of the phi1 edge.
+That kicked vg1 up by 1.4 V, out of the input pair's range, which no transfer does, so the bench
+uses the largest real transfers instead (about 65 mV on OTA1 and 32 mV on OTA2 in the 7.5 kHz
+section).
+
+Every section was run this way at ss_cold and ss_hot, outside CI, with the deck of commit
+359afa9 and the first bias (5 uA), the section's input on its own sum_sh input:
+
+==========  =====================  =====================
+Section     ss_cold OTA1 / OTA2    ss_hot OTA1 / OTA2
+==========  =====================  =====================
+6k67        236 / 239 ns           173 / 182 ns
+7k50        295 / 317 ns           304 / 301 ns
+9k17        247 / 285 ns           237 / 256 ns
+10k83       221 / 272 ns           251 / 251 ns
+12k50       244 / 299 ns           254 / 273 ns
+13k33       316 / 347 ns           318 / 328 ns
+==========  =====================  =====================
+
+The 7.5 kHz section has no estimated loads (it is the drawn one), while the others carry theirs.
+The 13.3 kHz section is the slowest. Its largest transfers are the largest of the six (115 mV on
+OTA1), and 8% more bias current took it to 325 ns at ss_cold. The drawn section is still the
+7.5 kHz one, because the layout was under way when this comparison was run, so the 13.3 kHz
+section stays to be drawn (``signoff/pending``).
+
+sum_sh's OTA is the biquads' cell. It leaves about 1% of its phi2 transfer at ss_cold, because it
+works at a feedback factor near 0.14 into the 5 pF load. That error acts as a pole near the
+origin in the held output, and the state-space model moves the group delay by 0.02 us for 1%
+and 0.06 us for 3%, so our own row ``settle_residue_sum`` allows 2%.
 
 Switches and clocks
 -------------------

@@ -203,7 +203,11 @@ ota_loop --corner X`` the worst loop is OTA1 of the 6.667 kHz section in phi1 at
 51.9 deg at tt, 56.4 deg at ss_hot, 45.4 deg at ss_cold and 46.4 deg at ff_cold, against the
 55 deg limit. In phi1 a negative section's output carries neither c_couple nor its summing
 capacitor, so OTA1 runs with only c_int1 and wiring on its output and reaches the folding-node
-pole. The OTA or the section load must change to meet the row.
+pole. The OTA or the section load must change to meet the row. The negative sections now carry
+a 2 pF MIM load on their output, which took that loop to 64.9 deg at ss_cold, and the next worst
+(OTA1 of the 10.8 kHz section in phi2, 53.9 deg at ff_cold) got 1 pF, as did the 13.3 kHz
+section. At d34e601 the worst loop is OTA1 of the 7.5 kHz section in phi2, 55.02 deg at ff_cold.
+
 Unit count misread at the cap corners
 -------------------------------------
 
@@ -234,3 +238,34 @@ pitches cut the coupling between signal nets (vg1 to vg2 from 213 to 22 fF) but 
 even rows take their plates up and odd rows down, so that one channel serves the rows on both
 its sides, halved the channel lines and gave 398.8 ns. The present deck measures both OTAs and gives
 351.0 ns at ss_cold on the same layout.
+
+OTA gain short at the top of the swing at ff, 1.62 V, 85 C
+---------------------------------------------------------
+
+The OTA read 64.1 dB with its output at vcm + 0.45 V at ff, 1.62 V and 85 C with passives low,
+against 66 dB. The constant-gm bias gives the most current there, and the 68/1.5 um folding
+sources sat at 0.19 V of vsd with a vdsat of 0.15 V, so their output conductance was 12 uS. The
+folding sources are now 136/1.5 um, with the vbp diode doubled to match, and the crossing reads
+67.2 dB (66.5 dB after the bias rose 8%). Widening the pmos cascodes too gave 68 dB but cost 4 deg
+of phase margin at ss_cold, so they stay 72/1 um.
+
+Settling stress out of the input range
+--------------------------------------
+
+The first clocked settle deck pushed the charge of a 0.4 V output step into each virtual ground
+within 5 ns of the phi1 edge. vg1 jumped by 1.4 V, above vdd at 1.62 V, and the figure (369 ns at
+ss_hot) measured the pair's recovery from a state that no transfer reaches. The deck now starts
+from the largest real transfers (states at the end of the swing, vin at the top of full scale)
+and moves them through the section's own switches.
+
+Drawn section's capacitors read high
+------------------------------------
+
+On the extracted 7.5 kHz section the ``sections`` bench reads every capacitor 5.0 to 8.5% above
+its units (c_int1 8410 fF for 80 units, c_in 217 fF for 2). Magic puts about 5.4 fF of wiring
+between the plates of every unit, and the channel lines add more to the small c_in and to
+c_damp. The shares differ, so the pole angle moves by 0.29% (4.970 against 4.956 deg at tt) and
+the least delay of the state-space model falls from 264.2 to 261.0 us at tt, and to 259.8 us in
+one of 32 mismatch samples. This is not mended yet. The array's lines must be balanced so that
+every capacitor gains the same share, or the difference taken into the unit counts.
+
