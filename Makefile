@@ -78,7 +78,7 @@ clean:
 # the whole filter only at the two crossings nearest its headroom limits
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := ota_swing ota_loop phase_gap bias_start switch_sweep settle sum_taps
-crossings: setup tables
+crossings: setup tables layout
 	mkdir -p build/crossings
 	for name in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$name -j 2 --samples 0 > build/crossings/$$name.txt 2>&1 || exit 1; \

@@ -22,50 +22,45 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haclin.toml` on commit 93628c8. `.ci/run` in a
-fresh clone of the next commit gave the same figures to the last digit, and the circuits have not
-changed since. "Schematic" means the transistor netlists of `spice/`
-with junction areas and estimated wire and plate loads, simulated in ngspice. Nothing is drawn
-or extracted yet, and the real-number model is not built, so the rows that the specification
-judges on the model are open (see `signoff/pending`).
+Every figure below comes from `.ci/run` in a fresh clone of commit c7ec978 (exit 0), which ran
+`signoff run` on both configurations: `signoff/haclin.toml` ended SIGNOFF OPEN with every failing
+item on `signoff/pending`, and `signoff/haclin_biquad.toml` ended SIGNOFF PASS. The 7.5 kHz section
+(`biquad_7k50`) is drawn by `layout/biquad.py` and simulated extracted (Magic, C only) in every
+bench that uses it; the other five sections, sum_sh, phase_gen and bias_ref are schematics with
+junction areas and estimated wire and plate loads. The real-number model is not built, so the
+rows that the specification judges on the model are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
-| Gain at 10 kHz, whole filter (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.660 | -0.709 | -0.661 | -0.594 | schematic, `filter` |
-| Supply power (mW) | 1.4 or less at tt | 1.083 | | | | schematic, `filter` |
-| Output offset, untrimmed (mV) | reported | -12.4 | -9.1 | -6.7 | -20.5 | schematic, `filter` |
-| OTA settling to 0.05% (ns) | 400 or less | 253 | 330 | 364 | 188 | schematic, `settle` |
-| OTA phase margin, worst configuration (deg) | 55 or more | 63.0 | 62.8 | 56.8 | 62.7 | schematic, `ota_loop` |
-| Bias start-up after the supply ramp (us) | 50 or less | 2.4 | 2.5 | 3.6 | 2.2 | schematic, `bias_start` |
-| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot (stretch 150) | 251 | 276 | | | estimate from `.noise` and kT/C on the schematic, `noise` |
-| Passband ripple, group delay, stopband | 2 dB, 260 to 340 us, 36 dB | open | open | open | open | model, not built yet |
-| Model against transistors at 10 kHz | 0.5 dB | open | open | open | open | model, not built yet |
+| Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.676 | | | worst -0.749 (ff_cold), best -0.601 | transistors, drawn section extracted, `filter` |
+| Supply power (mW) | 1.4 or less at tt | 1.209 | | | | same, `filter` |
+| Output offset, untrimmed (mV) | reported | -12.25 | | | -22.2 to -6.8 over the corners | same, `filter` |
+| OTA settling to 0.05% from the phi1 edge (ns) | 400 or less | | | 351.1 (worst) | 192.4 (least) | extracted section, `settle` (both configurations) |
+| OTA phase margin, worst of 26 loops (deg) | 55 or more | | 66.8 (greatest) | | 61.7 (worst) | real netlists, drawn section extracted, `ota_loop` |
+| Bias start-up (us) | 50 or less | | | 6.3 (worst) | 3.9 (least) | schematic, `bias_start` |
+| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot | 323.7 | 356.0 | | | estimate from `.noise` and kT/C, now with the sampled OTA output noise: **missed**, pending |
+| Drawn section DRC, LVS, area | zero errors, matched | pass, pass, 72,048 um2 | | | | `signoff/haclin_biquad.toml` |
+| Passband ripple, group delay, stopband, model agreement | 2 dB, 260 to 340 us, 36 dB, 0.5 dB | open | open | open | open | model, not built yet |
 
-Our own rows guard the parts that the specification's rows cannot see. They hold at every corner
-in the same run: the non-overlap gap of `phase_gen` is 7.7 to 17.3 ns (5 to 40 ns), two switches
-in series settle their capacitor within 9.5 ns at ss_cold (11 ns), the OTA keeps at least 67.1 dB
-of DC gain at vcm +-0.45 V, every section reaches vout in its own sample with its own sign through
-sum_sh alone (`sum_taps`) and through its transistor biquad and sum_sh (`section_taps`), and the
-settling measurement reads a 30 ns RC within 0.03 ns and moves by under 0.005 ns at a tenfold
-tighter tolerance.
-
-The noise estimate splits as 201 uV of kT/C and 151 uV from the OTAs at tt, and 219 and 168 uV at
-ss_hot. The design script (`python -m haclin.units`, the state-space model of the netlists' unit
-counts with ideal OTAs and no mismatch) gives a ripple of 1.17 dB, a group delay from vin to the
-held vout of 264.1 to 335.2 us, a stopband of 50.1 dB and a 10 kHz gain of -0.20 dB. These are
-design figures, not the model rows.
-
-The whole-filter run (0.35 ms, 390 transistors and 1,191 MIM instances, one thread, 10 ns
-step cap) took 294 s at tt, 284 s at ss_hot, 301 s at ss_cold and 760 s at ff_cold in that run,
-with all four corners and the other benches sharing 8 cores. The first tt run of the filter, on
-the first cut of the OTA, took 418 s and read -0.70 dB.
+Our own rows hold at every corner in the same run, except two on the drawn section. The
+`sections` bench measures every capacitor in place under 8 mismatch samples a corner: the
+state-space model of those capacitors gives a ripple of 1.14 to 1.23 dB, a greatest delay of
+334.2 to 335.0 us and a stopband of 41.2 to 43.2 dB, but its least delay reached 259.79 us in one
+of 32 samples (ff_cold), and 3 to 4 capacitors of the drawn section read back one or more units
+high, because the extracted array adds 5 to 8.5% to each capacitor unevenly. Both stand in
+`signoff/pending`. The OTA keeps 66.5 dB at the top of the swing at ff, 1.62 V and 85 C, the
+sum_sh weights agree to 0.003% at a tenfold tighter tolerance, the residues left at the end of a
+phase are at most 116 ppm (biquad OTAs) and 0.8% (sum_sh, budgeted at 2%), and the planted faults
+(start-up kick gate, high corrector on the wrong phase, one c_couple unit wired to c_freq) are all
+caught. The noise and mismatch details, the crossings of the supply, temperature and process
+ranges (`make crossings`), the error budget and the layout are in `doc/design.rst`.
 
 ![response of the netlists' units](doc/plots/response.png)
 
-![whole filter at tt](doc/plots/filter_tt.png)
+![the drawn 7.5 kHz section](doc/plots/layout.png)
 
-The first plot is the design script's response of the netlists' units, and the second is the tt
-run of `filter` in the run above.
+The first plot is the design script's response of the netlists' units, and the second is the
+drawn section as `make layout-plot` renders it.
 
 ## Ports
 
@@ -83,7 +78,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 ```
 make filter     # the whole filter on transistors at tt: prints gain_10k_db, power_mw, offset_mv, wall_s
-make test       # pytest, then signoff run on signoff/haclin.toml, then the pending list
+make layout     # build/gds/biquad_7k50.gds from layout/biquad.py (needs Magic)
+make test       # pytest, the layout, then signoff run on both configurations, then the pending list
 ```
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
