@@ -506,3 +506,33 @@ but it adds to vg1 against out, vg2 against v2 and vg1 against v2. The rest is m
 channel lines against the substrate and the vss lines. The plate estimate holds (Magic's met3
 figures give about 2.1 fF a bottom plate against the substrate), but the wire estimates are low
 by more than ten times, because each large net has well over a millimetre of channel line.
+
+Crossings
+---------
+
+``make crossings`` runs the short benches at six crossings of the specification's ranges that the
+four sign-off corners miss (``benches/crossings.toml``). The run below was made outside CI on the
+tree of commit c7ec978. ``ota_loop`` was run with the drawn section extracted; the other benches,
+and the two filter runs, with the 7.5 kHz section as its schematic (no wiring loads).
+
+===========================  =========  =========  =========  =========  =========  =========
+Figure                       ff 1.62 V  ff 1.98 V  ss 1.62 V  ff 1.98 V  sf 1.8 V   fs 1.8 V
+                             85 C, low  85 C       -40 C,     -40 C,     27 C       27 C
+                                                   low        high
+===========================  =========  =========  =========  =========  =========  =========
+OTA gain, top of swing (dB)  66.55      76.58      75.17      79.23      74.77      77.14
+phase margin, worst (deg)    63.86      67.50      56.15      67.85      63.18      65.63
+phase gap, least (ns)        14.2       10.0       15.8       7.7        12.0       11.1
+bias start-up (us)           3.49       3.49       4.91       5.16       4.45       4.24
+switch tau, worst (ns)       5.17       2.67       9.52       1.81       3.03       4.45
+sum_sh residue (ppm)         230        1341       705        5019       3506       1490
+sum_taps weight spread (%)   0.0007     0.0001     0.0007     0.0001     0.0008     0.0001
+===========================  =========  =========  =========  =========  =========  =========
+
+Every sum_taps run found every sign and sample right. With the 7.5 kHz schematic, ``ota_loop``
+read 44.2 deg at ss, 1.62 V, -40 C with passives low on OTA1 of that section in phi2, whose
+output then carries no wiring. Extracted, the worst loop there is OTA2 of the 12.5 kHz section at
+56.2 deg. The gain at the top of the swing at ff, 1.62 V, 85 C is kept as our own row
+``ota_gain_swing_high_fast_hot``. The whole filter, fitted on held samples, read -0.469 dB
+(1.355 mW) at ff, 1.62 V, 85 C with passives low, and -0.416 dB at ss, 1.62 V, -40 C with passives
+low.
