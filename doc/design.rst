@@ -512,7 +512,7 @@ Crossings
 
 ``make crossings`` runs the short benches at six crossings of the specification's ranges that the
 four sign-off corners miss (``benches/crossings.toml``). The run below was made outside CI on the
-tree of commit c7ec978. ``ota_loop`` was run with the drawn section extracted; the other benches,
+tree of commit c7ec978. ``ota_loop`` and the settling row were run with the drawn section extracted; the other benches,
 and the two filter runs, with the 7.5 kHz section as its schematic (no wiring loads).
 
 ===========================  =========  =========  =========  =========  =========  =========
@@ -523,6 +523,7 @@ Figure                       ff 1.62 V  ff 1.98 V  ss 1.62 V  ff 1.98 V  sf 1.8 
 OTA gain, top of swing (dB)  66.55      76.58      75.17      79.23      74.77      77.14
 phase margin, worst (deg)    63.86      67.50      56.15      67.85      63.18      65.63
 phase gap, least (ns)        14.2       10.0       15.8       7.7        12.0       11.1
+settling, drawn (ns)         220.9      259.7      214.4      322.9      275.2      245.0
 bias start-up (us)           3.49       3.49       4.91       5.16       4.45       4.24
 switch tau, worst (ns)       5.17       2.67       9.52       1.81       3.03       4.45
 sum_sh residue (ppm)         230        1341       705        5019       3506       1490
