@@ -46,7 +46,11 @@ Cw_fr_top fr_top vss 1.8f $ 9 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
-* at 54 deg of phase margin at ff_cold. The 7.5 kHz section, whose c_couple and c_int1 are
-* larger, holds 55 deg without it.
-XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* at 54 deg of phase margin at ff_cold. In phi2 OTA2 sees almost nothing on vg2 and ran at
+* 35 deg with only c_damp on v2, so every section carries a load on v2 too.
+* Both loads are larger here than the phase margin needs. They narrow the band of the OTA noise
+* that c_couple and c_freq sample, and this section's weight makes that noise count. Its OTAs
+* still settle before the drawn 7.5 kHz section's.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
+XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
 .ends biquad_10k83

@@ -42,7 +42,12 @@ Cw_fr_top fr_top vss 2.6f $ 13 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi1 a negative section's output carries neither c_couple nor its summing capacitor, which
-* left OTA1 at 45 deg of phase margin at ss_cold. This load gives it the c_int1-plus-Cs load
-* that a positive section has there.
-XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* left OTA1 at 45 deg of phase margin at ss_cold. The load on out gives it back what a positive
+* section has there. In phi2 OTA2 sees almost nothing on vg2 and ran at 35 deg with only c_damp
+* on v2, so every section carries a load on v2 too.
+* Both loads are larger here than the phase margin needs. They narrow the band of the OTA noise
+* that c_couple and c_freq sample, and this section's weight makes that noise count. Its OTAs
+* still settle before the drawn 7.5 kHz section's.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
+XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 .ends biquad_12k50

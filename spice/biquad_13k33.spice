@@ -43,7 +43,8 @@ Cw_fr_top fr_top vss 3.2f $ 16 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
-* at 54 deg of phase margin at ff_cold. The 7.5 kHz section, whose c_couple and c_int1 are
-* larger, holds 55 deg without it.
-XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* at 54 deg of phase margin at ff_cold. In phi2 OTA2 sees almost nothing on vg2 and ran at
+* 35 deg with only c_damp on v2, so every section carries a load on v2 too.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 .ends biquad_13k33

@@ -41,7 +41,9 @@ Cw_fr_top fr_top vss 1f $ 5 top plates
 Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi1 a negative section's output carries neither c_couple nor its summing capacitor, which
-* left OTA1 at 45 deg of phase margin at ss_cold. This load gives it the c_int1-plus-Cs load
-* that a positive section has there.
-XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* left OTA1 at 45 deg of phase margin at ss_cold. The load on out gives it back what a positive
+* section has there. In phi2 OTA2 sees almost nothing on vg2 and ran at 35 deg with only c_damp
+* on v2, so every section carries a load on v2 too.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
+XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 .ends biquad_6k67

@@ -31,4 +31,13 @@ Xc_damp_16 vg1 v2 vss cu16
 Xc_damp_4 vg1 v2 vss cu4
 Xc_damp_2 vg1 v2 vss cu2
 Xc_damp_1 vg1 v2 vss cu1
+
+* In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
+* at 54 deg of phase margin at ff_cold. In phi2 OTA2 sees almost nothing on vg2 and ran at
+* 35 deg with only c_damp on v2, so every section carries a load on v2 too.
+* Both loads are larger here than the phase margin needs. They narrow the band of the OTA noise
+* that c_couple and c_freq sample, and this section's weight makes that noise count. They also
+* make this the slowest section to settle, which is why it is the drawn one.
+XCload_out out vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
+XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 .ends biquad_7k50

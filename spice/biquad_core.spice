@@ -26,10 +26,4 @@ Xfr_sig fr_bot v2 phi1d phi1db vdd vss sw_tg wn=2.5 wp=5
 Xfr_gnd fr_bot vcm phi2d vss sw_n w=6
 Xfr_vg fr_top vg1 phi1 vss sw_n w=6
 Xfr_vcm fr_top vcm phi2 vss sw_n w=6
-
-* In phi2 OTA2 sees almost nothing on vg2, so it runs at a feedback factor near 1 with only
-* c_damp on its output, and its phase margin fell to 35 deg at ss_cold. This load brings it to
-* 60 deg, and costs OTA2 little, since its own transfer is small.
-XCload_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
 .ends biquad_core

@@ -53,12 +53,22 @@ def test_hold_phase_samples_follow_the_section_sign(k):
     if lerner.SIGNS[k] < 0:
         # a negative section's Cs takes v1 at the same instant as c_couple
         assert not np.allclose(hold, couple)
-        assert ("ota1", k) not in columns
+        assert (f"ota1_{name}", k) not in columns
     else:
         assert np.allclose(hold, couple)
         section = DESIGN.sections[k]
         cs_only = statespace.step(DESIGN, np.zeros(SIZE), 0.0, noise={("sum", f"cs_{k}"): 1.0})
-        assert np.allclose(columns[("ota1", k)][0], cs_only * (1 + section.c_damp / section.c_int1))
+        assert np.allclose(columns[(f"ota1_{name}", k)][0], cs_only * (1 + section.c_damp / section.c_int1))
+
+
+def test_loads_come_from_the_section_netlists():
+    configs = noise.loop_configs(DESIGN)
+    undrawn = " ".join(configs["hold1_9k17"][4])
+    assert "Cw_out" in undrawn and "XCload_out" in undrawn
+    assert any(line.startswith("XCload_v2") for line in configs["ota2_9k17"][4])
+    # the drawn section's schematic has its MIM loads but no estimated wiring
+    drawn = configs["hold1_7k50"][4]
+    assert drawn and not any(line.startswith("Cw_") for line in drawn)
 
 
 def test_missing_spectrum_fails(tmp_path):
