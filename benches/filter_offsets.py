@@ -2,20 +2,18 @@
 """Input offset of each of the 13 OTAs in the whole-filter deck, under the filter bench's own
 mismatch draw."""
 import importlib.util
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from haclin import bench, lerner, netlist  # noqa: E402
+from haclin import bench, lerner, measure, netlist  # noqa: E402
 
 # A few steps of the filter's own transient, so that its first points can be compared with
 # the filter run of the same sample. Equal points mean an equal draw.
 CHECK_STOP = 20e-9
 SHORT = 1e-3
 OPEN = 1e15
-RESULT = re.compile(r"^\s*(vos_[a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 def filter_bench():
@@ -75,22 +73,8 @@ op
 
 
 def read_offsets(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = RESULT.match(line)
-        if match:
-            try:
-                found[match[1].lower()[4:]] = float(match[2])
-            except ValueError:
-                raise ValueError(f"{path}: {match[1]} is not a number ({match[2]!r})") from None
-    missing = [name for name, *_ in otas() if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no offset for {', '.join(missing)}")
-    return found
+    found = measure.read_printed(path, [f"vos_{name}" for name, *_ in otas()])
+    return {name[4:]: value for name, value in found.items()}
 
 
 def main():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Every capacitor of the six sections and sum_sh under the run's mismatch draw, the OTA's DC
 gain, and the response that the state-space model gives from them."""
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from haclin import bench, lerner, netlist, statespace  # noqa: E402
+from haclin import bench, lerner, measure, netlist, statespace  # noqa: E402
 
 FREQUENCY = 100e3
 GAIN_FREQUENCY = 0.1
@@ -32,7 +31,6 @@ SUM_PLATES = {
     "cf": ("out", "vg"),
     "cd": ("cd_top", "vcm"),
 }
-RESULT = re.compile(r"^\s*(cap_[a-z0-9_]+|ota_gain)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 # out and vcm are ports of the instances, every other plate net is internal
@@ -139,27 +137,8 @@ print ota_gain
 
 def read_results(path, caps):
     """Capacitances (F) and the OTA gain (dB) that the deck printed, each exactly once."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = RESULT.match(line)
-        if match is None:
-            continue
-        name = match[1].lower()
-        if name in found:
-            raise ValueError(f"{path}: {name} printed twice")
-        try:
-            found[name] = float(match[2].split(",")[0])
-        except ValueError:
-            raise ValueError(f"{path}: {name} is not a number ({match[2]!r})") from None
-
     wanted = [f"cap_{key}" for key, *_ in caps] + ["ota_gain"]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no result for {', '.join(missing[:4])}" + (" ..." if len(missing) > 4 else ""))
+    found = measure.read_printed(path, wanted, once=True)
     values = {name: found[name] for name in wanted}
     bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
     if bad:

@@ -106,13 +106,14 @@ low, and it draws under 0.6 uA at every corner.
 The OTA works in four feedback configurations, and ``ota_loop`` breaks all 26 loops of the
 filter (both OTAs of every section in static phi1 and static phi2, and sum_sh in both phases) in
 copies of the real netlists, by double injection at the OTA's input gate. In phi2 each OTA holds
-with little or nothing on its virtual ground. OTA2 then sees only c_damp on its output, so each
-biquad has a 2 pF MIM load on v2. OTA1 of a negative section carries neither c_couple nor its
-summing capacitor in phi1, which left it at 45 deg at ss_cold, so those sections have a 2 pF MIM
-on their output. The 10.8 and 13.3 kHz sections carry 1 pF there for their OTA1 in phi2, where
-only c_couple loads it. The drawn 7.5 kHz section has neither, and its OTA1 in phi2 is the worst
-loop of the schematics, at 55.0 deg at ff_cold. Extracted, its wiring loads the output and the
-same loop reads 76.7 deg at tt.
+with little or nothing on its virtual ground. OTA2 then sees only c_damp on its output, so every
+biquad has a MIM load on v2. OTA1 of a negative section carries neither c_couple nor its summing
+capacitor in phi1, which left it at 45 deg at ss_cold, and OTA1 of a positive section carries
+only c_couple in phi2, so every section also has a MIM load on its output. Both loads are larger
+in the main sections than the phase margin needs, for noise (Noise estimate, below). With them
+the worst loop of the schematics reads 65.6 deg at ff_cold (``signoff sim signoff/haclin.toml
+ota_loop --corner ff_cold --schematic`` on the tree of 20cd015, OTA2 of the 6.67 kHz section in
+phi2).
 
 Settling
 ~~~~~~~~
@@ -131,25 +132,24 @@ That kicked vg1 up by 1.4 V, out of the input pair's range, which no transfer do
 uses the largest real transfers instead (about 65 mV on OTA1 and 32 mV on OTA2 in the 7.5 kHz
 section).
 
-Every section was run this way at ss_cold and ss_hot, outside CI, with the deck of commit
-359afa9 and the first bias (5 uA), the section's input on its own sum_sh input:
+Every section was run this way at ss_cold and ss_hot, outside CI, on 20cd015, each with its
+input on its own sum_sh input and with the estimated wiring of an undrawn section (for the 7.5
+kHz section, the Cw lines that its schematic leaves to extraction were put back for this run):
 
 ==========  =====================  =====================
 Section     ss_cold OTA1 / OTA2    ss_hot OTA1 / OTA2
 ==========  =====================  =====================
-6k67        236 / 239 ns           173 / 182 ns
-7k50        295 / 317 ns           304 / 301 ns
-9k17        247 / 285 ns           237 / 256 ns
-10k83       221 / 272 ns           251 / 251 ns
-12k50       244 / 299 ns           254 / 273 ns
-13k33       316 / 347 ns           318 / 328 ns
+6k67        160 / 226 ns           212 / 210 ns
+7k50        348 / 348 ns           347 / 335 ns
+9k17        305 / 335 ns           327 / 330 ns
+10k83       337 / 331 ns           335 / 314 ns
+12k50       277 / 327 ns           318 / 318 ns
+13k33       319 / 340 ns           320 / 323 ns
 ==========  =====================  =====================
 
-The 7.5 kHz section has no estimated loads (it is the drawn one), while the others carry theirs.
-The 13.3 kHz section is the slowest. Its largest transfers are the largest of the six (115 mV on
-OTA1), and 8% more bias current took it to 325 ns at ss_cold. The drawn section is still the
-7.5 kHz one, because the layout was under way when this comparison was run, so the 13.3 kHz
-section stays to be drawn (``signoff/pending``).
+The loads that the noise asks for make the 7.5 kHz section the slowest, so it stays the drawn
+one. An earlier comparison (deck of 359afa9, first bias, lighter loads) had found the 13.3 kHz
+section slowest at 347 ns, with the 7.5 kHz one run without its wiring.
 
 sum_sh's OTA is the biquads' cell. It leaves about 1% of its phi2 transfer at ss_cold, because it
 works at a feedback factor near 0.14 into the 5 pF load. That error acts as a pole near the
@@ -204,11 +204,47 @@ parts, both taken 6.67 to 13.33 kHz at the held vout:
   held vout carries the sum_sh OTA's error of the end of phi2, and Cd samples vout from the
   holding sum_sh OTA in phi1. Errors of one instant are added in amplitude and the rest in power.
 
-For example, at tt the sampled outputs give 182 uV alone (132 uV through v1, 125 uV through
-v2 and c_freq, 11 uV from sum_sh), and all the OTA terms together give 248 uV.
+Each OTA is set up section by section in the configuration of its phase, with the section's own
+unit arrays for its feedback capacitor, the capacitors on its virtual ground and the capacitors
+it drives, and with the fixed loads that the section's netlist puts on those nodes (estimated
+wiring and the MIM loads). The arrays follow the corner's MIM value, and the deck measures the
+corner's unit on a 64-unit array for the kT/C part (99.97 fF at tt, 114.48 fF at ss_hot).
 
-The bias and vcm sources are not part of the estimate. The biquad OTAs use the mean unit counts of
-the six sections.
+The MIM loads on the outputs and on v2 are sized for this noise as well as for phase margin. A
+larger load narrows the band of the OTA noise that c_couple, c_freq and the summing capacitors
+sample, at the cost of settling time. The main sections (7.5 to 12.5 kHz) carry the larger loads
+because their weight makes their noise count, and the correctors keep what the phase margin
+needs.
+
+========  ===========  =======  ===================
+Section   Output load  v2 load  Settling at ss_cold
+========  ===========  =======  ===================
+6k67      2 pF         2 pF     226 ns
+7k50      1.5 pF       3 pF     348 ns
+9k17      3 pF         4 pF     335 ns
+10k83     3 pF         4 pF     337 ns
+12k50     3 pF         3 pF     327 ns
+13k33     1 pF         2 pF     340 ns
+========  ===========  =======  ===================
+
+The settling figure is the later OTA's, from the table under Settling.
+
+On 20cd015 (``signoff sim signoff/haclin.toml noise --corner C --schematic``):
+
+==========================  =========  =========
+Figure                      tt         ss_hot
+==========================  =========  =========
+kT/C                        200.5 uV   204.7 uV
+OTAs on virtual grounds     122.0 uV   126.5 uV
+sampled OTA outputs         125.0 uV   129.0 uV
+(through v1)                92.3 uV    95.0 uV
+(through v2 and c_freq)     83.6 uV    86.5 uV
+(from sum_sh)               10.9 uV    11.5 uV
+all OTA terms               185.2 uV   191.6 uV
+total (``noise_uv``)        273.0 uV   280.3 uV
+==========================  =========  =========
+
+The bias and vcm sources are not part of the estimate.
 
 Capacitors in place
 -------------------

@@ -155,8 +155,10 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
      - serious for the row
      - Added, as ``noise_sampled_uv``. It came to about 180 uV at tt, not the 30 uV first
        estimated, because OTA1 holds in phi2 with a light load and its broadband output noise
-       folds into the band. The noise row is now missed and stands in ``signoff/pending``.
-     - bench ``noise``
+       folds into the band. The bench now takes each section's own loads and the corner's
+       capacitors, and larger MIM loads on the main sections narrow that noise, to 273.0 uV
+       at tt and 280.3 uV at ss_hot on 20cd015 (doc/failures.rst).
+     - bench ``noise``; ``tests/test_noise.py``
    * - 17
      - At ff, 1.62 V and 85 C the OTA's gain at the top of the swing was 64.1 dB against 66 dB,
        with the folding sources at the edge of saturation.

@@ -189,6 +189,31 @@ resistor that holds each noise testbench's DC point added 32 nV/rtHz at 10 kHz t
 an OTA with a 2 pF feedback capacitor, so it is now noiseless. That alone moved the
 virtual-ground part from 151.1 to 145.6 uV at tt.
 
+The CI run on c7ec978 then read 323.7 uV at tt and 356.0 uV at ss_hot. We worked on it in four
+steps, each run with ``signoff sim signoff/haclin.toml noise --corner C --schematic``:
+
+#. The bench itself. It gave every section the mean unit counts of the six, hand-typed loads
+   that left out the sections' own MIM loads (2 pF on v2 in every section, 1 or 2 pF on the
+   output of four), and ideal 100 fF units at every corner. It now builds each OTA's
+   configuration section by section from the unit arrays, with the fixed loads copied from the
+   section's netlist, and takes kT/C with the corner's unit, measured in the same deck (114.48
+   fF at ss_hot, where the kit's caps are high). This gave 292.6 uV at tt and 300.2 uV at
+   ss_hot, still over the limit at ss_hot.
+#. Decoupling the four bias lines with 20 pF each (ideal capacitors, a trial only) moved the
+   OTA part from 212.3 to 210.4 uV at tt. The twenty OTAs of the deck already filter the
+   reference's noise with their gates, so this was dropped.
+#. Larger MIM loads on every output: 1 pF on the 7.5 kHz section's output, 2 pF on the 10.8
+   and 13.3 kHz ones, and 3 pF on every v2. This gave 287.6 uV at ss_hot, but the 13.3 kHz
+   section then took 375 ns to settle at ss_cold, too close to the 400 ns row once drawn.
+#. Loads where the noise weighs and the settling allows it. The main sections carry larger
+   loads (3 pF on the output and 4 pF on v2 in the 9.17 and 10.8 kHz sections, 3 and 3 pF in the
+   12.5 kHz one, 1.5 and 3 pF in the 7.5 kHz one), and the corrector sections keep what the phase
+   margin needs. On 20cd015 this gives 273.0 uV at tt and 280.3 uV at ss_hot, and the slowest
+   section settles in 348 ns at ss_cold with estimated wiring (doc/design.rst, Settling).
+
+The OTA itself was left alone. About half of its sampled noise comes from the folding sources and
+the mirror, whose gm could only fall by giving up the headroom that the swing rows need.
+
 Phase margin missed on the real section netlists
 ------------------------------------------------
 

@@ -80,3 +80,21 @@ def test_read_wrdata(tmp_path):
 def test_read_wrdata_bad_input(name):
     with pytest.raises(ValueError, match=name):
         measure.read_wrdata(CASES / name)
+
+
+def test_printed_values_are_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: deck\nGAIN_DB = 71.5\nunit_f = 1.0e-13,0.0\nother = x\n")
+    assert measure.read_printed(log, ["gain_db", "unit_f"]) == {"gain_db": 71.5, "unit_f": 1e-13}
+    with pytest.raises(ValueError, match="nothing printed for absent"):
+        measure.read_printed(log, ["gain_db", "absent"])
+    with pytest.raises(ValueError, match="not a number"):
+        measure.read_printed(log, ["other"])
+
+
+def test_a_value_printed_twice_fails_when_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("gain_db = 71.5\ngain_db = 70.0\n")
+    assert measure.read_printed(log, ["gain_db"]) == {"gain_db": 70.0}
+    with pytest.raises(ValueError, match="twice"):
+        measure.read_printed(log, ["gain_db"], once=True)

@@ -1,5 +1,6 @@
 """Measurements on simulated waveforms and responses."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -130,3 +131,36 @@ def read_wrdata(path):
     if names is not None and len(names) != width:
         raise ValueError(f"{path}: {len(names)} names for {width} columns")
     return names, data
+
+
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_printed(path, names, once=False):
+    """The numbers that a log printed as 'name = value' for the names asked, lower-cased.
+
+    With once, a name printed twice fails. A complex value printed as re,im gives its real part.
+    """
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+
+    wanted = set(names)
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match is None or match[1].lower() not in wanted:
+            continue
+        name = match[1].lower()
+        if once and name in found:
+            raise ValueError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(match[2].split(",")[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number ({match[2]!r})") from None
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: nothing printed for {', '.join(missing[:4])}" + (" ..." if len(missing) > 4 else ""))
+    return found

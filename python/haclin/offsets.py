@@ -2,7 +2,6 @@
 offset that its 13 OTA input offsets give through the state-space model."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,6 @@ import numpy as np
 
 from haclin import lerner, measure, netlist, statespace
 
-FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 OTAS = [f"ota{n}_{name}" for name in lerner.NAMES for n in (1, 2)] + ["sum"]
 # i(vdd) at the first point of the two runs; the mismatch of one seed moves it by about 1e-3
 SAME_DRAW = 1e-7
@@ -43,22 +41,7 @@ def dc_gains(design):
 
 
 def read_figures(path, names):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match[1].lower() in names:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise ValueError(f"{path}: {match[1]} is not a number ({match[2]!r})") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
+    return measure.read_printed(path, names)
 
 
 def same_draw(filter_data, twin_data):
