@@ -2,7 +2,6 @@
 """Output noise 6.67-13.33 kHz at the held vout: kT/C of every switched capacitor plus the
 OTAs' noise as sampled on their virtual grounds and outputs. An estimate from .noise and the
 state-space model, since ngspice has no periodic noise analysis."""
-import re
 import sys
 from pathlib import Path
 
@@ -121,12 +120,9 @@ print unit_f
 """
 
 
-def read_unit(log):
-    """The corner's unit capacitance, printed by the deck as unit_f = value."""
-    match = re.search(r"^unit_f\s*=\s*(\S+)", log, re.MULTILINE)
-    if match is None:
-        raise bench.BenchError("the noise deck printed no unit_f")
-    unit = float(match[1])
+def read_unit(path):
+    """The corner's unit capacitance, which the deck prints as unit_f."""
+    unit = measure.read_printed(path, ["unit_f"])["unit_f"]
     if not 50e-15 < unit < 200e-15:
         raise bench.BenchError(f"the corner's unit reads {unit * 1e15:.2f} fF, which no MIM corner gives")
     return unit
@@ -214,7 +210,7 @@ def main():
     design = netlist.design_from_netlists(bench.ROOT, rho=None)
     configs = loop_configs(design)
     bench.run_ngspice(corner, "noise", noise_deck(corner, configs))
-    unit = read_unit((corner.folder / "noise.log").read_text(errors="replace"))
+    unit = read_unit(corner.folder / "noise.log")
 
     band = statespace.NOISE_BAND
     f = np.linspace(*band, 201)
