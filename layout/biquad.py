@@ -4,6 +4,7 @@ import argparse
 import itertools
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -20,6 +21,7 @@ PLATES = {
     "c_damp": ("vg1", "v2"),
 }
 CELL = "biquad_7k50"
+NETLIST = Path(__file__).resolve().parent.parent / "spice" / f"{CELL}.spice"
 PORTS = ("in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "vbn vbp vcn vcp vdd vss").split()
 
@@ -259,16 +261,31 @@ def unit_cell(folder):
     return cell, plate, top
 
 
-def draw_mim(cell, x0, y0, side):
-    """One cap_mim_m3_1 of side x side um drawn directly (the generator stops at 30 um)."""
-    box(cell, M3, x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
-    box(cell, CAPM, x0, y0, x0 + side, y0 + side)
-    box(cell, M4, x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
-    count = int((side - 0.72 - 0.2) / 0.4) + 1
-    start = x0 + (side - (count - 1) * 0.4) / 2
-    for i in range(count):
-        for j in range(count):
-            square(cell, VIA3, start + 0.4 * i, y0 + (side - (count - 1) * 0.4) / 2 + 0.4 * j, 0.1)
+def loads(path=NETLIST):
+    """The section's own MIM loads from its netlist: {top net: (bottom net, w, l)}."""
+    found = {}
+    pattern = r"X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)"
+    for line in path.read_text().splitlines():
+        match = re.match(pattern, line)
+        if match:
+            top, bottom, w, l = match.groups()
+            found[top] = (bottom, float(w), float(l))
+    if set(found) != {"out", "v2"}:
+        raise SystemExit(f"{path} gives MIM loads on {sorted(found)}, the layout draws them on out and v2")
+    return found
+
+
+def draw_mim(cell, x0, y0, w, l):
+    """One cap_mim_m3_1 of w x l um drawn directly (the generator stops at 30 um)."""
+    box(cell, M3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    box(cell, CAPM, x0, y0, x0 + w, y0 + l)
+    box(cell, M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    columns, rows = (int((side - 0.72 - 0.2) / 0.4) + 1 for side in (w, l))
+    x_start = x0 + (w - (columns - 1) * 0.4) / 2
+    y_start = y0 + (l - (rows - 1) * 0.4) / 2
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, VIA3, x_start + 0.4 * i, y_start + 0.4 * j, 0.1)
 
 
 # Column of device rows
@@ -289,7 +306,7 @@ def place_column(rows, devices):
                 items.append((item, x - device.x0))
                 x += device.x1 - device.x0 + 0.6
         right = max(right, x)
-        height = max(item[1] + 0.4 + 2 * PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1 - devices[item[:4]].y0
+        height = max(item[2] + 0.4 + 2 * PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1 - devices[item[:4]].y0
                      for item, _ in items)
         up, down = [], []
         for item, _ in items:
@@ -309,7 +326,7 @@ def place_column(rows, devices):
         y -= ROW_GAP - (TRACK - WIRE) / 2
         top = y
         for item, x in items:
-            offset = top - (item[1] + 0.2 + PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1)
+            offset = top - (item[2] + 0.2 + PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1)
             placed.append((item, x, offset))
             for pin in row_pins(item, x, offset, devices):
                 stubs.append((pin, len(zones) - 1 if pin[4] == "up" else len(zones)))
@@ -326,8 +343,8 @@ def place_column(rows, devices):
 
 def row_pins(item, x, y, devices):
     if item[0] == "cap":
-        _, side, top_net, bottom_net = item
-        return [(top_net, x + side / 2, y + side - 0.4, M4, "up"), (bottom_net, x - 1.0, y + side - 0.5, M3, "up")]
+        _, w, l, top_net, bottom_net = item
+        return [(top_net, x + w / 2, y + l - 0.4, M4, "up"), (bottom_net, x - 1.0, y + l - 0.5, M3, "up")]
     kind, w, l, nf, strips, gates = item
     return devices[item[:4]].pins(x, y, strips, gates, "vdd" if kind.startswith("p") else "vss")
 
@@ -432,8 +449,10 @@ def free_y(wanted, taken, clearance=0.8):
 
 
 def build(folder):
-    rows = ota_rows(1, "vg1", "out") + switch_rows() + ota_rows(2, "vg2", "v2")[::-1] \
-        + [[("cap", 31.5, "v2", "vss")]]
+    # the output load above OTA1 and the v2 load below OTA2, each next to its own OTA
+    mims = {net: ("cap", w, l, net, bottom) for net, (bottom, w, l) in loads().items()}
+    rows = [[mims["out"]]] + ota_rows(1, "vg1", "out") + switch_rows() + ota_rows(2, "vg2", "v2")[::-1] \
+        + [[mims["v2"]]]
     specs = sorted({item[:4] for row in rows for item in row if item[0] != "cap"}, key=str)
     devices = generate(specs, folder)
     placed, stubs, zones, column_right, column_bottom = place_column(rows, devices)
@@ -496,8 +515,8 @@ def build(folder):
     # devices and their stubs
     for item, x0, y0 in placed:
         if item[0] == "cap":
-            draw_mim(draw, x0, y0, item[1])
-            box(draw, M3, x0 - 2.0, y0 + item[1] - 1.5, x0, y0 + item[1] + 0.2)
+            draw_mim(draw, x0, y0, item[1], item[2])
+            box(draw, M3, x0 - 2.0, y0 + item[2] - 1.5, x0, y0 + item[2] + 0.2)
         else:
             draw.add(gdstk.Reference(devices[item[:4]].cell, (x0, y0)))
             cell.use(devices[item[:4]].cell)
