@@ -39,6 +39,8 @@ LINE2 = 1.0         # met2 line pitch in the array channels
 UNIT_PITCH = 10.0   # array column pitch
 ROW_GAP = 0.7       # clearance between a row of devices and its tracks
 PLATE_CLEAR = 1.5   # met3 clearance to a MIM bottom plate that it does not belong to
+UNIT_VIAS = 2       # vias of a unit's top contact
+LOAD_VIAS = 8       # vias of a load's top contact
 
 MODELS = {"nl": "sky130_fd_pr__nfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8",
           "p": "sky130_fd_pr__pfet_01v8", "pl": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -245,20 +247,27 @@ def array_size(units):
     return size
 
 
-def unit_cell(folder):
-    script = ["load unit -silent", "box 0 0 0 0",
-              "magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 u w 6.92 l 6.92",
-              f"gds write {folder}/unit.gds", "quit -noprompt"]
-    (folder / "unit.tcl").write_text("\n".join(script) + "\n")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    with open(folder / "unit.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(folder / "unit.tcl")],
-                       stdout=log, stderr=subprocess.STDOUT, check=True, cwd=folder)
-    cell = [c for c in gdstk.read_gds(str(folder / "unit.gds")).cells if c.name.startswith("sky130_fd_pr__")][0]
-    plate = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == M3][0]
-    top = max((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == M4),
-              key=lambda r: r[1][0] - r[0][0])
-    return cell, plate, top
+def unit_cell():
+    """One 6.92 um cap_mim_m3_1 unit: its met3 bottom plate, with a tab on the right, and capm.
+
+    The top plate has no met4 of its own. Magic counts met4 over met3 as wiring even where capm
+    lies between them, about 5 fF a unit on a full met4 plate, so each unit is contacted only by
+    a small pad at the end of its stub (top_contact).
+    """
+    cell = gdstk.Cell("haclin_cap_unit")
+    capm = ((-4.19, -3.46), (2.73, 3.46))
+    plate = ((-4.39, -3.66), (4.39, 3.66))
+    box(cell, CAPM, *capm[0], *capm[1])
+    box(cell, M3, *plate[0], *plate[1])
+    return cell, plate, capm
+
+
+def top_contact(cell, x, y, vias):
+    """Met4 pad with a row of vias to capm, centred at (x, y), 0.3 um inside the capm edge."""
+    half = 0.2 * vias
+    box(cell, M4, x - half - 0.1, y - 0.2, x + half + 0.1, y + 0.2)
+    for k in range(vias):
+        square(cell, VIA3, x - half + 0.2 + 0.4 * k, y, 0.1)
 
 
 def loads(path=NETLIST):
@@ -276,16 +285,10 @@ def loads(path=NETLIST):
 
 
 def draw_mim(cell, x0, y0, w, l):
-    """One cap_mim_m3_1 of w x l um drawn directly (the generator stops at 30 um)."""
+    """One cap_mim_m3_1 of w x l um drawn directly, with its top contact at the middle of its top edge."""
     box(cell, M3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
     box(cell, CAPM, x0, y0, x0 + w, y0 + l)
-    box(cell, M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    columns, rows = (int((side - 0.72 - 0.2) / 0.4) + 1 for side in (w, l))
-    x_start = x0 + (w - (columns - 1) * 0.4) / 2
-    y_start = y0 + (l - (rows - 1) * 0.4) / 2
-    for i in range(columns):
-        for j in range(rows):
-            square(cell, VIA3, x_start + 0.4 * i, y_start + 0.4 * j, 0.1)
+    top_contact(cell, x0 + w / 2, y0 + l - 0.3, LOAD_VIAS)
 
 
 # Column of device rows
@@ -344,7 +347,7 @@ def place_column(rows, devices):
 def row_pins(item, x, y, devices):
     if item[0] == "cap":
         _, w, l, top_net, bottom_net = item
-        return [(top_net, x + w / 2, y + l - 0.4, M4, "up"), (bottom_net, x - 1.0, y + l - 0.5, M3, "up")]
+        return [(top_net, x + w / 2, y + l - 0.3, M4, "up"), (bottom_net, x - 1.0, y + l - 0.5, M3, "up")]
     kind, w, l, nf, strips, gates = item
     return devices[item[:4]].pins(x, y, strips, gates, "vdd" if kind.startswith("p") else "vss")
 
@@ -354,15 +357,18 @@ def row_pins(item, x, y, devices):
 ORDER = ["vg1", "vg2", "in_top", "cp_top", "fr_top", "out", "v2", "in_bot", "cp_bot", "fr_bot"]
 
 
-def shielded(nets):
-    """Lines of one channel zone, with a vss line between every two signal lines."""
+def shielded(nets, outer=False):
+    """Lines of one channel zone, with a vss line between every two signal lines, and at both
+    edges too where outer is set."""
     lines = []
     for net in sorted(nets - {"vss"}, key=ORDER.index):
-        lines += ["vss", net] if lines else [net]
+        lines += ["vss", net] if lines or outer else [net]
+    if outer and lines:
+        return lines + ["vss"]
     return lines if "vss" in lines or "vss" not in nets else lines + ["vss"]
 
 
-def plan_array(units, plate, top):
+def plan_array(units, plate, capm):
     """Units and channel lines of the array, with x from 0 at its left edge and y from 0 at its foot."""
     size = array_size(units)
     grid = assign(units, size)
@@ -374,8 +380,8 @@ def plan_array(units, plate, top):
             name = grid.get((column - half, row - half))
             nets[column, row] = PLATES[name] if name else ("vss", "vss")
     (px0, py0), (px1, py1) = plate
-    (tx0, ty0), (tx1, ty1) = top
-    top_x = (tx0 + tx1) / 2 - px0
+    (cx0, cy0), (cx1, cy1) = capm
+    top_x = (cx0 + cx1) / 2 - px0
     tab_x = px1 - 0.8 - px0
     units_at, lines, stubs = [], [], []
     line_y, zone = {}, {}
@@ -394,7 +400,9 @@ def plan_array(units, plate, top):
         side = "bottom" if channel % 2 == 0 else "top"
         plate_side = 0 if side == "top" else 1
         owner = top_channel if side == "top" else bottom_channel
-        zone[channel] = shielded({nets[c, r][plate_side] for c in range(count) for r in rows if owner(r) == channel})
+        # top-plate lines are shielded from the bottom plates of both rows beside them as well
+        zone[channel] = shielded({nets[c, r][plate_side] for c in range(count) for r in rows if owner(r) == channel},
+                                 outer=side == "top")
         # met3 must keep 1.2 um from a bottom plate and 1.34 um from capm
         y += PLATE_CLEAR
         for k, net in enumerate(zone[channel]):
@@ -410,7 +418,7 @@ def plan_array(units, plate, top):
             top_net, bottom_net = nets[c, row]
             units_at.append((origin, grid.get((c - half, row - half))))
             stubs.append(("top", c * UNIT_PITCH + top_x + (-1.5 if up else 1.5),
-                          y + (ty1 - py0 - 0.2 if up else ty0 - py0 + 0.2), ("top", top_channel(row), top_net)))
+                          y + (cy1 - py0 - 0.3 if up else cy0 - py0 + 0.3), ("top", top_channel(row), top_net)))
             stubs.append(("bottom", c * UNIT_PITCH + tab_x - (0 if up else 2.0),
                           y + (0.2 if up else py1 - py0 - 0.2), ("bottom", bottom_channel(row), bottom_net)))
         y += py1 - py0
@@ -456,8 +464,8 @@ def build(folder):
     specs = sorted({item[:4] for row in rows for item in row if item[0] != "cap"}, key=str)
     devices = generate(specs, folder)
     placed, stubs, zones, column_right, column_bottom = place_column(rows, devices)
-    unit, plate, top = unit_cell(folder)
-    units_at, lines, array_stubs, array_width, array_height, grid, size = plan_array(UNITS, plate, top)
+    unit, plate, capm = unit_cell()
+    units_at, lines, array_stubs, array_width, array_height, grid, size = plan_array(UNITS, plate, capm)
     array_y = snap(column_bottom / 2 - array_height / 2)
     lines = [(net, y + array_y, layer, x_max) for net, y, layer, x_max in lines]
 
@@ -503,11 +511,17 @@ def build(folder):
     for net in array_nets:
         ys = [y for n, y, _, _ in lines if n == net] + ([jumper[net]] if net in jumper else [])
         array_spans[net] = (min(ys), max(ys))
-    columns, width = pack(array_spans)
+
+    # The array's trunks run the whole height of the array, so a top-plate trunk beside its own
+    # bottom-plate trunk would add to that capacitor alone. Bottom-plate trunks go on the left,
+    # then vss, then the top-plate trunks next to the array.
+    tops = {top for top, _ in PLATES.values()}
+    order = sorted(array_nets - tops - {"vss"}, key=ORDER.index) + ["vss"] \
+        + sorted(array_nets & tops, key=ORDER.index)
     x += 1.0
-    for net, k in columns.items():
+    for k, net in enumerate(order):
         array_trunk_x[net] = x + k * WIDE + WIRE / 2
-    array_x = x + width * WIDE + 2.0
+    array_x = x + len(order) * WIDE + 2.0
 
     cell = Layout(CELL)
     draw = cell.top
@@ -564,6 +578,7 @@ def build(folder):
     for kind, x0, y0, line, net in array_stubs:
         x0, y0, line = x0 + array_x, y0 + array_y, line + array_y
         if kind == "top":
+            top_contact(draw, x0, y0, UNIT_VIAS)
             box(draw, M4, x0 - WIRE / 2, y0, x0 + WIRE / 2, line)
             via3(draw, x0, line)
         else:
