@@ -394,8 +394,8 @@ Layout
 
 One section, ``biquad_7k50``, is drawn by ``layout/biquad.py`` (``make layout`` writes
 ``build/gds/biquad_7k50.gds``, ``make layout-plot`` redraws ``doc/plots/layout.png``). The script
-calls Magic's device generators for every transistor, each with its own guard ring, and places
-and wires everything itself with gdstk. There is no router.
+calls Magic's device generators for every transistor, each with its own guard ring, draws the MIM
+capacitors itself, and places and wires everything with gdstk. There is no router.
 
 .. image:: plots/layout.png
 
@@ -404,21 +404,45 @@ Floorplan
 
 The transistors sit in a column of rows on the left: OTA1 (folding sources, pmos cascodes, nmos
 cascodes and clamps, mirror, input pair and tail), the near-vcm switches, the ground-side switches
-and the transmission-gate nfets, the transmission-gate pfets, then OTA2 in the opposite order and
-the 2 pF load on v2 at the foot. Every source and drain is taken up on met2 to a met3 track above
+and the transmission-gate nfets, the transmission-gate pfets, then OTA2 in the opposite order. The
+section's two MIM loads close the column, the 1.5 pF load on out above OTA1 and the 3 pF load on
+v2 below OTA2, so that each sits next to the OTA that drives it. The script takes their sizes from
+the ``XCload_out`` and ``XCload_v2`` lines of ``spice/biquad_7k50.spice`` and stops if that file
+puts its loads on other nets. Every source and drain is taken up on met2 to a met3 track above
 its row, and every gate down to a track below it. The gap between two rows holds the upper row's
 gate tracks and the lower row's strip tracks with a vss track between them, so clock tracks never
 run beside a virtual-ground track. Vertical met4 trunks right of the column join the rows. The
 clock trunks are packed next to the devices and the capacitor nets next to the array, on a 2 um
 pitch.
 
-The capacitor array is on the right. Each unit is a 6.92 um cap_mim_m3_1 from the generator,
-with its met3 bottom plate on the driven side and its top plate towards the virtual ground.
-Horizontal channels between the unit rows carry the lines: top-plate lines on met3 and
-bottom-plate lines on met2, with a vss line between every two signal lines. Even rows take their
-top plates up and odd rows down (and the other way for the bottom plates), so each channel
-serves the rows on both its sides. The lines end on met4 trunks left of the array, and one met3
-jumper for each net joins those trunks to the column's at a height that no track or line uses.
+The capacitor array is on the right. Each unit is a 6.92 um cap_mim_m3_1, with its met3 bottom
+plate on the driven side and its top plate towards the virtual ground. Horizontal channels
+between the unit rows carry the lines: top-plate lines on met3 and bottom-plate lines on met2,
+with a vss line between every two signal lines. Even rows take their top plates up and odd rows
+down (and the other way for the bottom plates), so each channel serves the rows on both its
+sides. The lines end on met4 trunks left of the array, and one met3 jumper for each net joins
+those trunks to the column's at a height that no track or line uses.
+
+Wiring between the plates
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Any wiring capacitance between a capacitor's two plate nets adds to that capacitor, so the ratios
+hold only if every capacitor gains the same share for each of its units. The array is drawn for
+that in three ways:
+
+- A top plate has no met4 plate over it. Magic counts met4 over met3 as wiring even where capm
+  lies between them, and the generator's full met4 plate gave about 5.4 fF between the plates of
+  every unit. Each unit is contacted by a 1.0 x 0.4 um met4 pad with two vias at the end of its
+  stub, and each load by a pad with eight vias at the middle of its top edge. The sign-off
+  extracts no resistance, so the spreading resistance of capm from the pad is not in its figures.
+- Every top-plate channel has a vss line at both edges, so no top-plate line runs beside the
+  bottom plates of the rows on either side.
+- The trunks left of the array run its whole height. The bottom-plate trunks come first, then
+  vss, then the top-plate trunks next to the array, so no capacitor has its two trunks side by
+  side.
+
+What remains is about 0.24 fF a unit, mostly each unit's own stub and pad over its bottom
+plate, and every capacitor reads 0.23 to 0.28% above its units at tt (below).
 
 Capacitor array
 ~~~~~~~~~~~~~~~
@@ -467,45 +491,81 @@ widths add up exactly to the schematic's widths.
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/haclin_biquad.toml`` on commit d91e64c passed on every check (lock, drc
-with the KLayout deck and Magic's full rules, lvs, pex, spec and the planted fault). It reported
-an area (``biquad_7k50.area_um2``) of 72,048 um2, 3,903 fF of extracted wiring capacitance, and
-the following settling on the extracted netlist (``settle.settle_ns``, the slower of the two
-OTAs, no mismatch):
+``signoff run signoff/haclin_biquad.toml -j 2`` on commit ef57e96 passed on every check (lock,
+drc with the KLayout deck and Magic's full rules, lvs, pex, spec and the planted fault). It
+reported an area (``biquad_7k50.area_um2``) of 79,998 um2, 2,955 fF of extracted wiring
+capacitance, and the following settling on the extracted netlist (``settle.settle_ns``, the
+slower of the two OTAs, no mismatch):
 
 ==========  ==========  ==========  ==========
 tt          ss_hot      ss_cold     ff_cold
 ==========  ==========  ==========  ==========
-258.9 ns    341.1 ns    351.0 ns    192.4 ns
+285.9 ns    378.0 ns    380.8 ns    209.0 ns
 ==========  ==========  ==========  ==========
 
 The limit is 400 ns. ``signoff sim signoff/haclin.toml settle --corner tt --samples 0``, where
-the drawn section is a listed cell of the whole-filter configuration, gave the same 258.9 ns.
-The planted fault ``layout_couple_to_freq`` moves one c_couple unit onto the c_freq lines, and lvs
-fails on it.
+the drawn section is a listed cell of the whole-filter configuration, gave the same 285.9 ns on
+that commit. With full met4 top plates on the units and loads and the earlier array wiring
+(commit 787755e), the same sign-off run passed at 399.6 ns at ss_cold. The planted fault
+``layout_couple_to_freq`` moves one c_couple unit onto the c_freq lines, and lvs fails on it.
 
 The section's phi1b and phi2b have no device inside. They are drawn as short labelled met4
 stubs, and LVS accepts them as ports with nothing on them.
 
-The extracted wiring capacitance of the main nets (``signoff extract`` on the same commit), against
-the estimates that the schematics of the undrawn sections carry:
+The extracted wiring capacitance of the main nets (``signoff extract signoff/haclin_biquad.toml``
+on commit ef57e96), against the estimates that the schematics of the undrawn sections carry:
 
-=====  ===========================================  =================================
-Net    Extracted, to every other net                 Estimate of the schematics
-=====  ===========================================  =================================
-vg1    860 fF (413 out, 243 vss, 144 v2, 24 vg2)     15 fF wire and 0.2 fF a top plate
-vg2    685 fF (376 v2, 226 vss, 24 vg1, 23 out)      15 fF wire and 0.2 fF a top plate
-out    856 fF (413 vg1, 304 vss, 61 v2, 23 vg2)      40 fF wire and 2 fF a bottom plate
-v2     1104 fF (460 vss, 376 vg2, 144 vg1, 61 out)   20 fF wire and 2 fF a bottom plate
-=====  ===========================================  =================================
+===  ===============================================  ==================================
+Net  Extracted, to every other net                    Estimate of the schematics
+===  ===============================================  ==================================
+vg1  343 fF (262 vss, 23 vg2, 19 out, 9 OTA1 tail)    15 fF wire and 0.2 fF a top plate
+vg2  301 fF (215 vss, 23 vg1, 19 v2, 10 vcm)          15 fF wire and 0.2 fF a top plate
+out  466 fF (331 vss, 60 v2, 19 vg1, 10 OTA1 fold_n)  40 fF wire and 2 fF a bottom plate
+v2   530 fF (387 vss, 60 out, 19 vg2, 14 fr_bot)      20 fF wire and 2 fF a bottom plate
+===  ===============================================  ==================================
 
-About 5.4 fF of every unit appears as wiring capacitance from its top plate to its bottom
-plate (27 fF between cp_top and cp_bot for the 5 units of c_couple), close to the generator's
-perimeter figure of 0.19 fF/um along the unit's 27.7 um edge. That is the same share of every unit, so it does not move the ratios,
-but it adds to vg1 against out, vg2 against v2 and vg1 against v2. The rest is mostly the
-channel lines against the substrate and the vss lines. The plate estimate holds (Magic's met3
-figures give about 2.1 fF a bottom plate against the substrate), but the wire estimates are low
-by more than ten times, because each large net has well over a millimetre of channel line.
+Most of it is the channel lines and trunks against the vss lines and the substrate. The plate
+estimate holds (Magic's met3 figures give about 2.1 fF a bottom plate against the substrate),
+but the wire estimates are low by more than ten times, because each large net has well over a
+millimetre of channel line.
+
+Extracted capacitors
+~~~~~~~~~~~~~~~~~~~~
+
+The ``sections`` bench reads every capacitor as the current into one plate with only the other
+plate moving, so wiring between the two plate nets counts. The extracted section
+(``signoff sim signoff/haclin.toml sections --corner CORNER --samples 0`` on commit ef57e96)
+against its schematic (the same with ``--schematic``), in fF at tt, with the extra share at the
+other corners:
+
+=========  =====  =========  =========  =====  ===============  =======
+Capacitor  Units  Schematic  Extracted  Extra  ss_hot, ss_cold  ff_cold
+=========  =====  =========  =========  =====  ===============  =======
+c_int1     80     7997.6     8016.3     0.23%  0.20%            0.27%
+c_int2     75     7497.8     7516.8     0.25%  0.22%            0.29%
+c_in       2      199.9      200.5      0.28%  0.24%            0.32%
+c_couple   5      499.8      501.1      0.24%  0.21%            0.28%
+c_freq     9      899.7      901.9      0.25%  0.22%            0.28%
+c_damp     23     2299.3     2304.9     0.24%  0.21%            0.28%
+=========  =====  =========  =========  =====  ===============  =======
+
+The wiring is the same at every corner, so its share follows the corner's unit (114.5 fF at both
+ss corners, 86.6 fF at ff_cold). The section's pole and residue from the same runs at tt:
+
+======================  =========  =========
+Figure                  Schematic  Extracted
+======================  =========  =========
+angle (deg)             4.955992   4.956040
+radius                  0.9903628  0.9903627
+residue                 0.0287253  0.0287383
+least group delay (us)  264.177    264.134
+``unit_errors``         0          0
+======================  =========  =========
+
+At ss_hot, ss_cold and ff_cold the extracted angle is within 0.00006 deg of the schematic's and
+the least delay within 0.05 us. With mismatch (``--samples 8 -j 2`` at each of the four corners
+on the same commit), ``unit_errors`` was 0 in all 32 samples and the least delay ranged from
+263.34 us (ff_cold, sample 6) to 264.32 us.
 
 Crossings
 ---------

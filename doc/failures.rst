@@ -269,3 +269,17 @@ the least delay of the state-space model falls from 264.2 to 261.0 us at tt, and
 one of 32 mismatch samples. This is not mended yet. The array's lines must be balanced so that
 every capacitor gains the same share, or the difference taken into the unit counts.
 
+
+Small top-plate contacts alone moved the pole further
+-----------------------------------------------------
+
+The 5.4 fF between the plates of every unit came from the generator's full met4 top plate,
+because Magic counts met4 over met3 as wiring even where capm lies between them. Contacting each
+unit by a small met4 pad cut that to about 0.3 fF a unit, and ``unit_errors`` read 0 at tt. The
+uneven part stayed, though. The top-plate and bottom-plate trunks of c_in, c_freq and c_couple
+ran side by side on the 2 um pitch left of the array, for up to 170 um, and the lines at the
+edges of the top-plate channels ran 1.5 um from the bottom plates of the rows beside them. c_freq
+then read 0.96% high against 0.40% for c_int1, the angle moved to 4.975 deg (4.956 on the
+schematic) and the least delay at tt fell to 260.7 us. The array's trunks are now ordered by
+plate with vss between the two groups, and every top-plate channel has a vss line at both
+edges. Every capacitor then reads 0.23 to 0.28% high at tt and the angle is 4.956 deg.
