@@ -265,7 +265,7 @@ its sides, halved the channel lines and gave 398.8 ns. The present deck measures
 351.0 ns at ss_cold on the same layout.
 
 OTA gain short at the top of the swing at ff, 1.62 V, 85 C
----------------------------------------------------------
+----------------------------------------------------------
 
 The OTA read 64.1 dB with its output at vcm + 0.45 V at ff, 1.62 V and 85 C with passives low,
 against 66 dB. The constant-gm bias gives the most current there, and the 68/1.5 um folding
@@ -291,8 +291,8 @@ its units (c_int1 8410 fF for 80 units, c_in 217 fF for 2). Magic puts about 5.4
 between the plates of every unit, and the channel lines add more to the small c_in and to
 c_damp. The shares differ, so the pole angle moves by 0.29% (4.970 against 4.956 deg at tt) and
 the least delay of the state-space model falls from 264.2 to 261.0 us at tt, and to 259.8 us in
-one of 32 mismatch samples. This is not mended yet. The array's lines must be balanced so that
-every capacitor gains the same share, or the difference taken into the unit counts.
+one of 32 mismatch samples. The array's wiring was then reworked (next entry), and on ef57e96
+every capacitor reads 0.23 to 0.28% high at tt with no unit read back wrong.
 
 
 Small top-plate contacts alone moved the pole further
