@@ -392,18 +392,16 @@ taken against the netlists' units with ideal OTAs:
   section.
 
 Each measured input is read from the run folder given with ``--run`` (the figures that its benches
-printed and its ``values.csv``), and the budget stops if one is missing. An input can instead be
+printed and the netlist of its nominal ``sections`` run), and the budget stops if one is missing. An input can instead be
 given on the command line, and the budget then prints that it was given by hand. Every part is
 then taken at its full size on the worse side, added up and in quadrature.
 
-Run: ``python -m haclin.budget --run build/signoff/sections_all --residue-ota1-ppm 500
---residue-ota2-ppm 500 --residue-sum-ppm 500 --parasitics-ff
-c_int1=2,c_int2=2,c_damp=2,c_in=0.5,c_couple=0.5,c_freq=0.5`` on commit 669f953, with the sections
-run above. The settle bench does not print residues yet, so 500 ppm (0.05%, the settling row's
-bound at 400 ns, far more than is left at the end of an 880 ns phase) was given by hand for all
-three OTAs. No section is drawn yet, so the parasitics were given by hand as a guess: 2 fF between
-the plate nets of the integrating and damping capacitors and 0.5 fF on the switched ones. The OTA
-gain is 76.47 dB (ss_hot, sample 4).
+Run: ``python -m haclin.budget --run build/signoff/haclin`` on the sign-off run of the CI run
+on d90fb89 (README, Results), with every input from that run. The OTA gain is 77.21 dB (ss_hot,
+sample 2). The residues are the greatest of the four corners, 56 ppm for OTA1 and 126 ppm for
+OTA2 (ff_cold) and 0.80% for sum_sh (ss_cold). The parasitics are those of the extracted 7.5 kHz
+section at tt (c_int1 +18.7 fF, c_int2 +19.1 fF, c_in +0.56 fF, c_couple +1.21 fF, c_freq +2.21
+fF, c_damp +5.63 fF), each added to the same capacitor of every section.
 
 ===========  ==========  ===============  ================  ============
 Part         Ripple      Least delay      Greatest delay    Stopband
@@ -412,19 +410,27 @@ Part         Ripple      Least delay      Greatest delay    Stopband
 reference    1.081       263.077          334.772           47.789
 rounding     +0.092      +1.003           +0.374            +2.317
 mismatch     +0.049      -1.353           +0.811            -1.332
-OTA gain     -0.008      +0.152           -0.236            -0.016
-settling     -0.011      +0.109           +0.038            +0.004
-parasitics   +0.024      +0.306           +0.382            +0.467
-adverse sum  1.265       260.155          336.613           43.653
-quadrature   1.189       261.356          335.772           45.077
+OTA gain     -0.008      +0.139           -0.217            -0.015
+settling     -0.002      +0.035           +0.023            +0.000
+parasitics   +0.000      +0.805           +0.642            +0.114
+adverse sum  1.232       259.743          336.838           44.012
+quadrature   1.185       261.206          335.893           45.115
 limit        2 at most   260 at least     340 at most       36 at least
 ===========  ==========  ===============  ================  ============
 
 The rounding misses the design targets of the plan (angle 0.051% against 0.02%, radius 6.8e-5
-against 3e-5, residue 0.72% against 0.3%), yet its own shift of the delay is small and mostly in
-our favour. With every part added on the worse side the delay window is 260.16 to 336.61 us, so it
-still holds, with 0.16 us to spare at the low end. In quadrature it is 261.36 to 335.77 us. The
-low end is set by mismatch (1.35 us at three sigma) and by the rounding taken against us (1.00 us).
+against 3e-5, residue 0.72% against 0.3%). Its own shift of the least delay is +1.0 us, in our
+favour, and so is that of the parasitics (+0.8 us), but the adverse sum takes every part at its
+full size on the worse side. That gives 259.74 us, 0.26 us under the limit, while the quadrature
+sum gives 261.21 us. The low end is set by mismatch (1.35 us at three sigma), then by the
+rounding and the parasitics counted against us. The capacitors measured in place give a least
+delay of 263.34 us over the 32 mismatch samples of the same run (``sections``), which is the
+figure that the model of the next stage takes. The plan's rounding targets therefore stay
+restated in ``signoff/pending``.
+
+The budget reads the drawn section's form from the netlist of the nominal ``sections`` run,
+because signoff's ``values.csv`` marks every row of a models configuration as schematic.
+
 Layout
 ------
 

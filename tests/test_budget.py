@@ -125,9 +125,18 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_schematic_run_needs_parasitics_by_hand(tmp_path):
     run = copy_run(tmp_path)
-    values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("extracted", "schematic"))
+    cells = run / "spec" / "sections" / "tt" / "cells.spice"
+    cells.write_text(
+        ".subckt biquad_7k50 in out vcm vdd vss\nXc_int1_64 vg1 out vss cu64\nXc_int1_16 vg1 out vss cu16\n"
+        ".ends biquad_7k50\n")
     with pytest.raises(SystemExit, match="give --parasitics-ff"):
+        budget.main(["--run", str(run), "--root", str(ROOT), "--draws", "5"])
+
+
+def test_run_without_the_drawn_section_fails(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "spec" / "sections" / "tt" / "cells.spice").write_text(".subckt ota inp inn out\n.ends ota\n")
+    with pytest.raises(SystemExit, match="defines no biquad_7k50"):
         budget.main(["--run", str(run), "--root", str(ROOT), "--draws", "5"])
 
 

@@ -1,7 +1,6 @@
 """Error budget of the response: ripple, group delay and stopband split among their causes."""
 
 import argparse
-import csv
 import re
 import sys
 from dataclasses import dataclass, replace
@@ -166,17 +165,35 @@ def run_figures(folder):
     return found
 
 
-def netlist_kinds(folder):
-    """Netlist (schematic or extracted) of each row in the run's values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
+def drawn_netlist(folder, where="tt"):
+    """Whether the sections run at the nominal point simulated the drawn section extracted.
+
+    signoff's values.csv marks every row of a models configuration as schematic, so the run's
+    own netlist decides: the schematic builds the section from cu<N> arrays, and the extracted
+    netlist holds the kit's MIM devices themselves.
+    """
+    path = Path(folder) / "spec" / "sections" / where / "cells.spice"
     try:
-        with path.open() as handle:
-            rows = list(csv.DictReader(handle))
+        lines = path.read_text(errors="replace").splitlines()
     except OSError as error:
         raise BudgetError(f"cannot read {path}: {error}") from None
-    if rows and not {"row", "where", "netlist"} <= set(rows[0]):
-        raise BudgetError(f"{path}: not a signoff values table")
-    return {(row["row"], row["where"]): row["netlist"] for row in rows}
+    name = f"biquad_{DRAWN_SECTION}"
+    body, inside = [], False
+    for line in lines:
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append(fields)
+    if not body:
+        raise BudgetError(f"{path} defines no {name}")
+    arrays = any(fields and fields[-1].startswith("cu") and fields[-1][2:].isdigit() for fields in body)
+    mims = any("sky130_fd_pr__cap_mim_m3_1" in fields for fields in body)
+    if arrays == mims:
+        raise BudgetError(f"{path}: {name} is neither the schematic nor an extracted netlist")
+    return "extracted" if mims else "schematic"
 
 
 def values(found, figure):
@@ -262,12 +279,9 @@ def inputs(args, design):
         parasitics = parse_parasitics(args.parasitics_ff)
         sources["parasitics"] = f"{args.parasitics_ff} fF, given by hand"
     else:
-        kinds = {kind for (row, _), kind in netlist_kinds(args.run).items() if row.startswith("section_")}
-        if not kinds:
-            raise BudgetError("the run has no sections rows, so no drawn section to read")
-        if kinds != {"extracted"}:
-            raise BudgetError(f"the sections rows of the run are on the {', '.join(sorted(kinds))} netlist, "
-                              "not the extracted section; give --parasitics-ff by hand")
+        if drawn_netlist(args.run) != "extracted":
+            raise BudgetError(f"the sections run simulated biquad_{DRAWN_SECTION} as its schematic, "
+                              "not extracted; give --parasitics-ff by hand")
         sections, _ = netlist.read_design_units(args.root)
         parasitics = drawn_parasitics(found, sections[DRAWN_SECTION])
         sources["parasitics"] = "extracted biquad_" + DRAWN_SECTION + ", " + ", ".join(
