@@ -614,8 +614,7 @@ Crossings
 
 ``make crossings`` runs the short benches at six crossings of the specification's ranges that the
 four sign-off corners miss (``benches/crossings.toml``). The run below was made outside CI on the
-tree of commit c7ec978. ``ota_loop`` and the settling row were run with the drawn section extracted; the other benches,
-and the two filter runs, with the 7.5 kHz section as its schematic (no wiring loads).
+tree of commit ef7396a, with the drawn section extracted in every bench that uses it.
 
 ===========================  =========  =========  =========  =========  =========  =========
 Figure                       ff 1.62 V  ff 1.98 V  ss 1.62 V  ff 1.98 V  sf 1.8 V   fs 1.8 V
@@ -623,19 +622,19 @@ Figure                       ff 1.62 V  ff 1.98 V  ss 1.62 V  ff 1.98 V  sf 1.8 
                                                    low        high
 ===========================  =========  =========  =========  =========  =========  =========
 OTA gain, top of swing (dB)  66.55      76.58      75.17      79.23      74.77      77.14
-phase margin, worst (deg)    63.86      67.50      56.15      67.85      63.18      65.63
+phase margin, worst (deg)    67.54      71.12      59.92      71.63      69.38      66.99
 phase gap, least (ns)        14.2       10.0       15.8       7.7        12.0       11.1
-settling, drawn (ns)         220.9      259.7      214.4      322.9      275.2      245.0
+settling, drawn (ns)         243.9      288.3      226.8      359.5      304.2      270.5
 bias start-up (us)           3.49       3.49       4.91       5.16       4.45       4.24
 switch tau, worst (ns)       5.17       2.67       9.52       1.81       3.03       4.45
-sum_sh residue (ppm)         230        1341       705        5019       3506       1490
+sum_sh residue (ppm)         230        1340       701        5012       3502       1488
 sum_taps weight spread (%)   0.0007     0.0001     0.0007     0.0001     0.0008     0.0001
 ===========================  =========  =========  =========  =========  =========  =========
 
-Every sum_taps run found every sign and sample right. With the 7.5 kHz schematic, ``ota_loop``
-read 44.2 deg at ss, 1.62 V, -40 C with passives low on OTA1 of that section in phi2, whose
-output then carries no wiring. Extracted, the worst loop there is OTA2 of the 12.5 kHz section at
-56.2 deg. The gain at the top of the swing at ff, 1.62 V, 85 C is kept as our own row
-``ota_gain_swing_high_fast_hot``. The whole filter, fitted on held samples, read -0.469 dB
-(1.355 mW) at ff, 1.62 V, 85 C with passives low, and -0.416 dB at ss, 1.62 V, -40 C with passives
-low.
+Every sum_taps run found every sign and sample right. The worst loop is OTA2 of the 6.67 kHz
+section in phi2 at every crossing, and it is lowest at ss, 1.62 V, -40 C with passives low
+(59.9 deg). The slowest settling is at ff, 1.98 V, -40 C with passives high (359.5 ns), where the
+high resistors give the least bias current. The gain at the top of the swing at ff, 1.62 V, 85 C
+is kept as our own row ``ota_gain_swing_high_fast_hot``. The whole filter, fitted on held
+samples, read -0.472 dB (1.363 mW) at ff, 1.62 V, 85 C with passives low, and -0.420 dB at ss,
+1.62 V, -40 C with passives low.

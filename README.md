@@ -22,38 +22,42 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit c7ec978 (exit 0), which ran
-`signoff run` on both configurations: `signoff/haclin.toml` ended SIGNOFF OPEN with every failing
-item on `signoff/pending`, and `signoff/haclin_biquad.toml` ended SIGNOFF PASS. The 7.5 kHz section
+Every figure below comes from `.ci/run` in a fresh clone of commit d90fb89 (exit 0, 21.5 minutes,
+with `../shared` beside the clone so that the lock was compared), which ran `signoff run` on both
+configurations: `signoff/haclin.toml` ended SIGNOFF OPEN with only the model rows open, all on
+`signoff/pending`, and `signoff/haclin_biquad.toml` ended SIGNOFF PASS. The 7.5 kHz section
 (`biquad_7k50`) is drawn by `layout/biquad.py` and simulated extracted (Magic, C only) in every
 bench that uses it; the other five sections, sum_sh, phase_gen and bias_ref are schematics with
-junction areas and estimated wire and plate loads. The real-number model is not built, so the
-rows that the specification judges on the model are open.
+junction areas and estimated wire and plate loads. signoff labels the rows of `haclin.toml`
+"on the schematic", as that file is of kind models, but its runs netlist the drawn section
+extracted. After that run only the error budget's reading of a run (`python/haclin/budget.py`
+and its test) and the docs changed.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
-| Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.676 | | | worst -0.749 (ff_cold), best -0.601 | transistors, drawn section extracted, `filter` |
+| Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.432 | -0.422 | -0.388 | -0.459 | transistors, drawn section extracted, `filter` |
 | Supply power (mW) | 1.4 or less at tt | 1.209 | | | | same, `filter` |
-| Output offset, untrimmed (mV) | reported | -12.25 | | | -22.2 to -6.8 over the corners | same, `filter` |
-| OTA settling to 0.05% from the phi1 edge (ns) | 400 or less | | | 351.1 (worst) | 192.4 (least) | extracted section, `settle` (both configurations) |
-| OTA phase margin, worst of 26 loops (deg) | 55 or more | | 66.8 (greatest) | | 61.7 (worst) | real netlists, drawn section extracted, `ota_loop` |
-| Bias start-up (us) | 50 or less | | | 6.3 (worst) | 3.9 (least) | schematic, `bias_start` |
-| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot | 323.7 | 356.0 | | | estimate from `.noise` and kT/C, now with the sampled OTA output noise: **missed**, pending |
-| Drawn section DRC, LVS, area | zero errors, matched | pass, pass, 72,048 um2 | | | | `signoff/haclin_biquad.toml` |
+| Output offset, untrimmed (mV) | reported | -12.06 | -8.74 | -6.59 | -21.99 | same, `filter` |
+| OTA settling to 0.05% from the phi1 edge (ns) | 400 or less | 285.9 | 378.0 | 380.8 | 209.0 | extracted section, `settle` (both configurations) |
+| OTA phase margin, worst of 26 loops (deg) | 55 or more | 68.2 | 70.4 | 66.0 | 65.6 | real netlists, drawn section extracted, `ota_loop` |
+| Bias start-up (us) | 50 or less | 4.16 | 4.68 | 6.31 | 3.89 | schematic, `bias_start` |
+| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot | 273.0 | 280.3 | | | estimate from `.noise` and kT/C on the schematic, `noise` |
+| Drawn section DRC, LVS, area | zero errors, matched | pass, pass, 79,998 um2 | | | | `signoff/haclin_biquad.toml` |
 | Passband ripple, group delay, stopband, model agreement | 2 dB, 260 to 340 us, 36 dB, 0.5 dB | open | open | open | open | model, not built yet |
 
-Our own rows hold at every corner in the same run, except two on the drawn section. The
-`sections` bench measures every capacitor in place under 8 mismatch samples a corner: the
-state-space model of those capacitors gives a ripple of 1.14 to 1.23 dB, a greatest delay of
-334.2 to 335.0 us and a stopband of 41.2 to 43.2 dB, but its least delay reached 259.79 us in one
-of 32 samples (ff_cold), and 3 to 4 capacitors of the drawn section read back one or more units
-high, because the extracted array adds 5 to 8.5% to each capacitor unevenly. Both stand in
-`signoff/pending`. The OTA keeps 66.5 dB at the top of the swing at ff, 1.62 V and 85 C, the
-sum_sh weights agree to 0.003% at a tenfold tighter tolerance, the residues left at the end of a
-phase are at most 116 ppm (biquad OTAs) and 0.8% (sum_sh, budgeted at 2%), and the planted faults
-(start-up kick gate, high corrector on the wrong phase, one c_couple unit wired to c_freq) are all
-caught. The noise and mismatch details, the crossings of the supply, temperature and process
-ranges (`make crossings`), the error budget and the layout are in `doc/design.rst`.
+Our own rows hold at every corner in the same run. The `sections` bench measures every capacitor
+in place under 8 mismatch samples a corner, the drawn section's from its extracted netlist: every
+capacitor reads back its unit count in all 32 samples, and the state-space model of those
+capacitors gives a ripple of 1.14 to 1.19 dB, a least delay of 263.34 us (ff_cold, sample 6), a
+greatest delay of 334.5 to 335.3 us and a stopband of 49.7 to 50.5 dB. The OTA keeps 66.5 dB at
+the top of the swing at ff, 1.62 V and 85 C, the sum_sh weights agree to 0.003% at a tenfold
+tighter tolerance, the residues left at the end of a phase are at most 126 ppm (biquad OTAs) and
+0.8% (sum_sh, budgeted at 2%), and the planted faults (start-up kick gate, high corrector on the
+wrong phase, one c_couple unit wired to c_freq) are all caught. The error budget made from the
+same run (`python -m haclin.budget --run build/signoff/haclin`) gives a least delay of 261.21 us
+in quadrature and 259.74 us with every part taken against us. The noise and mismatch details,
+the crossings of the supply, temperature and process ranges (`make crossings`), the error budget
+and the layout are in `doc/design.rst`.
 
 ![response of the netlists' units](doc/plots/response.png)
 
