@@ -32,7 +32,7 @@ junction areas and estimated wire and plate loads. signoff labels the rows of `h
 "on the schematic", as that file is of kind models, but its runs netlist the drawn section
 extracted. After that run only the error budget's reading of a run (`python/haclin/budget.py`
 and its test) and the docs changed, and `.ci/run` in a fresh clone of 5151bfc (exit 0, 29.7
-minutes, of which 21.5 minutes went to the filter's four corners, ff_cold alone taking 1291 s)
+minutes, the whole filter at ff_cold alone taking 1291 s of its wall time)
 gave the same figures.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
