@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from haclin import bench, lerner, measure, netlist, statespace  # noqa: E402
 
-UNIT = statespace.UNIT_CAP
 EXTERNAL_LOAD = "5p"  # the next stage on vout, as in the filter bench
 
 # A node's fixed loads are the netlist's own lines from that node to vss: estimated wire and

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haclin import bench, lerner, netlist, offsets
+from haclin import bench, lerner, measure, netlist, offsets
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = netlist.design_from_netlists(ROOT, rho=None)
@@ -30,18 +30,18 @@ def write_log(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_read_figures_missing_and_garbled(tmp_path):
+def test_run_figures_missing_and_garbled(tmp_path):
     log = tmp_path / "command.log"
     write_log(log, ["gain_10k_db = -0.66", "offset_mv = -12.4"])
-    assert offsets.read_figures(log, ["gain_10k_db", "offset_mv"]) == {"gain_10k_db": -0.66, "offset_mv": -12.4}
+    assert measure.read_printed(log, ["gain_10k_db", "offset_mv"]) == {"gain_10k_db": -0.66, "offset_mv": -12.4}
     write_log(log, ["gain_10k_db = -0.66"])
     with pytest.raises(ValueError, match="offset_mv"):
-        offsets.read_figures(log, ["gain_10k_db", "offset_mv"])
+        measure.read_printed(log, ["gain_10k_db", "offset_mv"])
     write_log(log, ["gain_10k_db = -0.66", "offset_mv = nope"])
     with pytest.raises(ValueError, match="not a number"):
-        offsets.read_figures(log, ["gain_10k_db", "offset_mv"])
+        measure.read_printed(log, ["gain_10k_db", "offset_mv"])
     with pytest.raises(ValueError, match="cannot read"):
-        offsets.read_figures(tmp_path / "absent.log", ["offset_mv"])
+        measure.read_printed(tmp_path / "absent.log", ["offset_mv"])
 
 
 def wrdata(path, current):

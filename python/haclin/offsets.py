@@ -40,10 +40,6 @@ def dc_gains(design):
     return {name: float((inverse @ column)[-1]) for name, column in ota_inputs(design).items()}
 
 
-def read_figures(path, names):
-    return measure.read_printed(path, names)
-
-
 def same_draw(filter_data, twin_data):
     """Relative difference of the supply current at the first point of the two runs."""
     _, first = measure.read_wrdata(filter_data)
@@ -75,7 +71,7 @@ def nominal(filter_run):
     folder = Path(filter_run) / "spec" / "filter" / "tt"
     if not folder.is_dir():
         return None
-    return read_figures(folder / "command.log", ["gain_10k_db", "offset_mv"])
+    return measure.read_printed(folder / "command.log", ["gain_10k_db", "offset_mv"])
 
 
 def summary(filter_run, offsets_run, root=".", samples=None):
@@ -83,8 +79,8 @@ def summary(filter_run, offsets_run, root=".", samples=None):
     gains = dc_gains(design)
     rows = []
     for where, filter_folder, twin_folder in points(filter_run, offsets_run, samples):
-        measured = read_figures(filter_folder / "command.log", ["gain_10k_db", "offset_mv"])
-        offsets = read_figures(twin_folder / "command.log", [f"vos_{name}_mv" for name in OTAS])
+        measured = measure.read_printed(filter_folder / "command.log", ["gain_10k_db", "offset_mv"])
+        offsets = measure.read_printed(twin_folder / "command.log", [f"vos_{name}_mv" for name in OTAS])
         difference = same_draw(filter_folder / "filter.dat", twin_folder / "twin.dat")
         if difference > SAME_DRAW:
             raise ValueError(f"{where}: the two runs start {difference:.1e} apart, so their draws differ")
