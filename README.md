@@ -33,7 +33,9 @@ junction areas and estimated wire and plate loads. signoff labels the rows of `h
 extracted. After that run only the error budget's reading of a run (`python/haclin/budget.py`
 and its test) and the docs changed, and `.ci/run` in a fresh clone of 5151bfc (exit 0, 29.7
 minutes, the whole filter at ff_cold alone taking 1291 s of its wall time)
-gave the same figures.
+gave the same figures. So did `.ci/run` in a fresh clone of 4d90909 (exit 0, 25.9 minutes,
+cloned where no `../shared` lies beside it, so the lock was compared by `signoff lock` in the
+working tree instead), after two unused pieces of the Python were removed.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
