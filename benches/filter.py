@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Whole filter on transistors: 10 kHz gain, supply power and output offset at one corner."""
+"""Whole filter on transistors: 10 kHz gain, supply power and output offset at one corner, and
+the real-number model at the same corner against it."""
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from haclin import bench, lerner, measure, netlist, statespace  # noqa: E402
+from haclin import bench, lerner, measure, model, netlist, statespace  # noqa: E402
 
 FREQUENCY = 10e3
 AMPLITUDE = 0.2
@@ -19,13 +20,16 @@ BLOCKS = ["switches", "cap_units", "biquad_core"]
 BLOCKS += [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh", "haclin"]
 
 
-def initial_conditions(design, vcm):
-    """Node presets for the state held after period -1.
+def preset_states(design):
+    """States around vcm held after period -1, from the design's state-space model.
 
     The clock is low for the first half period, so the run opens in phi2 and the first input
     sample is taken when phi2 falls, just after the first rising clock edge.
     """
-    states = statespace.steady_state(design, AMPLITUDE, FREQUENCY, t0=bench.FIRST_SAMPLE, index=-1)
+    return statespace.steady_state(design, AMPLITUDE, FREQUENCY, t0=bench.FIRST_SAMPLE, index=-1)
+
+
+def initial_conditions(states, vcm):
     lines = []
     for name in lerner.NAMES:
         v1, v2 = states[f"v1_{name}"], states[f"v2_{name}"]
@@ -47,7 +51,7 @@ Rin vin_source vin 1k
 Xdut vin vout vcm clk vdd 0 haclin
 Cload vout 0 5p
 
-{initial_conditions(design, corner.vcm)}
+{initial_conditions(preset_states(design), corner.vcm)}
 {bench.phase_nodeset(corner, prefix='xdut.')}
 
 * rshunt gives the virtual grounds a DC path, without which the operating point under the
@@ -88,9 +92,21 @@ def main():
     print(f"offset_mv = {fit['offset'] * 1e3:.3f}")
     print(f"wall_s = {wall:.1f}")
 
+    # the model at this corner, from the same presets, fitted the same way
+    values = model.block_parameters(corner, presets=preset_states(design))
+    periods = int(np.floor((STOP - bench.PERIOD / 2 + bench.HOLD_READ) / bench.PERIOD))
+    tone = model.run(corner.folder, values, "tone", stimulus="sine", amplitude=AMPLITUDE, frequency=FREQUENCY,
+                     periods=periods, vcm=corner.vcm)
+    model_fit = bench.held_fit(tone[:, 2], FREQUENCY, *window, AMPLITUDE)
+    phase_error = (model_fit["phase_deg"] - fit["phase_deg"] + 180) % 360 - 180
+    print(f"model_gain_10k_db = {model_fit['gain_db']:.4f}")
+    print(f"model_phase_10k_deg = {model_fit['phase_deg']:.3f}")
+    print(f"model_error_db = {abs(model_fit['gain_db'] - fit['gain_db']):.4f}")
+    print(f"model_phase_error_deg = {phase_error:.3f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, ValueError, OSError) as error:
+    except (bench.BenchError, model.ModelError, ValueError, OSError) as error:
         sys.exit(f"filter: {error}")

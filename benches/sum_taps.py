@@ -8,45 +8,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from haclin import bench, lerner, measure, netlist  # noqa: E402
+from haclin.taps import STEP, THRESHOLD  # noqa: E402
+from haclin.taps import deck as taps_deck  # noqa: E402
 
-STEP = 0.1
 STEP_PERIOD = 4
 PERIODS = 10
-# a tap counts as moved at a tenth of the step, a quarter of the smallest weight
-THRESHOLD = 0.1
-BLOCKS = ["switches", "cap_units", "sum_sh"]
 # At the default reltol the held output drifted by 5 mV a sample at 1.98 V and 85 C, which
 # moved the weights by up to 9%. The run is repeated at a tenfold tighter tolerance.
 RELTOL = 1e-5
 
 
-def step_source(name, corner):
-    # A section output moves only in phi1, so the bench input steps in the middle of phi1.
-    start = bench.PERIOD / 2 + STEP_PERIOD * bench.PERIOD + bench.PERIOD / 4
-    return f"Vstep_{name} in_{name} 0 PWL(0 {corner.vcm} {start} {corner.vcm} {start + 10e-9} {corner.vcm + STEP})"
-
-
-def sum_instance(name, vcm):
-    inputs = " ".join(f"in_{name}" if other == name else "vcm" for other in lerner.NAMES)
-    return (
-        f"Xsum_{name} {inputs} out_{name} vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db\n"
-        f"+ vbn vbp vcn vcp vdd 0 sum_sh\n"
-        f"Cload_{name} out_{name} 0 5p\n"
-        f".ic v(out_{name})={vcm} v(xsum_{name}.vg)={vcm}"
-    )
-
-
-def deck(corner, reltol):
-    sources = "\n".join(step_source(name, corner) for name in lerner.NAMES)
-    instances = "\n".join(sum_instance(name, corner.vcm) for name in lerner.NAMES)
-    outputs = [f"v(out_{name})" for name in lerner.NAMES]
-    options = f"method=gear maxord=2 reltol={reltol:g}"
-    return bench.clocked_deck(corner, "sum taps", BLOCKS, f"{sources}\n{instances}", outputs, PERIODS, options)
-
-
 def taps(corner, reltol):
     """Sign, weight and sample delay of each section's tap at one tolerance."""
-    text = deck(corner, reltol).replace("sum_taps.dat", f"sum_taps_{reltol:g}.dat")
+    options = f"method=gear maxord=2 reltol={reltol:g}"
+    text = taps_deck(corner, f"sum taps {reltol:g}", PERIODS, STEP_PERIOD, options)
     bench.run_ngspice(corner, f"sum_taps_{reltol:g}", text)
     _, data = measure.read_wrdata(corner.folder / f"sum_taps_{reltol:g}.dat")
     time_axis = data[:, 0]

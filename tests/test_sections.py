@@ -1,17 +1,13 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from haclin import capacitance as sections
 from haclin import lerner, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LOG = CASES / "sections_tt.log"
-
-spec = importlib.util.spec_from_file_location("sections_bench", ROOT / "benches" / "sections.py")
-sections = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sections)
 
 CAPS = sections.capacitors()
 UNIT = 99.97e-15

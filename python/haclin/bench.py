@@ -86,7 +86,7 @@ def phase_nodeset(corner, prefix="", first_high=False):
     return ".nodeset " + " ".join(f"v({prefix}{name})={value}" for name, value in levels.items())
 
 
-def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=gear maxord=2"):
+def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=gear maxord=2", step="5n"):
     """A deck of blocks clocked by phase_gen for a whole number of periods, saving outputs."""
     saved = " ".join(outputs)
     stop = PERIOD / 2 + periods * PERIOD
@@ -101,7 +101,7 @@ Xbias vbn vbp vcn vcp vdd 0 bias_ref
 {body}
 
 .options {options}
-.tran 5n {stop} 0 5n
+.tran {step} {stop} 0 {step}
 
 .control
 set num_threads=1
@@ -125,6 +125,12 @@ def held_instants(periods):
     return PERIOD / 2 + (np.arange(periods) + 1) * PERIOD - HOLD_READ
 
 
+def phase_end_instants(periods):
+    """Read times at the end of phi1 and of phi2 of periods 0 to periods - 1, in time order."""
+    ends = PERIOD / 2 + np.arange(2 * periods) * PERIOD / 2 + PERIOD / 2
+    return ends - HOLD_READ
+
+
 def held_samples(time_axis, v, periods, reference):
     """v at the end of each phi2 (the clock starts low), less its value at period `reference`."""
     samples = measure.values_at(time_axis, v, held_instants(periods))
@@ -139,12 +145,20 @@ def held_tone_fit(time_axis, v, f, t_start, t_stop, amplitude_in):
     phase of the sampled response with the hold's latency, as in statespace.response.
     """
     periods = int(np.floor((t_stop - PERIOD / 2 + HOLD_READ) / PERIOD))
-    index = np.arange(max(periods, 0))
+    samples = measure.values_at(time_axis, v, held_instants(max(periods, 0)))
+    return held_fit(samples, f, t_start, t_stop, amplitude_in)
+
+
+def held_fit(samples, f, t_start, t_stop, amplitude_in):
+    """Sine fit of held values, one a period from period 0, read between t_start and t_stop.
+
+    The transistor benches and the real-number model are fitted by this one function.
+    """
+    index = np.arange(len(samples))
     instants = held_instants(len(index))
-    chosen = instants >= t_start
-    samples = measure.values_at(time_axis, v, instants[chosen])
+    chosen = (instants >= t_start) & (instants <= t_stop)
     centres = FIRST_SAMPLE + (index[chosen] + 1) * PERIOD
-    return measure.gain_fit(centres, samples, f, -np.inf, np.inf, amplitude_in)
+    return measure.gain_fit(centres, np.asarray(samples, float)[chosen], f, -np.inf, np.inf, amplitude_in)
 
 
 def supplies(corner):
