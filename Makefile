@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter filter-mismatch plots layout layout-plot crossings pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings pytest signoff pending test clean
 
 all: tables design
 
@@ -34,14 +34,16 @@ design: setup
 filter: setup
 	signoff sim $(CONFIG) filter --corner tt --samples 0
 
+# the real-number model at tt, its parameters from its own block simulations
+model: setup
+	signoff sim $(CONFIG) model --corner tt --samples 0
+
 # the whole filter at tt with four fixed mismatch seeds, then each OTA's input offset under the
 # same draws; about 15 minutes on two cores
 MISMATCH_RUN := build/signoff/filter_mismatch
 OFFSETS_RUN := build/signoff/filter_offsets
-# signoff sim exits non-zero while the filter's model row has no figure, so its status is left
-# to the summary, which fails on any point without its figures.
 filter-mismatch: setup
-	-signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
+	signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
 	signoff sim $(CONFIG) filter_offsets --corner tt --samples 4 -j 2 --out $(OFFSETS_RUN)
 	$(PYTHON) -m haclin.offsets $(MISMATCH_RUN) $(OFFSETS_RUN) --samples 4
 
