@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter filter-mismatch plots layout layout-plot crossings pytest signoff pending test clean
+.PHONY: all setup tables design filter filter-mismatch plots layout layout-plot crossings bringup pytest signoff pending test clean
 
 all: tables design
 
@@ -86,3 +86,13 @@ crossings: setup tables layout
 	for corner in ff_low_hot ss_low_cold_passives_low; do \
 	    signoff sim $(CROSSINGS) filter --corner $$corner --samples 0 > build/crossings/filter_$$corner.txt 2>&1; \
 	done
+
+# the whole filter brought up from a supply ramp, outside CI; about 40 minutes of one core at tt,
+# and `make -j2 bringup` runs both corners at once
+RECORDS := benches/records.toml
+BRINGUP_CORNERS := tt ss_cold
+bringup: $(addprefix bringup-,$(BRINGUP_CORNERS))
+
+bringup-%: setup tables layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) bringup --corner $* --samples 0 --out build/records/bringup_$* > build/records/bringup_$*.txt 2>&1

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haclin import measure
+from haclin import bench, measure
 
 CASES = Path(__file__).parent / "cases"
 
@@ -98,3 +98,37 @@ def test_a_value_printed_twice_fails_when_once(tmp_path):
     assert measure.read_printed(log, ["gain_db"]) == {"gain_db": 70.0}
     with pytest.raises(ValueError, match="twice"):
         measure.read_printed(log, ["gain_db"], once=True)
+
+
+
+def held_decay(tau, stop=3e-3, initial=-0.9, offset=-0.012):
+    t = np.arange(1, int(stop / bench.PERIOD) + 1) * bench.PERIOD
+    return t, offset + initial * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("periods", [104.1, 52.0])
+def test_last_outside_of_a_decay(periods):
+    # 0.9 V decaying at the sections' radius (104.1 periods) leaves 1 mV at tau ln(900), 1.30 ms.
+    # The record runs to 3 ms, so that what is left in its last 0.2 ms is under 1 uV.
+    tau = periods * bench.PERIOD
+    last, final = measure.last_outside(*held_decay(tau), 1e-3, 0.2e-3)
+    assert final == pytest.approx(-0.012, abs=1e-6)
+    assert last == pytest.approx(tau * np.log(900), abs=bench.PERIOD)
+
+
+def test_last_outside_of_a_settled_record():
+    t = np.arange(1, 1000) * bench.PERIOD
+    last, final = measure.last_outside(t, np.full(t.shape, 0.3), 1e-3, 0.2e-3)
+    assert last == t[0] and final == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("case", ["slow", "ringing", "drift"])
+def test_last_outside_fails_on_a_record_that_never_settles(case):
+    t = np.arange(1, int(2e-3 / bench.PERIOD) + 1) * bench.PERIOD
+    v = {
+        "slow": -0.9 * np.exp(-t / 2e-3),
+        "ringing": 5e-3 * np.sin(2 * np.pi * 10e3 * t),
+        "drift": 10e-3 * t / 2e-3,
+    }[case]
+    with pytest.raises(ValueError, match="never settles"):
+        measure.last_outside(t, v, 1e-3, 0.2e-3)

@@ -131,6 +131,11 @@ def held_samples(time_axis, v, periods, reference):
     return samples - samples[reference]
 
 
+def held_periods(stop):
+    """Number of whole periods whose held output is read within a run of length stop."""
+    return max(int(np.floor((stop - PERIOD / 2 + HOLD_READ) / PERIOD)), 0)
+
+
 def held_tone_fit(time_axis, v, f, t_start, t_stop, amplitude_in):
     """Sine fit of the held output of the periods read between t_start and t_stop.
 
@@ -138,8 +143,7 @@ def held_tone_fit(time_axis, v, f, t_start, t_stop, amplitude_in):
     the continuous input at that sample plus one period, the centre of the stair. It is then the
     phase of the sampled response with the hold's latency, as in statespace.response.
     """
-    periods = int(np.floor((t_stop - PERIOD / 2 + HOLD_READ) / PERIOD))
-    index = np.arange(max(periods, 0))
+    index = np.arange(held_periods(t_stop))
     instants = held_instants(len(index))
     chosen = instants >= t_start
     samples = measure.values_at(time_axis, v, instants[chosen])

@@ -61,6 +61,41 @@ def group_delay(freqs, h):
     return -np.gradient(phase, 2 * np.pi * freqs)
 
 
+def last_outside(t, v, tolerance, window):
+    """Final value of v and the last instant at which v lies more than tolerance from it.
+
+    The final value is the mean over the last `window` of the record, and the instant is t[0]
+    if v never leaves the band. A record still moving in that window has no final value, so it
+    fails: when v leaves the band inside the window, or when the mean of its second half
+    differs from the first half's by more than a quarter of the tolerance.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value shapes differ ({t.shape} and {v.shape})")
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time axis is not increasing")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("non-finite value")
+    start = t[-1] - window
+    tail = t >= start
+    if start <= t[0] or np.count_nonzero(tail) < 4:
+        raise ValueError(f"window of {window:.4g} s leaves too few points in a record of {t[-1] - t[0]:.4g} s")
+
+    final = v[tail].mean()
+    halves = np.array_split(v[tail], 2)
+    drift = halves[1].mean() - halves[0].mean()
+    if abs(drift) > tolerance / 4:
+        raise ValueError(f"the last {window:.4g} s still drift by {drift:.3g}, so the record never settles")
+    outside = np.flatnonzero(np.abs(v - final) > tolerance)
+    if len(outside) == 0:
+        return t[0], final
+    last = t[outside[-1]]
+    if last >= start:
+        raise ValueError(f"still {abs(v[outside[-1]] - final):.3g} from the final value at {last:.4g} s, inside the last {window:.4g} s, so the record never settles")
+    return last, final
+
+
 # Worst-case pickers
 
 def worst_greatest(values):
