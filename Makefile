@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots pytest signoff pending test clean
 
 all: tables design
 
@@ -51,6 +51,15 @@ filter-mismatch: setup
 FILTER_DATA := build/signoff/haclin/spec/filter/tt/filter.dat
 plots: setup
 	$(PYTHON) -m haclin.plots $(if $(wildcard $(FILTER_DATA)),--filter-data $(FILTER_DATA))
+
+# the datasheet's plots: the model at 8 mismatch samples a corner (make model-mismatch), the last
+# whole-filter run at tt and the last bring-up at tt, each where it is there
+FILTER_RUN := build/signoff/haclin/spec/filter/tt
+BRINGUP_DATA := build/records/bringup_tt/spec/bringup/tt/bringup.dat
+datasheet-plots: setup
+	$(PYTHON) -m haclin.plots --model-runs build/records \
+	    $(if $(wildcard $(FILTER_RUN)/tone.txt),--filter-data $(FILTER_RUN)/filter.dat --filter-run $(FILTER_RUN)) \
+	    $(if $(wildcard $(BRINGUP_DATA)),--bringup-data $(BRINGUP_DATA))
 
 # the drawn 7.5 kHz section; Magic's device generators run inside
 layout: setup
@@ -98,3 +107,23 @@ bringup: $(addprefix bringup-,$(BRINGUP_CORNERS))
 bringup-%: setup tables layout
 	mkdir -p build/records
 	signoff sim $(RECORDS) bringup --corner $* --samples 0 --out build/records/bringup_$* > build/records/bringup_$*.txt 2>&1
+
+# the model at 8 mismatch samples at each corner, for the datasheet's spread; about 4 minutes of
+# 6 cores a corner
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-mismatch: setup tables layout
+	mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 8 -j 6 --out build/records/model_$$corner \
+	        > build/records/model_$$corner.txt 2>&1 || exit 1; \
+	done
+
+# state peaks of the model at full scale and 1 dB over it, at each corner; about 2 minutes of one
+# core a corner
+MODEL_RECORDS := benches/model_records.toml
+model-records: setup tables layout
+	mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(MODEL_RECORDS) model_records --corner $$corner --samples 0 \
+	        --out build/records/model_records_$$corner > build/records/model_records_$$corner.txt 2>&1 || exit 1; \
+	done
