@@ -93,8 +93,8 @@ def main():
     print(f"wall_s = {wall:.1f}")
 
     # the model at this corner, from the same presets, fitted the same way
-    values = model.block_parameters(corner, presets=preset_states(design))
-    periods = int(np.floor((STOP - bench.PERIOD / 2 + bench.HOLD_READ) / bench.PERIOD))
+    values = model.block_parameters(corner, presets=preset_states(design), noise=False)
+    periods = bench.held_periods(STOP)
     tone = model.run(corner.folder, values, "tone", stimulus="sine", amplitude=AMPLITUDE, frequency=FREQUENCY,
                      periods=periods, vcm=corner.vcm)
     model_fit = bench.held_fit(tone[:, 2], FREQUENCY, *window, AMPLITUDE)

@@ -14,19 +14,14 @@ from haclin import bench, model  # noqa: E402
 
 def main():
     corner = bench.corner_from_environment()
-    values = model.block_parameters(corner)
+    # Mismatch moves the OTAs' noise little and no row judges the model's noise, so a mismatch
+    # sample leaves out the noise deck and run, a third of the bench's time.
+    nominal = not bench.mismatch_on(corner)
+    values = model.block_parameters(corner, noise=nominal)
     binary = model.compile_model(corner.folder)
 
     impulse = model.run(corner.folder, values, "impulse", vcm=corner.vcm, binary=binary)
     found = model.figures(impulse[:, 2], model.IMPULSE_AMPLITUDE)
-
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    record = model.run(
-        corner.folder, values, "noise", stimulus="dc", amplitude=0.0, periods=model.NOISE_PERIODS,
-        noise=True, seed=seed, vcm=corner.vcm, binary=binary,
-    )
-    # the first periods carry the switch-on of the noise sources
-    noise = model.noise_rms(record[model.NOISE_SEGMENT:, 2])
 
     print(f"gain_10k_db = {found['gain_10k_db']:.4f}")
     print(f"phase_10k_deg = {found['phase_10k_deg']:.3f}")
@@ -36,8 +31,18 @@ def main():
     print(f"stopband_db = {found['stopband_db']:.3f}")
     print(f"edge_low_hz = {found['edge_low']:.1f}")
     print(f"edge_high_hz = {found['edge_high']:.1f}")
-    print(f"noise_uv = {noise * 1e6:.1f}")
-    print(f"noise_periods = {len(record) - model.NOISE_SEGMENT}")
+    if nominal:
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        record = model.run(
+            corner.folder, values, "noise", stimulus="dc", amplitude=0.0, periods=model.NOISE_PERIODS,
+            noise=True, seed=seed, vcm=corner.vcm, binary=binary,
+        )
+        # the first periods carry the switch-on of the noise sources
+        noise = model.noise_rms(record[model.NOISE_SEGMENT:, 2])
+        print(f"noise_uv = {noise * 1e6:.1f}")
+        print(f"noise_periods = {len(record) - model.NOISE_SEGMENT}")
+    else:
+        print("# noise: not run on a mismatch sample")
     peak = np.abs(impulse[:, 3:]).max() / model.IMPULSE_AMPLITUDE
     print(f"state_peak_per_volt = {peak:.3f}")
 

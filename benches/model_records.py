@@ -25,7 +25,7 @@ def location(index):
 def main():
     corner = bench.corner_from_environment()
     swing = records.ota_swing(SWING_DECK)
-    values = model.block_parameters(corner)
+    values = model.block_parameters(corner, noise=False)
     binary = model.compile_model(corner.folder)
 
     impulse = model.run(corner.folder, values, "impulse", vcm=corner.vcm, binary=binary)

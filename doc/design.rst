@@ -431,6 +431,156 @@ restated in ``signoff/pending``.
 The budget reads the drawn section's form from the netlist of the nominal ``sections`` run,
 because signoff's ``values.csv`` marks every row of a models configuration as schematic.
 
+Real-number model
+-----------------
+
+``model/haclin.sv`` is the filter written as its charge equations, one update a phase, run in
+Icarus Verilog. A ``haclin_biquad`` instance per section keeps v1 and v2 as reals. At the end of
+phi1 both integrators take their charge (c_couple dumps v1 into vg2, then c_in, c_freq and
+c_damp reach vg1 with the new v2), and the input is sampled at the end of phi2. ``haclin_sum_sh``
+keeps a short history of every section output and sums each one in the phase and period at
+which it reaches the virtual ground, with the sign that the transistors give it, then
+de-integrates Cd in phi2. vout changes once a period, at the end of phi2, and is held for a
+period, as on transistors.
+
+Three effects of the OTAs are in the equations:
+
+- finite gain A: the virtual ground keeps -v/A of every output, so each charge balance carries
+  the factor 1 + 1/A on the integrating capacitor and 1/A on every capacitor that reaches vg;
+- incomplete settling: each transfer completes but for a fraction (``residue_ota1``,
+  ``residue_ota2``, ``residue_sum``) of its step, which is left behind;
+- noise: each OTA adds a white error of the sampled variance of its ``.noise`` density at its
+  virtual ground and held output, and each switched capacitor adds a charge of variance
+  2 kT C a transfer, all from seeded draws.
+
+The model reads every value from a parameter file (``name value`` lines) and stops with a
+``$fatal`` that names the parameter when one is missing or is not a number, when a capacitor or
+the gain is not positive, or when a tap names a phase other than 1 or 2. Nothing of the circuit
+is fixed in the model's code.
+
+Parameters
+~~~~~~~~~~
+
+The ``model`` bench (``benches/model.py``) makes the parameters from four block runs of its own at
+the run's corner and mismatch sample, with the netlists that signoff gives it. The drawn 7.5 kHz
+section is the extracted one in all of them.
+
+=====================  ========================================================================
+Parameter              Block run
+=====================  ========================================================================
+capacitors, OTA gain   every capacitor of the six sections and sum_sh read in place by ``.ac``
+                       with the switches open, and the OTA's DC gain, as the ``sections``
+                       bench reads them (``capacitance.measure_in_place``)
+residues               one clocked run of the drawn 7.5 kHz section and sum_sh from the largest
+                       transfers, with phi1 held a period longer, so that what each OTA has left
+                       at the normal phase end is read against where it comes to rest
+tap sign, phase,       sum_sh alone, every input stepped by 0.1 V in the middle of phi1 of
+delay                  period 2, read at every phase end for two periods (reltol 1e-3)
+noise                  ``.noise`` of each OTA in the loops of every section and sum_sh, at 10
+                       points a decade, folded to the sampled density of the noise bench
+=====================  ========================================================================
+
+A tap counts as arrived at the first phase end where vout has moved by a tenth of the step
+from the same phase end of the period before. Taking the same phase matters, because vout stands
+a few mV apart in phi1 and phi2 of its own accord. The ``section_taps`` and ``sum_taps`` benches
+then confirm each section's sign and timing at length with tight tolerances.
+
+The bench runs an impulse of 10 mV for 4096 periods and reads the response from vin to the held
+vout as the transform of the held samples, with the hold's latency of one period, so the
+amplitude and group delay are known on any grid. The figures use the design script's grid: 2001
+points from 7.5 to 12.5 kHz, and 22,000 points below 3.33 kHz and from 26.7 kHz to half the
+clock. A second run of 8192 periods with every noise source on gives the output noise in the
+6.67 to 13.33 kHz band (Welch, Hann segments of 2048 periods, the first segment dropped).
+
+At tt the bench read -0.221 dB at 10 kHz, a ripple of 1.159 dB, a delay of 264.15 to 334.90 us,
+a stopband of 49.90 dB and -6 dB edges at 6686.7 and 13326.5 Hz, with 269.5 uV of noise against
+the noise bench's 273.0 uV (``signoff sim signoff/haclin.toml model --corner tt --samples 0`` on
+the tree of bd0b11e). The residues of that run were 44.9, 99.9 and 2292 ppm, as the ``settle``
+bench reads them, and the OTA gain 80.30 dB.
+
+A nominal run costs about 48 s of one core (the decks of one tt sample run again by hand): 10 s
+for the capacitors, 12 s for the residues, 9 s for the taps, 16 s for the noise densities and
+under 2 s in Icarus. Most of it is the operating point that ngspice solves again, with gmin
+stepping, before each of the nine ``.ac`` runs and each of the twenty ``.noise`` runs. No row
+judges the model's noise and mismatch moves the OTAs' noise little, so a mismatch sample leaves
+out the noise deck and the noise run, and prints that it did. A nominal and two mismatch samples
+at ss_hot then took 100 s of CPU together, about 26 s for each sample (``signoff sim
+signoff/haclin.toml model --corner ss_hot --samples 2`` on the tree of 4ac0fc2 with that change).
+
+Checks of the model
+~~~~~~~~~~~~~~~~~~~
+
+``tests/test_model.py`` runs the model in Icarus against the state-space model of the same units.
+With ideal OTAs and with 78 dB of gain and measured residues, the ripple, stopband and 10 kHz
+gain agree to 0.01 dB and the least and greatest delay to 0.1 us. A pure delay and a sign flip
+pass through the model's own response reading, a tap a period late adds exactly one period of
+delay, and every sign flipped turns the phase by 180 deg. A missing, garbled or left-out
+parameter and a tap on a phase other than 1 or 2 each fail with a message naming it. The kT/C
+noise agrees with the state-space estimate within 15%.
+
+The ``filter`` bench runs the model from the same presets for 190 periods and fits its 10 kHz
+gain on the held samples exactly as it fits the transistors. At tt the transistors read -0.4324
+dB and the model -0.2198 dB, so ``model_error_db`` is 0.2125 dB against the 0.5 dB of the
+specification (``signoff sim signoff/haclin.toml filter --corner tt --samples 0`` on the tree of
+bd0b11e). The phases differ by 0.22 deg.
+
+Planted fault on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The patch ``tests/faults/high_corrector_phase.patch`` sums the 13.33 kHz corrector on the wrong
+phase in sum_sh. Under it the tap run reads that section on phase 1 a period late, and the model
+gives -1.497 dB at 10 kHz, a ripple of 4.47 dB, a delay of 221.7 to 361.3 us and a stopband of
+23.2 dB at tt (the model bench on a copy of the tree of bd0b11e with the patch applied). The
+fault entry ``high_corrector_phase_model`` holds that it fails ``group_delay_min``. The plan
+expected this slip to act as a pure one-sample delay of the corrector (254.6 us, 34.2 dB). On
+the circuit the corrector's charge lands in phi1, and Cd, which is 19/20 of Cf, takes most of it
+out again in the next phi2, so the slip is far worse than a delay.
+
+Records through the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-mismatch`` runs the model bench at every corner with the 8 locked mismatch samples,
+and ``make datasheet-plots`` draws them together. The worst samples of that run (``signoff sim
+signoff/haclin.toml model --corner C --samples 8`` for each corner on the tree of 05db3c0) were:
+
+==========  ==========  ===========  ===========  ==========
+Corner      Ripple      Least delay  Most delay   Stopband
+            (dB)        (us)         (us)         (dB)
+==========  ==========  ===========  ===========  ==========
+tt          1.185       263.39       335.29       49.74
+ss_hot      1.185       263.43       335.29       49.76
+ss_cold     1.187       263.41       335.33       49.77
+ff_cold     1.185       263.36       335.29       49.71
+==========  ==========  ===========  ===========  ==========
+
+The corners barely differ, because the response is set by capacitor ratios and the OTAs leave at
+most 0.8% of a transfer in sum_sh and 126 ppm in a biquad. The spread is the mismatch's.
+
+.. image:: plots/response_mismatch.png
+
+``make model-records`` drives the model at full scale with sines of 0.25 V peak and square waves
+of 0.2 V peak for 3000 periods each, at every section centre and at the frequency of each state's
+greatest gain (19 frequencies from 6615 to 13355 Hz), and then 1 dB over full scale at the
+frequency that drove each waveform hardest. The model does not clip, so a peak past the OTA's
+swing would show where the transistors compress. The swing is the 0.45 V about vcm at which the
+``ota_swing`` bench holds the OTA's gain. Every corner gave the same peaks to 0.1 mV
+(``signoff sim benches/model_records.toml model_records --corner C --samples 0`` for each
+corner, as ``make model-records`` runs it, on the tree of 4ac0fc2):
+
+=================================  ========  ===========================
+Case                               Peak      State
+=================================  ========  ===========================
+0.5 Vpp sine                       0.3825 V  v1 of the 9.17 kHz section
+0.4 Vpp square at 9167 Hz          0.3899 V  v1 of the 9.17 kHz section
+L1 bound of a 0.2 V peak input     0.3899 V  same
+1 dB over full scale, square       0.4375 V  same
+vout at full scale                 0.2845 V
+=================================  ========  ===========================
+
+So the states stay 60 mV inside the swing at full scale and 12.5 mV inside it at 1 dB over,
+which answers finding 8 of the design review. A square wave at a section centre reaches the L1
+bound of that state's impulse response, so no input within full scale drives a state further.
+
 Layout
 ------
 

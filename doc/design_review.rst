@@ -22,17 +22,19 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
      - serious
      - The design script sets the corrector weight rho to centre the delay window. The
        datasheet will show the half-weight response beside it.
-     - ``tests/test_lerner.py`` (both weights); model rows at tt without mismatch (model not
-       built yet)
+     - ``tests/test_lerner.py`` (both weights); model rows ``ripple``, ``group_delay_min`` and
+       ``group_delay_max``; the datasheet's plot of both weights
    * - 2
      - Sign and sample timing of each section were fixed in the model's own code, so the high
        corrector summed one sample late (least delay 254.6 us, stopband 34.2 dB, 10 kHz gain
        moved by 0.05 dB) would pass.
      - serious
      - sum_sh is measured one input at a time for each section's sign, weight and sample delay,
-       and the model is to take those figures. The planted model fault will be this slip.
+       and the model takes the sign and timing from a short clocked run of sum_sh of its own.
+       On the circuit the slip is worse than a delay (Real-number model in the design notes).
      - bench ``sum_taps`` with rows ``sum_tap_delay`` and ``sum_tap_signs``; planted fault
-       ``high_corrector_phase`` fails ``sum_tap_delay`` (the model half is not built yet)
+       ``high_corrector_phase`` fails ``sum_tap_delay``, and ``high_corrector_phase_model``
+       fails ``group_delay_min``
    * - 3
      - kT/C noise was underestimated with 4 pF integrators (210 to 313 uV at 85 C from the
        switched capacitors alone), because the sections add noise in power while their signals
@@ -56,7 +58,7 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
      - serious
      - Parasitic error on any pole angle is held to 0.02% by the same drawn cell and wiring in
        every section. The schematics carry estimated wire and plate loads.
-     - the model with the extracted biquad (layout not built yet)
+     - model rows, with every capacitor of the extracted biquad read in place
    * - 6
      - The settle bench could not resolve 0.05% of a 15 mV step at a 0.9 V node with default
        tolerances.
@@ -77,8 +79,9 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
      - serious
      - Full scale is 0.5 Vpp for a sine and 0.4 Vpp for any waveform, and the unit search
        holds every state within 0.4 V by the L1 norm.
-     - ``tests/test_units.py`` (state scaling); model square-wave and overload runs not built
-       yet
+     - ``tests/test_units.py`` (state scaling); ``make model-records`` (full-scale sines and
+       squares and 1 dB over, recorded in the design notes; the model does not clip, and no
+       state reached the swing)
    * - 9
      - The whole-filter run would take 26 to 33 minutes a corner with a 2 ns step cap.
      - serious for CI
@@ -94,7 +97,8 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
        by sample, to the model of the same units at shifts of -1 to +2 samples. The step falls in
        the half period that exposes the section's sign (phi2 for positive, phi1 for negative
        sections). Exchanging phi1 and phi2 in biquad_13k33 gave a delay of +1 sample, and in
-       biquad_12k50 of -1, at tt. The model is to take its section timing from this bench.
+       biquad_12k50 of -1, at tt. The model takes each tap's timing from a short run of its own,
+       which this bench confirms at length.
      - bench ``section_taps`` with rows ``section_tap_delay`` and ``section_tap_signs``
    * - 11
      - The delay window left out the held output. The staircase at vout adds half a clock
@@ -105,7 +109,8 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
        adds the realisation's latency of one clock period (half a period from sampling to the
        output step and half a period of hold) and centres rho on that window. The model must
        report the same held-output delay.
-     - ``tests/test_lerner.py`` and ``tests/test_units.py``; model rows (model not built yet)
+     - ``tests/test_lerner.py`` and ``tests/test_units.py``; model rows, whose response runs from
+       vin to the held vout
    * - 12
      - The filter bench fitted the 10 kHz gain to ngspice's raw, unevenly spaced points of vout,
        which dip when Cd connects in phi1 and at the start of phi2, where the solver packs its

@@ -308,3 +308,31 @@ then read 0.96% high against 0.40% for c_int1, the angle moved to 4.975 deg (4.9
 schematic) and the least delay at tt fell to 260.7 us. The array's trunks are now ordered by
 plate with vss between the two groups, and every top-plate channel has a vss line at both
 edges. Every capacitor then reads 0.23 to 0.28% high at tt and the angle is 4.956 deg.
+
+
+Tap arrival read a period early under the phase fault
+-----------------------------------------------------
+
+The model's first tap run compared every phase end of vout with the last phase end before the
+step. With the high corrector on the wrong phase, vout sits about 18 mV apart in phi1 and phi2
+even with no step, so every tap read as arriving at the first phase end, and the model took the
+slip as no slip. Each phase end is now taken against the same phase's end in the period before
+the step, and the fault reads phase 1, one period late.
+
+Icarus rejected the first model
+-------------------------------
+
+The first ``model/haclin.sv`` passed the section's capacitors as an unpacked array parameter and
+chose the stimulus with a ``case`` on a string. Icarus 13 does not take unpacked array
+parameters, and vvp did not match the stimulus names in the ``case``. Each section now reads its own values by name from the parameter file, and the stimulus
+is chosen by ``if`` and ``else``.
+
+Model run over its CPU time
+---------------------------
+
+A model run was to stay near 30 s of CPU, so that 8 samples at four corners and the fault's rerun
+fit in CI. The first bench took about 48 s a run, because every ``.ac`` and ``.noise`` run of its
+block decks solves the operating point again with gmin stepping (nine and twenty of them). Five
+noise points a decade instead of ten saved only 2 s and moved the sampled OTA densities by up to
+10%, so they were kept. The noise deck and noise run are now left out on mismatch samples, where
+no row reads them, and a sample takes about 26 s.

@@ -111,3 +111,26 @@ def test_held_fit_rejects_garbled_records():
 def test_held_instants_sit_before_the_end_of_phi2():
     ends = bench.held_instants(3)
     assert np.allclose(ends, T / 2 + np.array([1, 2, 3]) * T - 30e-9)
+
+
+# Mismatch switch of signoff's header
+
+@pytest.mark.parametrize("line, drawn", [(".param MC_MM_SWITCH=1", True), (".PARAM mc_mm_switch = 0", False)])
+def test_the_header_tells_a_mismatch_sample(tmp_path, line, drawn):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt sample 3\n{line}\n.option seed=3\n")
+    corner = bench.Corner(str(header), "", tmp_path, 1.8, 27.0, "tt")
+    assert bench.mismatch_on(corner) is drawn
+
+
+@pytest.mark.parametrize("text", ["* tt\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=x\n"])
+def test_a_header_without_one_clear_switch_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(bench.BenchError, match="MC_MM_SWITCH"):
+        bench.mismatch_on(bench.Corner(str(header), "", tmp_path, 1.8, 27.0, "tt"))
+
+
+def test_a_missing_header_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.mismatch_on(bench.Corner(str(tmp_path / "none.spice"), "", tmp_path, 1.8, 27.0, "tt"))

@@ -1,5 +1,6 @@
 """Helpers for the command testbenches that signoff runs: environment, deck header and ngspice."""
 import os
+import re
 import subprocess
 import time
 from dataclasses import dataclass
@@ -44,6 +45,21 @@ def corner_from_environment():
         )
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch_on(corner):
+    """Whether the run draws mismatch: the kit's MC_MM_SWITCH as signoff's header sets it."""
+    try:
+        text = Path(corner.header).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the signoff header {corner.header}: {error}") from None
+    found = MISMATCH_SWITCH.findall(text)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise BenchError(f"{corner.header} sets MC_MM_SWITCH {found or 'nowhere'}, not once to 0 or 1")
+    return found[0] == "1"
 
 
 def listed_cells(corner):

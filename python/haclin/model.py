@@ -91,19 +91,21 @@ def sampled_variances(densities):
 
 # Block simulations at the run's corner and mismatch sample
 
-def block_parameters(corner, presets=None, log=print):
-    """Runs the four block simulations that the model takes its values from."""
+def block_parameters(corner, presets=None, log=print, noise=True):
+    """Runs the block simulations that the model takes its values from, the noise one only if asked."""
     measured, gain_db = capacitance.measure_in_place(corner, "model_caps")
     residues = settling.measure_residues(corner)
     tap_table = taps.arrivals(corner)
 
-    design = netlist.design_from_netlists(bench.ROOT, rho=None)
-    configs = ota_noise.loop_configs(design)
-    bench.run_ngspice(corner, "model_noise", ota_noise.noise_deck(corner, configs, per_decade=10))
-    densities = {
-        name: ota_noise.sampled_density(corner.folder / f"noise_{name}.dat", statespace.NOISE_BAND)
-        for name in configs
-    }
+    densities = {}
+    if noise:
+        design = netlist.design_from_netlists(bench.ROOT, rho=None)
+        configs = ota_noise.loop_configs(design)
+        bench.run_ngspice(corner, "model_noise", ota_noise.noise_deck(corner, configs, per_decade=10))
+        densities = {
+            name: ota_noise.sampled_density(corner.folder / f"noise_{name}.dat", statespace.NOISE_BAND)
+            for name in configs
+        }
 
     log(f"model_ota_gain_db = {gain_db:.3f}")
     for key, value in residues.items():

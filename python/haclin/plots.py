@@ -92,6 +92,13 @@ def bringup_plot(data_file, path, corner="tt", tolerance=1e-3, window=0.2e-3):
 
 # Datasheet plots from the model's run folders
 
+def dress(axes, xlabel):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+    axes[-1].set_xlabel(xlabel, fontsize=8)
+
+
 def save(figure, path, generator, sources):
     """Writes a PNG that names its generator and the runs it read in its metadata."""
     figure.savefig(path, dpi=100, metadata={
@@ -143,10 +150,7 @@ def response_mismatch_plot(runs, path, samples=SAMPLES):
     top.set_ylabel("gain (dB)", fontsize=8)
     middle.set_ylabel("delay (us)", fontsize=8)
     bottom.set_ylabel("delay less\nmean (us)", fontsize=8)
-    bottom.set_xlabel("frequency (kHz)", fontsize=8)
-    for axis in (top, middle, bottom):
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+    dress((top, middle, bottom), "frequency (kHz)")
     top.legend(fontsize=7, ncol=4, loc="lower center")
     figure.suptitle(f"Model, vin to held vout, {samples} mismatch samples at each corner", fontsize=10)
     figure.tight_layout()
@@ -200,10 +204,7 @@ def corrector_weight_plot(path):
         bottom.axhline(limit, color="black", linestyle=":", linewidth=1)
     top.set_ylabel("gain (dB)", fontsize=8)
     bottom.set_ylabel("group delay (us)", fontsize=8)
-    bottom.set_xlabel("frequency (kHz)", fontsize=8)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+    dress((top, bottom), "frequency (kHz)")
     bottom.legend(fontsize=7, loc="upper center", ncol=3)
     figure.suptitle("Corrector weight: half weight against the chosen weight, vin to held vout", fontsize=10)
     figure.tight_layout()
@@ -215,7 +216,7 @@ def transient_model_plot(folder, path):
     folder = Path(folder)
     _, data = measure.read_wrdata(folder / "filter.dat")
     time_axis, vout, vcm = data[:, 0], data[:, 3], data[:, 5]
-    periods = int(np.floor((time_axis[-1] - bench.PERIOD / 2 + bench.HOLD_READ) / bench.PERIOD))
+    periods = bench.held_periods(time_axis[-1])
     instants = bench.held_instants(periods)
     transistors = measure.values_at(time_axis, vout - vcm, instants)
     tone = model.read_output(folder / "tone.txt", periods)[:, 2]
@@ -227,10 +228,7 @@ def transient_model_plot(folder, path):
     bottom.plot(instants * 1e3, (transistors - tone) * 1e3, color="tab:gray", linewidth=0.9)
     top.set_ylabel("vout - vcm (mV)", fontsize=8)
     bottom.set_ylabel("transistors less\nmodel (mV)", fontsize=8)
-    bottom.set_xlabel("time (ms)", fontsize=8)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+    dress((top, bottom), "time (ms)")
     top.legend(fontsize=7, loc="upper right")
     figure.suptitle("Whole filter at tt against the model, 10 kHz, 200 mV peak, same presets", fontsize=10)
     figure.tight_layout()
