@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -52,14 +52,19 @@ FILTER_DATA := build/signoff/haclin/spec/filter/tt/filter.dat
 plots: setup
 	$(PYTHON) -m haclin.plots $(if $(wildcard $(FILTER_DATA)),--filter-data $(FILTER_DATA))
 
-# the datasheet's plots: the model at 8 mismatch samples a corner (make model-mismatch), the last
-# whole-filter run at tt and the last bring-up at tt, each where it is there
-FILTER_RUN := build/signoff/haclin/spec/filter/tt
+# the datasheet's plots from the last whole signoff run, or from make model-mismatch where there is
+# none, and the last bring-up at tt where it is there
+SIGNOFF_RUN := build/signoff/haclin
 BRINGUP_DATA := build/records/bringup_tt/spec/bringup/tt/bringup.dat
 datasheet-plots: setup
-	$(PYTHON) -m haclin.plots --model-runs build/records \
-	    $(if $(wildcard $(FILTER_RUN)/tone.txt),--filter-data $(FILTER_RUN)/filter.dat --filter-run $(FILTER_RUN)) \
+	$(PYTHON) -m haclin.plots \
+	    $(if $(wildcard $(SIGNOFF_RUN)/spec/model/tt),--signoff-run $(SIGNOFF_RUN),--model-runs build/records) \
 	    $(if $(wildcard $(BRINGUP_DATA)),--bringup-data $(BRINGUP_DATA))
+
+# the datasheet's table of rows from the last whole signoff run of both configurations, named as
+# RUN_NAME gives it (make datasheet RUN_NAME="the CI run on 1234abc")
+datasheet: setup
+	$(PYTHON) -m haclin.datasheet --run build/signoff --name "$(RUN_NAME)"
 
 # the drawn 7.5 kHz section; Magic's device generators run inside
 layout: setup

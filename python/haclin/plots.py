@@ -272,6 +272,8 @@ def main():
     parser.add_argument("--model-runs", help="folder holding a signoff sim --out folder model_CORNER for each "
                         "model corner, each with 8 mismatch samples")
     parser.add_argument("--filter-run", help="run folder of a filter bench at tt (filter.dat and tone.txt)")
+    parser.add_argument("--signoff-run", help="build/signoff/haclin of a whole signoff run, for the model "
+                        "plots and the transient at tt")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -281,8 +283,14 @@ def main():
         transient_plot(args.filter_data, out / "filter_tt.png")
     if args.bringup_data:
         bringup_plot(args.bringup_data, out / "bringup.png")
+    runs = None
     if args.model_runs:
         runs = {corner: Path(args.model_runs) / f"model_{corner}" for corner in MODEL_CORNERS}
+    if args.signoff_run:
+        runs = {corner: Path(args.signoff_run) for corner in MODEL_CORNERS}
+        args.filter_run = Path(args.signoff_run) / "spec" / "filter" / "tt"
+        transient_plot(args.filter_run / "filter.dat", out / "filter_tt.png")
+    if runs:
         response_mismatch_plot(runs, out / "response_mismatch.png")
         nominal = runs["tt"] / "spec" / "model" / "tt"
         response_wide_plot(nominal, out / "response_wide.png")
