@@ -511,11 +511,11 @@ Checks of the model
 ~~~~~~~~~~~~~~~~~~~
 
 ``tests/test_model.py`` runs the model in Icarus against the state-space model of the same units.
-With ideal OTAs and with 78 dB of gain and measured residues, the ripple, stopband and 10 kHz
+With ideal OTAs, and with 78 dB of gain and residues of 50 ppm, 100 ppm and 0.23%, the ripple, stopband and 10 kHz
 gain agree to 0.01 dB and the least and greatest delay to 0.1 us. A pure delay and a sign flip
 pass through the model's own response reading, a tap a period late adds exactly one period of
-delay, and every sign flipped turns the phase by 180 deg. A missing, garbled or left-out
-parameter and a tap on a phase other than 1 or 2 each fail with a message naming it. The kT/C
+delay, and every sign flipped turns the phase by 180 deg. A missing or garbled parameter
+file, a parameter left out and a tap on a phase other than 1 or 2 each fail with a clear message. The kT/C
 noise agrees with the state-space estimate within 15%.
 
 The ``filter`` bench runs the model from the same presets for 190 periods and fits its 10 kHz
