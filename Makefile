@@ -83,7 +83,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest layout
+# pytest and the layout side by side, then the sign-off
+test:
+	$(MAKE) --no-print-directory -j2 pytest layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sum_sh driven one section input at a time: each section's sign, weight and sample delay."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +43,11 @@ def taps(corner, reltol):
 def main():
     corner = bench.corner_from_environment()
     _, summer = netlist.read_design_units(bench.ROOT)
-    found = taps(corner, RELTOL)
-    tight = taps(corner, RELTOL / 10)
+    # both tolerances at once, one core each
+    bench.spice_init(corner.folder)
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(taps, corner, reltol) for reltol in (RELTOL, RELTOL / 10)]
+        found, tight = (run.result() for run in runs)
 
     delays, sign_errors, spread = [], 0, []
     for k, name in enumerate(lerner.NAMES):

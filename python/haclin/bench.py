@@ -190,13 +190,22 @@ def supplies(corner):
     )
 
 
-def run_ngspice(corner, name, text):
-    """Writes NAME.sp in the run folder, runs it and returns the wall time in seconds."""
-    folder = corner.folder
-    (folder / ".spiceinit").write_text(
+def spice_init(folder):
+    """The run folder's .spiceinit, left alone when it is already right, since a second run in
+    the same folder may be reading it."""
+    path = Path(folder) / ".spiceinit"
+    text = (
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
     )
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+
+
+def run_ngspice(corner, name, text):
+    """Writes NAME.sp in the run folder, runs it and returns the wall time in seconds."""
+    folder = corner.folder
+    spice_init(folder)
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -222,9 +223,13 @@ def main(argv=None):
     parser.add_argument("--vds", type=float, default=VDS)
     args = parser.parse_args(argv)
     corners = list(CORNERS) if "all" in args.corner else args.corner
-    for corner in corners:
-        for path in build(corner, args.device, args.vds):
-            print(path)
+    # every sweep is its own ngspice run in its own folder, so they run side by side
+    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        sweeps = [(corner, device) for corner in corners for device in args.device or DEVICES]
+        runs = [pool.submit(build, corner, [device], args.vds) for corner, device in sweeps]
+        for run in runs:
+            for path in run.result():
+                print(path)
     return 0
 
 
