@@ -58,6 +58,11 @@ of one clock period. The corrector weight (rho = 0.4442) centres the delay windo
 weight, as in the paper, would put the delay at 271 to 351 us, over the 340 us limit at both
 band edges.
 
+The plots below are drawn by ``make datasheet-plots`` from the run named under Results. The first
+holds the model's amplitude and group delay over the passband at the 8 mismatch samples of every
+corner, the second the nominal tt response from DC to half the clock, and the third the ideal
+response at half weight beside the chosen weight.
+
 .. image:: plots/response_mismatch.png
 
 .. image:: plots/response_wide.png
@@ -67,9 +72,46 @@ band edges.
 Results
 -------
 
+The figures come from ``.ci/run`` in a fresh clone of commit 2aa9a03 (exit 0, 29.6 minutes),
+which ended ``SIGNOFF PASS`` on both configurations.
+
 .. include:: datasheet_rows.rst
 
-RESULTS_PROSE
+The table is written by ``make datasheet`` (``python -m haclin.datasheet``) from the values of
+that run. Every row of the specification is met at every corner it names, and the stretch
+stopband of 40 dB too. The stretch noise of 150 uV is missed (273.0 uV at tt, 280.3 uV at
+ss_hot). The response rows come from the real-number model, whose capacitors, OTA gain, settling
+and section timing are simulated at the same corner and mismatch sample with the drawn section
+extracted. The drawn section passes DRC and LVS with no errors in the same run
+(``signoff/haclin_biquad.toml``).
+
+=====================================  ================================================================
+Figure                                 Value
+=====================================  ================================================================
+supply power                           1.209 mW at tt, 1.8 V, 27 C (transistors)
+output offset, untrimmed               -12.055 mV at tt, -8.74 mV at ss_hot, -6.59 mV at ss_cold and
+                                       -21.99 mV at ff_cold, without mismatch. With the mismatch seeds
+                                       1 to 4 at tt it read -2.73 to -13.96 mV, mostly the sum_sh
+                                       OTA's input offset times 6.58 (``make filter-mismatch``,
+                                       design notes).
+output noise, 6.67 to 13.33 kHz        273.0 uV rms at tt and 280.3 uV rms at ss_hot, an estimate
+                                       from ``.noise`` and kT/C on the schematic. The model with every
+                                       source on reads 269.5 uV at tt.
+gain at 10 kHz                         -0.388 to -0.459 dB over the corners (transistors), and the
+                                       model within 0.17 to 0.24 dB of it
+group delay                            263.36 to 335.33 us over 7.5 to 12.5 kHz, worst of 8 samples
+                                       at each corner (model)
+start-up                               bias reference started in 3.9 to 6.3 us from a discharged
+                                       state; the whole filter within 1 mV of its final offset
+                                       1.003 ms after a 10 us supply ramp at tt and 1.008 ms at
+                                       ss_cold (``make bringup``, design notes)
+=====================================  ================================================================
+
+The transient below is the ``filter`` bench at tt in the same run: a 200 mV peak tone at 10 kHz
+from the model's steady state, held vout on transistors against the model from the same
+presets. The transistor trace carries the -12 mV offset, which the model leaves out. The noise
+spectrum is the model's noise run at tt in the same run, with the state-space kT/C density of
+the netlists' units beside it.
 
 .. image:: plots/transient_tt.png
 
@@ -91,4 +133,9 @@ has one OTA and 145 units, which we estimate at 50,000 um2, and phase_gen and bi
 Open items
 ----------
 
-OPEN_PROSE
+Nothing of the specification is open. The release is held back by one item of our own on
+``signoff/pending``: the capacitor units miss the rounding targets of the plan (pole angle 0.051%,
+radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%). The rows they serve are met, with
+a least delay of 263.36 us in the model over every corner and sample, but the error budget with
+every part taken against us gives 259.74 us, so the targets stay listed. ``signoff run
+--release`` was therefore not run.

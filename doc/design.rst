@@ -373,6 +373,36 @@ run without mismatch. That part is the charge of the switches and the clock feed
 hardly depends on the draw. The 10 kHz gain moves by -0.07 to +0.09 dB from its value without
 mismatch.
 
+Start-up from a supply ramp
+---------------------------
+
+``make bringup`` brings the whole filter up on transistors from a 10 us supply ramp, at tt and at
+ss_cold (``benches/bringup.py`` through ``benches/records.toml``, with the drawn section
+extracted). Every node starts discharged (``uic``), with no operating point and no presets. The
+clock runs from the start with its high level on the ramping supply, and vin and vcm follow
+vdd/2. The run lasts 2 ms, and the final offset is the mean of the held vout over its last
+0.2 ms. The record is the last held sample more than 1 mV from that offset. The bench fails if
+the bias reference has not started, if a state ends past the swing, or if the last 0.2 ms still
+drift.
+
+==========  ==============  ==============  ============  ================  ==========
+Corner      Bias lines up   vout within     Final offset  Spread of the     Power
+            (us)            1 mV (us)       (mV)          last 0.2 ms (mV)  (mW)
+==========  ==============  ==============  ============  ================  ==========
+tt          10.05           1002.7          -12.016       0.380             1.209
+ss_cold     12.62           1008.2          -6.499        0.118             0.766
+==========  ==============  ==============  ============  ================  ==========
+
+Run: ``make -j2 bringup`` on the tree of 05db3c0, 3474 s of wall time at tt and 3443 s at
+ss_cold, each on one core. Every bias line is within 90% of its final value by the end of the
+ramp at tt and 2.6 us after it at ss_cold, so the filter's start-up is set by the section poles.
+The held vout starts about 450 mV below vcm and rings down with the pole radius (a time constant
+of 0.19 ms), so it takes about 1 ms to come within 1 mV.
+The final offsets are those of the filter bench without mismatch at the same corners
+(-12.06 and -6.59 mV).
+
+.. image:: plots/bringup.png
+
 Error budget
 ------------
 
@@ -531,7 +561,8 @@ The patch ``tests/faults/high_corrector_phase.patch`` sums the 13.33 kHz correct
 phase in sum_sh. Under it the tap run reads that section on phase 1 a period late, and the model
 gives -1.497 dB at 10 kHz, a ripple of 4.47 dB, a delay of 221.7 to 361.3 us and a stopband of
 23.2 dB at tt (the model bench on a copy of the tree of bd0b11e with the patch applied). The
-fault entry ``high_corrector_phase_model`` holds that it fails ``group_delay_min``. The plan
+fault entry ``high_corrector_phase_model`` holds that it fails ``group_delay_min``, and in the CI
+run on 2aa9a03 all 32 samples read 221.05 to 222.87 us. The plan
 expected this slip to act as a pure one-sample delay of the corrector (254.6 us, 34.2 dB). On
 the circuit the corrector's charge lands in phi1, and Cd, which is 19/20 of Cf, takes most of it
 out again in the next phi2, so the slip is far worse than a delay.
@@ -553,7 +584,7 @@ ss_cold     1.187       263.41       335.33       49.77
 ff_cold     1.185       263.36       335.29       49.71
 ==========  ==========  ===========  ===========  ==========
 
-The corners barely differ, because the response is set by capacitor ratios and the OTAs leave at
+The CI run on 2aa9a03 gave the same figures, and the plot below is drawn from it. The corners barely differ, because the response is set by capacitor ratios and the OTAs leave at
 most 0.8% of a transfer in sum_sh and 126 ppm in a biquad. The spread is the mismatch's.
 
 .. image:: plots/response_mismatch.png

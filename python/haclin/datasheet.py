@@ -77,7 +77,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{value:.5g}" if abs(value) < 10000 else f"{value:.0f}"
 
 
 def table(rows, found):
@@ -113,7 +113,7 @@ def table(rows, found):
     lines.append("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
     lines.append(rule)
     for cells in body:
-        lines.append("  ".join((text or "..").ljust(width) for text, width in zip(cells, widths)).rstrip())
+        lines.append("  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip())
     lines.append(rule)
     return lines
 
