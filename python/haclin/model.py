@@ -193,15 +193,21 @@ def figures(held, amplitude):
     return found
 
 
-def noise_rms(held, band=statespace.NOISE_BAND, segment=NOISE_SEGMENT):
-    """In-band rms of a held noise record, from its averaged periodogram (Hann, half overlap)."""
+def held_density(held, segment=NOISE_SEGMENT):
+    """Frequencies and one-sided density (V^2/Hz) of a held record, its periodograms (Hann, half
+    overlap) averaged."""
     held = np.asarray(held, float)
-    if len(held) < 2 * segment:
-        raise ModelError(f"a noise record of {len(held)} periods is shorter than two segments")
     window = np.hanning(segment)
     starts = range(0, len(held) - segment + 1, segment // 2)
     spectra = [np.abs(np.fft.rfft(window * (held[s:s + segment] - held[s:s + segment].mean()))) ** 2 for s in starts]
     density = 2 * np.mean(spectra, axis=0) * lerner.T / np.sum(window ** 2)
-    f = np.fft.rfftfreq(segment, lerner.T)
+    return np.fft.rfftfreq(segment, lerner.T), density
+
+
+def noise_rms(held, band=statespace.NOISE_BAND, segment=NOISE_SEGMENT):
+    """In-band rms of a held noise record, from its averaged periodogram."""
+    if len(held) < 2 * segment:
+        raise ModelError(f"a noise record of {len(held)} periods is shorter than two segments")
+    f, density = held_density(held, segment)
     inside = (f >= band[0]) & (f <= band[1])
     return float(np.sqrt(np.sum(density[inside]) * (f[1] - f[0])))

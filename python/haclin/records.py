@@ -94,18 +94,9 @@ def noise_density(held, segment=model.NOISE_SEGMENT):
         raise ValueError(f"a noise record of shape {held.shape} is not two segments of {segment}")
     if not np.all(np.isfinite(held)):
         raise ValueError("the noise record has a non-finite value")
-    window = np.hanning(segment)
-    starts = range(0, len(held) - segment + 1, segment // 2)
-    spectra = [np.abs(np.fft.rfft(window * (held[s:s + segment] - held[s:s + segment].mean()))) ** 2 for s in starts]
-    density = 2 * np.mean(spectra, axis=0) * lerner.T / np.sum(window ** 2)
-    return np.fft.rfftfreq(segment, lerner.T), density
+    return model.held_density(held, segment)
 
 
 def kt_c_density(design, temperature, f, unit_cap=statespace.UNIT_CAP):
-    """One-sided kT/C density (V^2/Hz) at the held vout, each term as statespace.noise_contributions takes it."""
-    a, _ = statespace.matrices(design)
-    kt = statespace.BOLTZMANN * temperature
-    total = np.zeros(len(np.atleast_1d(f)))
-    for column, units in statespace.noise_inputs(design).values():
-        total += 2 * (2 * kt / (units * unit_cap)) * lerner.T * np.abs(statespace.transfer(a, column, f)) ** 2
-    return total
+    """One-sided kT/C density (V^2/Hz) at the held vout, the sum of statespace.noise_densities."""
+    return sum(statespace.noise_densities(design, temperature, f, unit_cap=unit_cap).values())

@@ -183,23 +183,28 @@ def steady_state(design, amplitude, f, phase=0.0, t0=0.0, index=0, gain=np.inf, 
     return dict(zip(state_names(), values))
 
 
-def noise_contributions(design, temperature, band=NOISE_BAND, row=-1, unit_cap=UNIT_CAP, points=4001, only=None):
-    """In-band variance (V^2) at one state from the kT/C of every switched cap.
+def noise_densities(design, temperature, f, row=-1, unit_cap=UNIT_CAP, only=None):
+    """One-sided density (V^2/Hz) at one state from the kT/C of every switched cap, at f.
 
     Each switched cap is switched in both phases and so leaves 2 kT/C per transfer,
     white from sample to sample. The one-sided density of the held output is then
     2 sigma^2 T |H|^2 (the hold's sinc droop, under 0.1% in band, is left out).
     """
     a, _ = matrices(design)
-    f = np.linspace(band[0], band[1], points)
     kt = BOLTZMANN * temperature
     result = {}
     for key, (column, units) in noise_inputs(design).items():
         if only is not None and key not in only:
             continue
-        density = 2 * (2 * kt / (units * unit_cap)) * lerner.T * np.abs(transfer(a, column, f, row)) ** 2
-        result[key] = np.trapezoid(density, f)
+        result[key] = 2 * (2 * kt / (units * unit_cap)) * lerner.T * np.abs(transfer(a, column, f, row)) ** 2
     return result
+
+
+def noise_contributions(design, temperature, band=NOISE_BAND, row=-1, unit_cap=UNIT_CAP, points=4001, only=None):
+    """In-band variance (V^2) at one state from the kT/C of every switched cap."""
+    f = np.linspace(band[0], band[1], points)
+    densities = noise_densities(design, temperature, f, row, unit_cap, only)
+    return {key: np.trapezoid(density, f) for key, density in densities.items()}
 
 
 def noise_rms(design, temperature, band=NOISE_BAND, row=-1):
