@@ -105,7 +105,7 @@ crossings: setup tables layout
 	    signoff sim $(CROSSINGS) filter --corner $$corner --samples 0 > build/crossings/filter_$$corner.txt 2>&1; \
 	done
 
-# the whole filter brought up from a supply ramp, outside CI; about 40 minutes of one core at tt,
+# the whole filter brought up from a supply ramp, outside CI; about an hour of one core a corner,
 # and `make -j2 bringup` runs both corners at once
 RECORDS := benches/records.toml
 BRINGUP_CORNERS := tt ss_cold
