@@ -32,7 +32,12 @@ The other five sections, sum_sh, phase_gen and bias_ref are schematics with junc
 estimated wire and plate loads. signoff labels the rows of `haclin.toml` "on the schematic", as
 that file is of kind models, but its runs netlist the drawn section extracted. After that run
 only the docs, the plots and the number format and blank cells of the datasheet's table
-generator (`python/haclin/datasheet.py`) changed.
+generator (`python/haclin/datasheet.py`) changed, and then the model's noise periodogram and the
+kT/C density were each made one function for all their users. `.ci/run` in a fresh clone of
+c4bc8d0 (exit 0, 30.3 minutes, with no `../shared` beside the clone, so `signoff lock` was run in
+the working tree instead) ended `SIGNOFF PASS` on both configurations with the same values in
+every row. CI sits at its 30-minute aim, with the whole filter at ff_cold (about 20 minutes)
+as its longest path.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
