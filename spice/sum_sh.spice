@@ -6,41 +6,41 @@
 Xota vcm vg out vbn vbp vcn vcp vdd vss ota
 
 * positive sections: sampled at the end of phi1, dumped into vg in phi2
-Xp7k50_sig b7k50 s7k50 phi1d phi1db vdd vss sw_tg wn=6 wp=12
-Xp7k50_gnd b7k50 vcm phi2d vss sw_n w=16
-Xp7k50_vcm t7k50 vcm phi1 vss sw_n w=16
-Xp7k50_vg t7k50 vg phi2 vss sw_n w=16
-Xp10k83_sig b10k83 s10k83 phi1d phi1db vdd vss sw_tg wn=6 wp=12
-Xp10k83_gnd b10k83 vcm phi2d vss sw_n w=16
-Xp10k83_vcm t10k83 vcm phi1 vss sw_n w=16
-Xp10k83_vg t10k83 vg phi2 vss sw_n w=16
-Xp13k33_sig b13k33 s13k33 phi1d phi1db vdd vss sw_tg wn=6 wp=12
-Xp13k33_gnd b13k33 vcm phi2d vss sw_n w=16
-Xp13k33_vcm t13k33 vcm phi1 vss sw_n w=16
-Xp13k33_vg t13k33 vg phi2 vss sw_n w=16
+Xp7k50_sig b7k50 s7k50 phi1d phi1db vdd vss sw_tg wn=6 wp=12 nf=2
+Xp7k50_gnd b7k50 vcm phi2d vss sw_n w=16 nf=2
+Xp7k50_vcm t7k50 vcm phi1 vss sw_n w=16 nf=2
+Xp7k50_vg t7k50 vg phi2 vss sw_n w=16 nf=2
+Xp10k83_sig b10k83 s10k83 phi1d phi1db vdd vss sw_tg wn=6 wp=12 nf=2
+Xp10k83_gnd b10k83 vcm phi2d vss sw_n w=16 nf=2
+Xp10k83_vcm t10k83 vcm phi1 vss sw_n w=16 nf=2
+Xp10k83_vg t10k83 vg phi2 vss sw_n w=16 nf=2
+Xp13k33_sig b13k33 s13k33 phi1d phi1db vdd vss sw_tg wn=6 wp=12 nf=2
+Xp13k33_gnd b13k33 vcm phi2d vss sw_n w=16 nf=2
+Xp13k33_vcm t13k33 vcm phi1 vss sw_n w=16 nf=2
+Xp13k33_vg t13k33 vg phi2 vss sw_n w=16 nf=2
 
 * negative sections: discharged in phi1, connected between section and vg in phi2
-Xn6k67_gnd b6k67 vcm phi1d vss sw_n w=16
-Xn6k67_sig b6k67 s6k67 phi2d phi2db vdd vss sw_tg wn=6 wp=12
-Xn6k67_vcm t6k67 vcm phi1 vss sw_n w=16
-Xn6k67_vg t6k67 vg phi2 vss sw_n w=16
-Xn9k17_gnd b9k17 vcm phi1d vss sw_n w=16
-Xn9k17_sig b9k17 s9k17 phi2d phi2db vdd vss sw_tg wn=6 wp=12
-Xn9k17_vcm t9k17 vcm phi1 vss sw_n w=16
-Xn9k17_vg t9k17 vg phi2 vss sw_n w=16
-Xn12k50_gnd b12k50 vcm phi1d vss sw_n w=16
-Xn12k50_sig b12k50 s12k50 phi2d phi2db vdd vss sw_tg wn=6 wp=12
-Xn12k50_vcm t12k50 vcm phi1 vss sw_n w=16
-Xn12k50_vg t12k50 vg phi2 vss sw_n w=16
+Xn6k67_gnd b6k67 vcm phi1d vss sw_n w=16 nf=2
+Xn6k67_sig b6k67 s6k67 phi2d phi2db vdd vss sw_tg wn=6 wp=12 nf=2
+Xn6k67_vcm t6k67 vcm phi1 vss sw_n w=16 nf=2
+Xn6k67_vg t6k67 vg phi2 vss sw_n w=16 nf=2
+Xn9k17_gnd b9k17 vcm phi1d vss sw_n w=16 nf=2
+Xn9k17_sig b9k17 s9k17 phi2d phi2db vdd vss sw_tg wn=6 wp=12 nf=2
+Xn9k17_vcm t9k17 vcm phi1 vss sw_n w=16 nf=2
+Xn9k17_vg t9k17 vg phi2 vss sw_n w=16 nf=2
+Xn12k50_gnd b12k50 vcm phi1d vss sw_n w=16 nf=2
+Xn12k50_sig b12k50 s12k50 phi2d phi2db vdd vss sw_tg wn=6 wp=12 nf=2
+Xn12k50_vcm t12k50 vcm phi1 vss sw_n w=16 nf=2
+Xn12k50_vg t12k50 vg phi2 vss sw_n w=16 nf=2
 
 * damping capacitor: holds vout in phi1, dumped into vg in phi2
 * The toggled plate is the top plate, because its parasitic adds to Cd.
-Xd_sig cd_top out phi1d phi1db vdd vss sw_tg wn=6 wp=12
-Xd_vg cd_top vg phi2 vss sw_n w=16
+Xd_sig cd_top out phi1d phi1db vdd vss sw_tg wn=6 wp=12 nf=2
+Xd_vg cd_top vg phi2 vss sw_n w=16 nf=2
 
 * Charge cancelling dummy on vg, half the channel of the seven 16 um phi2 switches there, on phi2b.
 * Without it the charge they release when phi2 falls lifted vout by about 65 mV through phi1.
-Xvg_dummy vg vg phi2b vss sw_n w=56
+Xvg_dummy vg vg phi2b vss sw_n w=56 nf=2
 
 * capacitor arrays
 * cs_6k67, 13 units

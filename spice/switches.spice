@@ -8,20 +8,27 @@
 * | 0.2 pF input       | 2      | 1 / 2         |
 * | 1 pF coupling/freq | 6      | 2.5 / 5       |
 * | 3 pF summing       | 16     | 6 / 12        |
+* nf is the finger count that the layout draws: one finger up to 2 um (wp for sw_tg), else two.
 
 * Near-vcm switch
 * Keep it to virtual grounds and plates returned to vcm. Its gate overdrive at vcm is only
 * about 0.1 V at ss_cold, and it is off above about 0.95 V there. w must stay >= 0.42.
-.subckt sw_n a b g vss w=2
+.subckt sw_n a b g vss w=2 nf=1
 * l=0.5 for a 0.73 V threshold at vcm, ss_cold (0.82 V at 0.15 um)
-XM1 a g b vss sky130_fd_pr__nfet_01v8_lvt w={w} l=0.5 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XM1 a g b vss sky130_fd_pr__nfet_01v8_lvt w={w} l=0.5 nf={nf}
++ ad={floor((nf+1)/2)*w/nf*0.29} as={floor((nf+2)/2)*w/nf*0.29}
++ pd={2*floor((nf+1)/2)*(w/nf+0.29)} ps={2*floor((nf+2)/2)*(w/nf+0.29)}
 .ends sw_n
 
 * Swinging-node switch
 * pfet_01v8_lvt, because pfet_01v8 leaves a dead band near 0.9 to 1.0 V at ss_cold.
-.subckt sw_tg a b g gb vdd vss wn=2 wp=4
+.subckt sw_tg a b g gb vdd vss wn=2 wp=4 nf=1
 * l=0.35, the shortest pfet_01v8_lvt
-XMN a g b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMN a g b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 nf={nf}
++ ad={floor((nf+1)/2)*wn/nf*0.29} as={floor((nf+2)/2)*wn/nf*0.29}
++ pd={2*floor((nf+1)/2)*(wn/nf+0.29)} ps={2*floor((nf+2)/2)*(wn/nf+0.29)}
 * wp = 2 wn for about equal Ron at the two ends of the swing
-XMP a gb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP a gb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf={nf}
++ ad={floor((nf+1)/2)*wp/nf*0.29} as={floor((nf+2)/2)*wp/nf*0.29}
++ pd={2*floor((nf+1)/2)*(wp/nf+0.29)} ps={2*floor((nf+2)/2)*(wp/nf+0.29)}
 .ends sw_tg
