@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from haclin import netlist, units
+from haclin import netlist, statespace, units
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,9 +32,9 @@ def test_missing_project_file(tmp_path):
 
 
 def test_printed_units_read_back(tmp_path):
-    design = units.Design(
-        tuple(units.Section(71, 62, 2, 3, 11, 28) for _ in range(6)),
-        units.Summer((19, 25, 27, 25, 25, 11), 26, 24),
+    design = statespace.Design(
+        tuple(statespace.Section(71, 62, 2, 3, 11, 28) for _ in range(6)),
+        statespace.Summer((19, 25, 27, 25, 25, 11), 26, 24),
         0.45,
     )
     spice = tmp_path / "spice"

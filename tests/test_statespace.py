@@ -1,18 +1,18 @@
 import numpy as np
 import pytest
 
-from haclin import lerner, statespace, units
+from haclin import lerner, statespace
 
-DESIGN = units.Design(
+DESIGN = statespace.Design(
     (
-        units.Section(61, 69, 1, 5, 5, 16),
-        units.Section(71, 62, 2, 3, 11, 28),
-        units.Section(75, 61, 2, 3, 17, 29),
-        units.Section(70, 58, 2, 7, 9, 11),
-        units.Section(71, 71, 2, 8, 13, 12),
-        units.Section(70, 78, 2, 8, 16, 13),
+        statespace.Section(61, 69, 1, 5, 5, 16),
+        statespace.Section(71, 62, 2, 3, 11, 28),
+        statespace.Section(75, 61, 2, 3, 17, 29),
+        statespace.Section(70, 58, 2, 7, 9, 11),
+        statespace.Section(71, 71, 2, 8, 13, 12),
+        statespace.Section(70, 78, 2, 8, 16, 13),
     ),
-    units.Summer((19, 25, 27, 25, 25, 11), 26, 24),
+    statespace.Summer((19, 25, 27, 25, 25, 11), 26, 24),
     0.443,
 )
 
@@ -128,7 +128,7 @@ def test_fractional_capacitance_moves_the_pole():
     values = float_design(DESIGN)
     values["6k67_c_freq"] *= 1.01
     measured = statespace.design_from_capacitances(values)
-    r, theta = units.pole_of(61, 69, 5, 5.05, 16)
+    r, theta = statespace.pole_of(61, 69, 5, 5.05, 16)
     pole = statespace.decompose(measured)["poles"][0]
     assert abs(pole) == pytest.approx(r, rel=1e-12)
     assert np.angle(pole) == pytest.approx(theta, rel=1e-12)

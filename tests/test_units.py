@@ -30,9 +30,9 @@ def test_units_in_range(design):
 
 def test_residue_error_ignores_common_scale():
     # the same ratios with every summing cap doubled only move the 10 kHz gain
-    sections = tuple(units.Section(70, 70, 2, 8, 13, 12) for _ in range(6))
-    small = units.Design(sections, units.Summer((9, 20, 21, 20, 20, 9), 15, 14), 0.45)
-    large = units.Design(sections, units.Summer((18, 40, 42, 40, 40, 18), 30, 28), 0.45)
+    sections = tuple(statespace.Section(70, 70, 2, 8, 13, 12) for _ in range(6))
+    small = statespace.Design(sections, statespace.Summer((9, 20, 21, 20, 20, 9), 15, 14), 0.45)
+    large = statespace.Design(sections, statespace.Summer((18, 40, 42, 40, 40, 18), 30, 28), 0.45)
     assert small.errors()["residue"] == pytest.approx(large.errors()["residue"])
     assert small.errors()["residue"].max() == pytest.approx(1 / 41)
 

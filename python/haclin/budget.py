@@ -10,7 +10,7 @@ import numpy as np
 
 from haclin import lerner, netlist, statespace, units
 from haclin.measure import group_delay
-from haclin.units import Section, Summer
+from haclin.statespace import Section, Summer
 
 # name, the direction that is worse, limit
 FIGURES = (

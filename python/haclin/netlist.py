@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 from haclin import lerner
-from haclin.units import Design, Section, Summer, search
+from haclin.statespace import Design, Section, Summer
+from haclin.units import search
 
 UNIT_SIZES = (64, 32, 16, 8, 4, 2, 1)
 SECTION_CAPS = ("c_int1", "c_int2", "c_in", "c_couple", "c_freq", "c_damp")

@@ -4,6 +4,8 @@ Capacitors are in units of UNIT_CAP: the netlists' integer counts, or measured c
 over UNIT_CAP as floats.
 """
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from haclin import lerner
@@ -13,6 +15,102 @@ UNIT_CAP = 100e-15
 NOISE_BAND = (6.67e3, 13.33e3)
 
 SECTION_CAPS = ("c_in", "c_couple", "c_freq")
+
+
+def pole_of(c_int1, c_int2, c_couple, c_freq, c_damp):
+    """r^2 = 1 - k_c k_d and 2 r cos(theta) = 2 - k_c (k_f + k_d)."""
+    k_c = np.asarray(c_couple, float) / c_int2
+    k_f = np.asarray(c_freq, float) / c_int1
+    k_d = np.asarray(c_damp, float) / c_int1
+    r = np.sqrt(np.clip(1 - k_c * k_d, 0, None))
+    theta = np.arccos(np.clip((2 - k_c * (k_f + k_d)) / (2 * r), -1, 1))
+    return r, theta
+
+
+@dataclass(frozen=True)
+class Section:
+    c_int1: int
+    c_int2: int
+    c_in: int
+    c_couple: int
+    c_freq: int
+    c_damp: int
+
+    @property
+    def k_in(self):
+        return self.c_in / self.c_int1
+
+    @property
+    def k_c(self):
+        return self.c_couple / self.c_int2
+
+    @property
+    def k_f(self):
+        return self.c_freq / self.c_int1
+
+    @property
+    def k_d(self):
+        return self.c_damp / self.c_int1
+
+    @property
+    def pole(self):
+        r, theta = pole_of(self.c_int1, self.c_int2, self.c_couple, self.c_freq, self.c_damp)
+        return r * np.exp(1j * theta)
+
+    @property
+    def total(self):
+        return self.c_int1 + self.c_int2 + self.c_in + self.c_couple + self.c_freq + self.c_damp
+
+
+@dataclass(frozen=True)
+class Summer:
+    cs: tuple
+    cf: int
+    cd: int
+
+    @property
+    def damping(self):
+        return 1 - self.cd / self.cf
+
+    @property
+    def total(self):
+        return sum(self.cs) + self.cf + self.cd
+
+
+@dataclass
+class Design:
+    sections: tuple
+    summer: Summer
+    rho: float
+
+    def residues(self):
+        return np.array([
+            sign * section.k_in * cs / self.summer.cf
+            for sign, section, cs in zip(lerner.SIGNS, self.sections, self.summer.cs)
+        ])
+
+    def common_scale(self):
+        """Scale that sets the least worst residue error, each residue over sign and weight."""
+        ratios = self.residues() / (lerner.SIGNS * lerner.weights(self.rho))
+        return 0.5 * (ratios.min() + ratios.max())
+
+    def errors(self):
+        """Pole errors against the ideal poles, residue errors against the common scale.
+
+        A common scale error only moves the 10 kHz gain, so each residue is judged
+        against the others and the gain is checked on its own.
+        """
+        poles = np.array([section.pole for section in self.sections])
+        target = self.common_scale() * lerner.SIGNS * lerner.weights(self.rho)
+        return {
+            "angle": np.abs(np.angle(poles) / lerner.angle(lerner.CENTRES) - 1),
+            "radius": np.abs(np.abs(poles) - lerner.R),
+            "residue": np.abs(self.residues() / target - 1),
+        }
+
+    @property
+    def total(self):
+        return sum(section.total for section in self.sections) + self.summer.total
 
 
 def state_names():
@@ -83,8 +181,6 @@ def matrices(design, gain=np.inf, settling=0.0):
 
 def design_from_capacitances(capacitances, rho=None, unit=UNIT_CAP):
     """Design of measured capacitances (F), keyed NAME_CAP for the sections and sum_CAP for sum_sh."""
-    from haclin.units import Design, Section, Summer
-
     def value(key):
         try:
             farads = float(capacitances[key])
