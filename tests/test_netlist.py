@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from haclin import netlist, statespace, units
+from haclin import netlist, statespace
 
 CASES = Path(__file__).parent / "cases"
 
