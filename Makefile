@@ -31,18 +31,18 @@ design: setup
 	$(PYTHON) -m haclin.netlist
 
 # main job: the whole filter on transistors at the typical corner
-filter: setup
+filter: setup layout
 	signoff sim $(CONFIG) filter --corner tt --samples 0
 
 # the real-number model at tt, its parameters from its own block simulations
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner tt --samples 0
 
 # the whole filter at tt with four fixed mismatch seeds, then each OTA's input offset under the
 # same draws; about 15 minutes on two cores
 MISMATCH_RUN := build/signoff/filter_mismatch
 OFFSETS_RUN := build/signoff/filter_offsets
-filter-mismatch: setup
+filter-mismatch: setup layout
 	signoff sim $(CONFIG) filter --corner tt --samples 4 -j 2 --out $(MISMATCH_RUN)
 	signoff sim $(CONFIG) filter_offsets --corner tt --samples 4 -j 2 --out $(OFFSETS_RUN)
 	$(PYTHON) -m haclin.offsets $(MISMATCH_RUN) $(OFFSETS_RUN) --samples 4
