@@ -1,14 +1,14 @@
 """Layout of the 7.5 kHz section (biquad_7k50): two OTAs, switches and one unit-capacitor array."""
 
 import argparse
-import itertools
-import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import gdstk
+
+from common import (CAPM, LABEL, M1, M2, M3, M4, NWELL, LINE2, LINE3, PLATE_CLEAR, STUB, TRACK, UNIT_PITCH, UNIT_VIAS,
+                    WIDE, WIRE, Layout, array_size, assign, box, draw_mim, free_y, generate, ota_rows, pack,
+                    place_column, snap, square, sw_n, sw_tg, top_contact, unit_cell, via1, via2, via3)
 
 # unit counts and plates (top, bottom) of the section's ratioed capacitors
 UNITS = {"c_int1": 80, "c_int2": 75, "c_in": 2, "c_couple": 5, "c_freq": 9, "c_damp": 23}
@@ -25,164 +25,6 @@ NETLIST = Path(__file__).resolve().parent.parent / "spice" / f"{CELL}.spice"
 PORTS = ("in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "vbn vbp vcn vcp vdd vss").split()
 
-NWELL = (64, 20)
-M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-CAPM = (89, 44)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
-
-TRACK = 0.8         # met3 track and met4 trunk pitch
-WIDE = 2.0          # pitch of the long trunks of the capacitor nets
-WIRE = 0.4          # met3 and met4 width
-STUB = 0.28         # met2 stub width
-LINE3 = 1.4         # met3 line pitch in the array channels
-LINE2 = 1.0         # met2 line pitch in the array channels
-UNIT_PITCH = 10.0   # array column pitch
-ROW_GAP = 0.7       # clearance between a row of devices and its tracks
-PLATE_CLEAR = 1.5   # met3 clearance to a MIM bottom plate that it does not belong to
-UNIT_VIAS = 2       # vias of a unit's top contact
-LOAD_VIAS = 8       # vias of a load's top contact
-
-MODELS = {"nl": "sky130_fd_pr__nfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8",
-          "p": "sky130_fd_pr__pfet_01v8", "pl": "sky130_fd_pr__pfet_01v8_lvt"}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, half_x, half_y=None):
-    half_y = half_x if half_y is None else half_y
-    box(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
-
-
-def via1(cell, x, y):
-    square(cell, VIA1, x, y, 0.075)
-    square(cell, M1, x, y, 0.13, 0.16)
-    square(cell, M2, x, y, STUB / 2, 0.16)
-
-
-def via2(cell, x, y, along_x=False):
-    square(cell, VIA2, x, y, 0.1)
-    if along_x:
-        square(cell, M2, x, y, 0.185, 0.15)
-    else:
-        square(cell, M2, x, y, STUB / 2, 0.185)
-    square(cell, M3, x, y, WIRE / 2)
-
-
-def via3(cell, x, y):
-    square(cell, VIA3, x, y, 0.1)
-    square(cell, M3, x, y, WIRE / 2)
-    square(cell, M4, x, y, WIRE / 2)
-
-
-# Kit devices
-
-class Device:
-    """One kit device from Magic's generator, with the places where it is wired."""
-
-    def __init__(self, cell, kind):
-        self.cell, self.kind = cell, kind
-        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
-        rects = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == M1]
-        ring = max(rects, key=lambda r: (r[1][1], r[1][0] - r[0][0]))
-        rest = [r for r in rects if r is not ring]
-        self.strips = sorted((r for r in rest if r[1][1] - r[0][1] > r[1][0] - r[0][0]), key=lambda r: r[0][0])
-        middle = sum(r[0][1] + r[1][1] for r in self.strips) / (2 * len(self.strips))
-        self.pads = sorted((r for r in rest if r not in self.strips and r[1][1] < middle), key=lambda r: r[0][0])
-        self.ring = ring
-        wells = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == NWELL]
-        self.well = wells[0] if wells else None
-
-    def pins(self, x, y, strip_nets, gate_nets, ring_net):
-        """(net, x, y, layer, direction) of every strip, gate pad and the guard ring, placed at (x, y)."""
-        assert len(strip_nets) == len(self.strips) and len(gate_nets) == len(self.pads), (strip_nets, gate_nets)
-        found = []
-        for (a, b), net in zip(self.strips, strip_nets):
-            found.append((net, x + (a[0] + b[0]) / 2, y + b[1] - 0.16, M1, "up"))
-        for (a, b), net in zip(self.pads, gate_nets):
-            found.append((net, x + (a[0] + b[0]) / 2, y + b[1] - 0.16, M1, "down"))
-        ring_x = max(b[0] for _, b in self.strips) + 0.44
-        found.append((ring_net, x + ring_x, y + self.ring[0][1] + 0.16, M1, "up"))
-        return found
-
-
-def generate(specs, folder):
-    """Run Magic's device generators once for every distinct device; returns {spec: Device}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    script = []
-    for index, (kind, w, l, nf) in enumerate(specs):
-        script += [f"load dev{index} -silent", "box 0 0 0 0",
-                   f"magic::gencell sky130::{MODELS[kind]} d{index} w {w} l {l} nf {nf} guard 1 "
-                   f"topc 0 botc 1 viagt 100",
-                   f"gds write {folder}/dev{index}.gds"]
-    script.append("quit -noprompt")
-    (folder / "gen.tcl").write_text("\n".join(script) + "\n")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    with open(folder / "gen.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(folder / "gen.tcl")],
-                       stdout=log, stderr=subprocess.STDOUT, check=True, cwd=folder)
-    found = {}
-    for index, spec in enumerate(specs):
-        cells = [c for c in gdstk.read_gds(str(folder / f"dev{index}.gds")).cells if c.name.startswith("sky130_fd_pr__")]
-        if len(cells) != 1:
-            raise SystemExit(f"Magic wrote no device for {spec}; see {folder}/gen.log")
-        found[spec] = Device(cells[0], spec[0])
-    return found
-
-
-# Device rows
-
-def pair_rows(source, a, b, pattern):
-    """Strips and gates of two devices that share their source, interdigitated on their drains.
-    The end fingers are dummies with every terminal on the source, so that LVS drops them."""
-    strips, gates = [source, source], [source]
-    for letter in pattern:
-        drain, gate = a if letter == "A" else b
-        strips += [drain, source]
-        gates += [gate, gate]
-    return strips + [source], gates + [source]
-
-
-def segment(source, drain, gate, fingers):
-    strips = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
-    return strips, [gate] * fingers
-
-
-def ota_rows(n, inn, out):
-    """Device rows of one OTA, top to bottom: (kind, w per finger, l, fingers, strips, gates)."""
-    tail, fn, fp, ln, lp, mir = (f"{name}{n}" for name in ("tail", "fold_n", "fold_p", "low_n", "low_p", "mir"))
-    return [
-        # folding sources, 136 um each in 8 fingers
-        [("p", 17, 1.5, 18, *pair_rows("vdd", (fn, "vbp"), (fp, "vbp"), "ABBAABBA"))],
-        # pmos cascodes, 72 um each, ABBA
-        [("p", 9, 1, 4, *segment(f, d, "vcp", 4)) for f, d in ((fn, out), (fp, mir), (fp, mir), (fn, out))],
-        # nmos cascodes ABBA and the clamp diodes
-        [("n", 3, 1, 2, *segment(s, d, "vcn", 2)) for s, d in ((ln, out), (lp, mir), (lp, mir), (ln, out))]
-        + [("nl", 2, 0.5, 2, [fn, "vdd", fp], ["vdd", "vdd"])],
-        # wide-swing mirror
-        [("nl", 3.5, 2, 10, *pair_rows("vss", (ln, mir), (lp, mir), "ABBA"))],
-        # input pair and tail
-        [("nl", 8.5, 1, 18, *pair_rows(tail, (fn, inn), (fp, "vcm"), "ABBAABBA")),
-         ("n", 11.5, 1, 2, *segment("vss", tail, "vbn", 2))],
-    ]
-
-
-def sw_n(a, b, gate, w):
-    fingers = 1 if w <= 2 else 2
-    return ("nl", w / fingers, 0.5, fingers, *segment(a, b, gate, fingers))
-
-
-def sw_tg(a, b, gate, gate_b, wn, wp):
-    fingers = 1 if wp <= 2 else 2
-    return (("nl", wn / fingers, 0.35, fingers, *segment(a, b, gate, fingers)),
-            ("pl", wp / fingers, 0.35, fingers, *segment(a, b, gate_b, fingers)))
-
 
 def switch_rows():
     tg = [sw_tg("in_bot", "in", "phi2d", "phi2db", 1, 2), sw_tg("cp_bot", "out", "phi2d", "phi2db", 2.5, 5),
@@ -192,82 +34,6 @@ def switch_rows():
     ground_side = [sw_n("in_bot", "vcm", "phi1d", 2), sw_n("cp_bot", "vcm", "phi1d", 6),
                    sw_n("fr_bot", "vcm", "phi2d", 6)] + [n for n, _ in tg]
     return [vg_side, ground_side, [p for _, p in tg]]
-
-
-# Capacitor array
-
-def assign(units, size):
-    """Common-centroid map of the units on a size x size grid: {(column, row): capacitor}."""
-    half = size // 2
-    free = {(x, y) for x in range(-half, half + 1) for y in range(-half, half + 1)}
-    taken = {}
-    need = dict(units)
-    odd = sorted((c for c in need if need[c] % 2), key=lambda c: need[c])
-
-    def take(cells, name):
-        for cell in cells:
-            free.remove(cell)
-            taken[cell] = name
-        need[name] -= len(cells)
-
-    # odd counts: the centre, then triples that sum to zero, each with its mirror image
-    if odd:
-        take([(0, 0)], odd.pop(0))
-    near = sorted(free, key=lambda p: (p[0] ** 2 + p[1] ** 2, math.atan2(p[1], p[0])))[:24]
-    while odd:
-        best = min(((a, b, (-a[0] - b[0], -a[1] - b[1])) for a, b in itertools.combinations(near, 2)
-                    if {a, b} <= free and (-a[0] - b[0], -a[1] - b[1]) in free - {a, b}),
-                   key=lambda t: sum(p[0] ** 2 + p[1] ** 2 for p in t))
-        take(best, odd.pop(0))
-        mirror = [(-p[0], -p[1]) for p in best]
-        if odd and all(p in free for p in mirror):
-            take(mirror, odd.pop(0))
-
-    # even remainders: mirrored pairs by radius, each pair to the capacitor furthest behind its share
-    pairs = sorted({tuple(sorted((p, (-p[0], -p[1])))) for p in free if (-p[0], -p[1]) in free and p != (0, 0)},
-                   key=lambda q: (q[0][0] ** 2 + q[0][1] ** 2, math.atan2(q[1][1], q[1][0])))
-    total = sum(need.values()) // 2
-    if total > len(pairs):
-        raise SystemExit(f"{size} x {size} array is too small")
-    share = {c: need[c] / 2 for c in need}
-    given = {c: 0 for c in need}
-    for index, pair in enumerate(pairs[:total]):
-        name = max((c for c in need if need[c] > 0),
-                   key=lambda c: (share[c] * (index + 1) / total - given[c], share[c]))
-        take(list(pair), name)
-        given[name] += 1
-    assert all(v == 0 for v in need.values())
-    return taken
-
-
-def array_size(units):
-    size = 3
-    while size * size < sum(units.values()) + 16:
-        size += 2
-    return size
-
-
-def unit_cell():
-    """One 6.92 um cap_mim_m3_1 unit: its met3 bottom plate, with a tab on the right, and capm.
-
-    The top plate has no met4 of its own. Magic counts met4 over met3 as wiring even where capm
-    lies between them, about 5 fF a unit on a full met4 plate, so each unit is contacted only by
-    a small pad at the end of its stub (top_contact).
-    """
-    cell = gdstk.Cell("haclin_cap_unit")
-    capm = ((-4.19, -3.46), (2.73, 3.46))
-    plate = ((-4.39, -3.66), (4.39, 3.66))
-    box(cell, CAPM, *capm[0], *capm[1])
-    box(cell, M3, *plate[0], *plate[1])
-    return cell, plate, capm
-
-
-def top_contact(cell, x, y, vias):
-    """Met4 pad with a row of vias to capm, centred at (x, y), 0.3 um inside the capm edge."""
-    half = 0.2 * vias
-    box(cell, M4, x - half - 0.1, y - 0.2, x + half + 0.1, y + 0.2)
-    for k in range(vias):
-        square(cell, VIA3, x - half + 0.2 + 0.4 * k, y, 0.1)
 
 
 def loads(path=NETLIST):
@@ -282,74 +48,6 @@ def loads(path=NETLIST):
     if set(found) != {"out", "v2"}:
         raise SystemExit(f"{path} gives MIM loads on {sorted(found)}, the layout draws them on out and v2")
     return found
-
-
-def draw_mim(cell, x0, y0, w, l):
-    """One cap_mim_m3_1 of w x l um drawn directly, with its top contact at the middle of its top edge."""
-    box(cell, M3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
-    box(cell, CAPM, x0, y0, x0 + w, y0 + l)
-    top_contact(cell, x0 + w / 2, y0 + l - 0.3, LOAD_VIAS)
-
-
-# Column of device rows
-
-def place_column(rows, devices):
-    """Places the rows top to bottom from y = 0; returns placed items, pins and the tracks of every zone."""
-    placed, stubs, zones = [], [], []
-    y, above = 0.0, []
-    right = 0.0
-    for row in rows:
-        x, items = 0.0, []
-        for item in row:
-            if item[0] == "cap":
-                items.append((item, x + 2.0))
-                x += item[1] + 3.0
-            else:
-                device = devices[item[:4]]
-                items.append((item, x - device.x0))
-                x += device.x1 - device.x0 + 0.6
-        right = max(right, x)
-        height = max(item[2] + 0.4 + 2 * PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1 - devices[item[:4]].y0
-                     for item, _ in items)
-        up, down = [], []
-        for item, _ in items:
-            for net, _x, _y, _layer, direction in row_pins(item, 0.0, 0.0, devices):
-                (up if direction == "up" else down).append(net)
-        up, down = list(dict.fromkeys(up)), list(dict.fromkeys(down))
-
-        # gap above: gates of the row above, a vss shield, then this row's strips
-        sequence = [("down", net) for net in above] + ([("shield", "vss")] if above and up else []) \
-            + [("up", net) for net in up]
-        y -= ROW_GAP
-        zone = {}
-        for key in sequence:
-            zone[key] = y - TRACK / 2
-            y -= TRACK
-        zones.append(zone)
-        y -= ROW_GAP - (TRACK - WIRE) / 2
-        top = y
-        for item, x in items:
-            offset = top - (item[2] + 0.2 + PLATE_CLEAR if item[0] == "cap" else devices[item[:4]].y1)
-            placed.append((item, x, offset))
-            for pin in row_pins(item, x, offset, devices):
-                stubs.append((pin, len(zones) - 1 if pin[4] == "up" else len(zones)))
-        y = top - height
-        above = down
-    zone = {}
-    y -= ROW_GAP
-    for net in above:
-        zone[("down", net)] = y - TRACK / 2
-        y -= TRACK
-    zones.append(zone)
-    return placed, stubs, zones, right, y
-
-
-def row_pins(item, x, y, devices):
-    if item[0] == "cap":
-        _, w, l, top_net, bottom_net = item
-        return [(top_net, x + w / 2, y + l - 0.3, M4, "up"), (bottom_net, x - 1.0, y + l - 0.5, M3, "up")]
-    kind, w, l, nf, strips, gates = item
-    return devices[item[:4]].pins(x, y, strips, gates, "vdd" if kind.startswith("p") else "vss")
 
 
 # Capacitor array
@@ -429,31 +127,6 @@ def plan_array(units, plate, capm):
         lines.append((net, at, M3 if side == "top" else M2, max(xs, default=widest)))
     stubs = [(kind, x, y0, line_y[key], key[2]) for kind, x, y0, key in stubs]
     return units_at, lines, stubs, count * UNIT_PITCH, y, grid, size
-
-
-# Trunks
-
-def pack(spans, gap=1.0):
-    """Left-edge packing of vertical spans {net: (low, high)} into columns; returns {net: column}."""
-    ends, column = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for k, end in enumerate(ends):
-            if end + gap < low:
-                ends[k] = high
-                column[net] = k
-                break
-        else:
-            column[net] = len(ends)
-            ends.append(high)
-    return column, len(ends)
-
-
-def free_y(wanted, taken, clearance=0.8):
-    for step in range(4000):
-        for y in (snap(wanted) + 0.1 * step, snap(wanted) - 0.1 * step):
-            if all(abs(y - t) >= clearance for t in taken):
-                return y
-    raise SystemExit(f"no free height for a jumper near {wanted:.1f}")
 
 
 def build(folder):
@@ -608,19 +281,6 @@ def build(folder):
             box(draw, M4, -3.0 - k * TRACK - WIRE / 2, -4.0, -3.0 - k * TRACK + WIRE / 2, -1.0)
             draw.add(gdstk.Label(net, (-3.0 - k * TRACK, -2.5), layer=LABEL[M4][0], texttype=LABEL[M4][1]))
     return cell, grid, size
-
-
-class Layout:
-    def __init__(self, name):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = gdstk.Cell(name)
-        self.library.add(self.top)
-        self.cells = set()
-
-    def use(self, cell):
-        if cell.name not in self.cells:
-            self.cells.add(cell.name)
-            self.library.add(cell)
 
 
 def array_map(grid, size):
