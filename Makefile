@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
 CONFIGS := $(CONFIG) signoff/haclin_biquad.toml
-GDS := build/gds/biquad_7k50.gds
+SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad_13k33
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
@@ -66,12 +66,12 @@ datasheet-plots: setup
 datasheet: setup
 	$(PYTHON) -m haclin.datasheet --run build/signoff --name "$(RUN_NAME)"
 
-# the drawn 7.5 kHz section; Magic's device generators run inside
+# the six drawn sections; Magic's device generators run inside
 layout: setup
-	$(PYTHON) layout/biquad.py --out $(GDS)
+	for section in $(SECTIONS); do $(PYTHON) layout/biquad.py $$section --out build/gds/$$section.gds || exit 1; done
 
 layout-plot: setup
-	$(PYTHON) layout/biquad.py --out $(GDS) --plot doc/plots/layout.png
+	$(PYTHON) layout/biquad.py biquad_7k50 --out build/gds/biquad_7k50.gds --plot doc/plots/layout.png
 
 pytest: setup tables
 	$(PYTHON) -m pytest -q tests

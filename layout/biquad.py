@@ -1,42 +1,110 @@
-"""Layout of the 7.5 kHz section (biquad_7k50): two OTAs, switches and one unit-capacitor array."""
+"""Layout of one biquad section from its netlists: two OTAs, switches and one unit-capacitor array."""
 
 import argparse
 import re
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
 
 from common import (CAPM, LABEL, M1, M2, M3, M4, NWELL, LINE2, LINE3, PLATE_CLEAR, STUB, TRACK, UNIT_PITCH, UNIT_VIAS,
                     WIDE, WIRE, Layout, array_size, assign, box, draw_mim, free_y, generate, ota_rows, pack,
-                    place_column, snap, square, sw_n, sw_tg, top_contact, unit_cell, via1, via2, via3)
+                    place_column, snap, square, subckt, switches, top_contact, unit_cell, via1, via2, via3)
 
-# unit counts and plates (top, bottom) of the section's ratioed capacitors
-UNITS = {"c_int1": 80, "c_int2": 75, "c_in": 2, "c_couple": 5, "c_freq": 9, "c_damp": 23}
-PLATES = {
-    "c_int1": ("vg1", "out"),
-    "c_int2": ("vg2", "v2"),
-    "c_in": ("in_top", "in_bot"),
-    "c_couple": ("cp_top", "cp_bot"),
-    "c_freq": ("fr_top", "fr_bot"),
-    "c_damp": ("vg1", "v2"),
-}
-CELL = "biquad_7k50"
-NETLIST = Path(__file__).resolve().parent.parent / "spice" / f"{CELL}.spice"
-PORTS = ("in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
-         "vbn vbp vcn vcp vdd vss").split()
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from haclin.lerner import NAMES  # noqa: E402
+from haclin.netlist import SECTION_CAPS, read_units  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS = [f"biquad_{name}" for name in NAMES]
 
-def switch_rows():
-    tg = [sw_tg("in_bot", "in", "phi2d", "phi2db", 1, 2), sw_tg("cp_bot", "out", "phi2d", "phi2db", 2.5, 5),
-          sw_tg("fr_bot", "v2", "phi1d", "phi1db", 2.5, 5)]
-    vg_side = [sw_n("in_top", "vg1", "phi1", 2), sw_n("fr_top", "vg1", "phi1", 6), sw_n("cp_top", "vg2", "phi1", 6),
-               sw_n("in_top", "vcm", "phi2", 2), sw_n("fr_top", "vcm", "phi2", 6), sw_n("cp_top", "vcm", "phi2", 6)]
-    ground_side = [sw_n("in_bot", "vcm", "phi1d", 2), sw_n("cp_bot", "vcm", "phi1d", 6),
-                   sw_n("fr_bot", "vcm", "phi2d", 6)] + [n for n, _ in tg]
-    return [vg_side, ground_side, [p for _, p in tg]]
+# Switch rows of the column, by instance of biquad_core: the vg-side switches, the ground-side
+# switches with the nfets of the transmission gates, then their pfets.
+SWITCH_ROWS = [
+    ("n", ["Xin_vg", "Xfr_vg", "Xcp_vg", "Xin_vcm", "Xfr_vcm", "Xcp_vcm"]),
+    ("n", ["Xin_gnd", "Xcp_gnd", "Xfr_gnd", "Xin_sig", "Xcp_sig", "Xfr_sig"]),
+    ("p", ["Xin_sig", "Xcp_sig", "Xfr_sig"]),
+]
+# OTA1 drives out and sits above the switches, OTA2 drives v2 and sits below them
+OTAS = ("Xota1", "Xota2")
 
 
-def loads(path=NETLIST):
+@dataclass
+class Section:
+    name: str
+    ports: list
+    units: dict     # unit count of each ratioed capacitor
+    plates: dict    # (top, bottom) nets of each ratioed capacitor
+    loads: dict     # MIM loads, {top net: (bottom net, w, l)}
+    otas: list      # (inn, out, inp) of OTA1 and OTA2
+    switches: list  # rows of switch items
+
+
+def read_section(name):
+    """Everything that the layout draws of one section, from its netlists."""
+    path = ROOT / "spice" / f"{name}.spice"
+    ports, _, body = subckt(path, name)
+    try:
+        units = read_units(path, SECTION_CAPS)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    plates = {}
+    for line in body:
+        fields = line.split()
+        if re.match(r"cu\d+$", fields[-1]):
+            cap = fields[0][1:].rsplit("_", 1)[0].lower()
+            if plates.setdefault(cap, tuple(fields[1:3])) != tuple(fields[1:3]):
+                raise SystemExit(f"{path}: {cap} has units on {plates[cap]} and on {tuple(fields[1:3])}")
+    for cap, nets in plates.items():
+        unknown = [net for net in nets if net not in ORDER]
+        if unknown:
+            raise SystemExit(f"{path}: {cap} has a plate on {unknown}, which the array has no channel line for")
+
+    # the core's ports as the section names them
+    cores = [line.split() for line in body if line.split()[-1] == "biquad_core"]
+    if len(cores) != 1:
+        raise SystemExit(f"{path}: expected one biquad_core instance, found {len(cores)}")
+    core = ROOT / "spice" / "biquad_core.spice"
+    core_ports, _, core_body = subckt(core, "biquad_core")
+    nets = dict(zip(core_ports, cores[0][1:-1]))
+
+    otas = []
+    for instance in OTAS:
+        lines = [line.split() for line in core_body if line.split()[0] == instance]
+        if len(lines) != 1 or lines[0][-1] != "ota":
+            raise SystemExit(f"{core}: the layout draws {instance} as an OTA, and the netlist has no such instance")
+        inp, inn, out, *rest = (nets.get(net, net) for net in lines[0][1:-1])
+        if rest != ["vbn", "vbp", "vcn", "vcp", "vdd", "vss"]:
+            raise SystemExit(f"{core}: {instance} has its bias and supply ports on {rest}, the layout draws them "
+                             f"on vbn vbp vcn vcp vdd vss")
+        otas.append((inn, out, inp))
+
+    found = switches(core, "biquad_core", nets)
+    rows, drawn = [], []
+    for kind, names in SWITCH_ROWS:
+        row = []
+        for instance in names:
+            if instance not in found:
+                raise SystemExit(f"{core}: the layout places switch {instance}, which the netlist does not have")
+            item = found[instance]
+            if isinstance(item[0], tuple):
+                item = item[0] if kind == "n" else item[1]
+            elif kind == "p":
+                raise SystemExit(f"{core}: {instance} is placed in the pfet row but has no pfet")
+            row.append(item)
+            drawn.append((instance, kind))
+        rows.append(row)
+    wanted = [(instance, kind) for instance, item in found.items()
+              for kind in (("n", "p") if isinstance(item[0], tuple) else ("n",))]
+    if sorted(drawn) != sorted(wanted):
+        unplaced = [f"{instance} ({kind}fet)" for instance, kind in sorted(set(wanted) - set(drawn))]
+        twice = sorted({instance for instance in drawn if drawn.count(instance) > 1})
+        raise SystemExit(f"{core}: the switch rows of the layout leave out {unplaced} and place {twice} twice")
+    return Section(name, ports, units, plates, loads(path), otas, rows)
+
+
+def loads(path):
     """The section's own MIM loads from its netlist: {top net: (bottom net, w, l)}."""
     found = {}
     pattern = r"X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)"
@@ -66,7 +134,7 @@ def shielded(nets, outer=False):
     return lines if "vss" in lines or "vss" not in nets else lines + ["vss"]
 
 
-def plan_array(units, plate, capm):
+def plan_array(units, plates, plate, capm):
     """Units and channel lines of the array, with x from 0 at its left edge and y from 0 at its foot."""
     size = array_size(units)
     grid = assign(units, size)
@@ -76,7 +144,7 @@ def plan_array(units, plate, capm):
     for column in range(count):
         for row in range(count):
             name = grid.get((column - half, row - half))
-            nets[column, row] = PLATES[name] if name else ("vss", "vss")
+            nets[column, row] = plates[name] if name else ("vss", "vss")
     (px0, py0), (px1, py1) = plate
     (cx0, cy0), (cx1, cy1) = capm
     top_x = (cx0 + cx1) / 2 - px0
@@ -129,16 +197,17 @@ def plan_array(units, plate, capm):
     return units_at, lines, stubs, count * UNIT_PITCH, y, grid, size
 
 
-def build(folder):
+def build(section, folder):
     # the output load above OTA1 and the v2 load below OTA2, each next to its own OTA
-    mims = {net: ("cap", w, l, net, bottom) for net, (bottom, w, l) in loads().items()}
-    rows = [[mims["out"]]] + ota_rows(1, "vg1", "out") + switch_rows() + ota_rows(2, "vg2", "v2")[::-1] \
-        + [[mims["v2"]]]
+    mims = {net: ("cap", w, l, net, bottom) for net, (bottom, w, l) in section.loads.items()}
+    (inn1, out1, inp1), (inn2, out2, inp2) = section.otas
+    rows = [[mims["out"]]] + ota_rows(1, inn1, out1, inp1) + section.switches \
+        + ota_rows(2, inn2, out2, inp2)[::-1] + [[mims["v2"]]]
     specs = sorted({item[:4] for row in rows for item in row if item[0] != "cap"}, key=str)
     devices = generate(specs, folder)
     placed, stubs, zones, column_right, column_bottom = place_column(rows, devices)
     unit, plate, capm = unit_cell()
-    units_at, lines, array_stubs, array_width, array_height, grid, size = plan_array(UNITS, plate, capm)
+    units_at, lines, array_stubs, array_width, array_height, grid, size = plan_array(section.units, section.plates, plate, capm)
     array_y = snap(column_bottom / 2 - array_height / 2)
     lines = [(net, y + array_y, layer, x_max) for net, y, layer, x_max in lines]
 
@@ -155,7 +224,7 @@ def build(folder):
     for key in tracks:
         by_net.setdefault(key[2], []).append(key)
     array_nets = {net for net, *_ in lines}
-    trunked = {net for net, keys in by_net.items() if len(keys) > 1 or net in array_nets or net in PORTS}
+    trunked = {net for net, keys in by_net.items() if len(keys) > 1 or net in array_nets or net in section.ports}
 
     # jumpers between the column's trunks and the array's, clear of every track and line
     taken = [track_y[key] for key in tracks] + [y for _, y, _, _ in lines]
@@ -188,7 +257,7 @@ def build(folder):
     # The array's trunks run the whole height of the array, so a top-plate trunk beside its own
     # bottom-plate trunk would add to that capacitor alone. Bottom-plate trunks go on the left,
     # then vss, then the top-plate trunks next to the array.
-    tops = {top for top, _ in PLATES.values()}
+    tops = {top for top, _ in section.plates.values()}
     order = sorted(array_nets - tops - {"vss"}, key=ORDER.index) + ["vss"] \
         + sorted(array_nets & tops, key=ORDER.index)
     x += 1.0
@@ -196,7 +265,7 @@ def build(folder):
         array_trunk_x[net] = x + k * WIDE + WIRE / 2
     array_x = x + len(order) * WIDE + 2.0
 
-    cell = Layout(CELL)
+    cell = Layout(section.name)
     draw = cell.top
 
     # devices and their stubs
@@ -268,7 +337,7 @@ def build(folder):
         via3(draw, x0, y0)
 
     # port labels, on the trunks where there are any
-    for net in PORTS:
+    for net in section.ports:
         if net in trunk_x:
             low, high = spans[net]
             draw.add(gdstk.Label(net, (trunk_x[net], (low + high) / 2), layer=LABEL[M4][0], texttype=LABEL[M4][1]))
@@ -277,7 +346,7 @@ def build(folder):
             draw.add(gdstk.Label(net, (min(tracks[key]), track_y[key]), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
         else:
             # a port with no device in this section still gets a drawn, labelled stub
-            k = [p for p in PORTS if p not in by_net].index(net)
+            k = [p for p in section.ports if p not in by_net].index(net)
             box(draw, M4, -3.0 - k * TRACK - WIRE / 2, -4.0, -3.0 - k * TRACK + WIRE / 2, -1.0)
             draw.add(gdstk.Label(net, (-3.0 - k * TRACK, -2.5), layer=LABEL[M4][0], texttype=LABEL[M4][1]))
     return cell, grid, size
@@ -312,20 +381,21 @@ def plot(cell, path):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"{CELL}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    axes.set_title(f"{cell.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds/biquad_7k50.gds")
+    parser.add_argument("section", choices=SECTIONS)
+    parser.add_argument("--out", help="GDS file to write (default build/gds/SECTION.gds)")
     parser.add_argument("--map", action="store_true", help="print the array's assignment of units")
     parser.add_argument("--plot", help="also draw a PNG of the layout here")
     args = parser.parse_args()
-    out = Path(args.out)
+    out = Path(args.out or f"build/gds/{args.section}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    cell, grid, size = build(Path("build/layout").resolve())
+    cell, grid, size = build(read_section(args.section), Path("build/layout", args.section).resolve())
     cell.library.write_gds(str(out))
     if args.map:
         print(array_map(grid, size))

@@ -27,6 +27,57 @@ LOAD_VIAS = 8       # vias of a load's top contact
 
 MODELS = {"nl": "sky130_fd_pr__nfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8",
           "p": "sky130_fd_pr__pfet_01v8", "pl": "sky130_fd_pr__pfet_01v8_lvt"}
+KINDS = {model: kind for kind, model in MODELS.items()}
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+
+# Netlists
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SystemExit(f"{path}: no such netlist") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$ ")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(path, name):
+    """Ports, parameter defaults and body lines of one subcircuit."""
+    lines = spice_lines(path)
+    for start, line in enumerate(lines):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = [f for f in fields[2:] if "=" not in f]
+            defaults = dict(f.split("=", 1) for f in fields[2:] if "=" in f)
+            body = []
+            for inner in lines[start + 1:]:
+                if inner.lower().startswith(".ends"):
+                    return ports, defaults, body
+                body.append(inner)
+            raise SystemExit(f"{path}: {name} has no .ends")
+    raise SystemExit(f"{path}: no subcircuit {name}")
+
+
+def transistor(name, fields, params):
+    """(kind, (d, g, s, b), w, l, nf) of one kit transistor line."""
+    if len(fields) < 6 or fields[5] not in KINDS:
+        raise SystemExit(f"{name}: {' '.join(fields[:6])} is not a transistor that the layout draws")
+    values = dict(f.split("=", 1) for f in fields[6:] if "=" in f)
+    try:
+        w, l, nf = (float(params.get(values[key].strip("{}"), values[key].strip("{}"))) for key in ("w", "l", "nf"))
+    except (KeyError, ValueError):
+        raise SystemExit(f"{name}: w, l and nf must be numbers on the line ({' '.join(fields)})") from None
+    return KINDS[fields[5]], tuple(fields[1:5]), w, l, nf
 
 
 def snap(value):
@@ -101,7 +152,7 @@ def generate(specs, folder):
     script = []
     for index, (kind, w, l, nf) in enumerate(specs):
         script += [f"load dev{index} -silent", "box 0 0 0 0",
-                   f"magic::gencell sky130::{MODELS[kind]} d{index} w {w} l {l} nf {nf} guard 1 "
+                   f"magic::gencell sky130::{MODELS[kind]} d{index} w {w:g} l {l:g} nf {nf} guard 1 "
                    f"topc 0 botc 1 viagt 100",
                    f"gds write {folder}/dev{index}.gds"]
     script.append("quit -noprompt")
@@ -137,35 +188,168 @@ def segment(source, drain, gate, fingers):
     return strips, [gate] * fingers
 
 
-def ota_rows(n, inn, out):
-    """Device rows of one OTA, top to bottom: (kind, w per finger, l, fingers, strips, gates)."""
-    tail, fn, fp, ln, lp, mir = (f"{name}{n}" for name in ("tail", "fold_n", "fold_p", "low_n", "low_p", "mir"))
-    return [
-        # folding sources, 136 um each in 8 fingers
-        [("p", 17, 1.5, 18, *pair_rows("vdd", (fn, "vbp"), (fp, "vbp"), "ABBAABBA"))],
-        # pmos cascodes, 72 um each, ABBA
-        [("p", 9, 1, 4, *segment(f, d, "vcp", 4)) for f, d in ((fn, out), (fp, mir), (fp, mir), (fn, out))],
-        # nmos cascodes ABBA and the clamp diodes
-        [("n", 3, 1, 2, *segment(s, d, "vcn", 2)) for s, d in ((ln, out), (lp, mir), (lp, mir), (ln, out))]
-        + [("nl", 2, 0.5, 2, [fn, "vdd", fp], ["vdd", "vdd"])],
-        # wide-swing mirror
-        [("nl", 3.5, 2, 10, *pair_rows("vss", (ln, mir), (lp, mir), "ABBA"))],
-        # input pair and tail
-        [("nl", 8.5, 1, 18, *pair_rows(tail, (fn, inn), (fp, "vcm"), "ABBAABBA")),
-         ("n", 11.5, 1, 2, *segment("vss", tail, "vbn", 2))],
-    ]
+def fingers_of(name, w, nf):
+    """Width of one finger, which must lie on the 5 nm grid."""
+    if nf < 1 or nf != int(nf):
+        raise SystemExit(f"{name}: nf = {nf:g} is not a whole number of fingers")
+    width = w / nf
+    if abs(width - snap(width)) > 1e-9:
+        raise SystemExit(f"{name}: w = {w:g} in {nf:g} fingers gives {width:g} um, off the 5 nm grid")
+    return round(snap(width), 3), int(nf)
 
 
-def sw_n(a, b, gate, w):
-    fingers = 1 if w <= 2 else 2
-    return ("nl", w / fingers, 0.5, fingers, *segment(a, b, gate, fingers))
+def ota_devices():
+    """The OTA's transistors from its netlist: {name: (kind, (d, g, s, b), w, l, nf)}."""
+    ports, _, body = subckt(SPICE / "ota.spice", "ota")
+    found = {}
+    for line in body:
+        fields = line.split()
+        if fields[0][0] not in "xX":
+            continue
+        name = fields[0].lower()
+        found[name] = transistor(name, fields, {})
+    return ports, found
 
 
-def sw_tg(a, b, gate, gate_b, wn, wp):
-    fingers = 1 if wp <= 2 else 2
-    return (("nl", wn / fingers, 0.35, fingers, *segment(a, b, gate, fingers)),
-            ("pl", wp / fingers, 0.35, fingers, *segment(a, b, gate_b, fingers)))
+# Each OTA row lists its groups, left to right, by device names of ota.spice. An interdigitated
+# pair shares its source strips and is ABBA repeated; a segmented pair has no common node and is
+# drawn as four segments, ABBA; the clamps share their drain strip.
+OTA_ROWS = [
+    [("interdigitated", "xsrc_n", "xsrc_p")],
+    [("segmented", "xpc_n", "xpc_p")],
+    [("segmented", "xnc_n", "xnc_p"), ("shared drain", "xclamp_n", "xclamp_p")],
+    [("interdigitated", "xmir_n", "xmir_p")],
+    [("interdigitated", "xin_n", "xin_p"), ("single", "xtail")],
+]
 
+
+def ota_rows(n, inn, out, inp="vcm"):
+    """Device rows of one OTA, top to bottom: (kind, w per finger, l, fingers, strips, gates).
+    The OTA's internal nets take the suffix n."""
+    ports, devices = ota_devices()
+    outside = {"inp": inp, "inn": inn, "out": out}
+
+    def net(name):
+        return outside.get(name, name) if name in ports else f"{name}{n}"
+
+    placed = [name for row in OTA_ROWS for _, *names in row for name in names]
+    missing = sorted(set(devices) - set(placed))
+    unknown = sorted(set(placed) - set(devices))
+    if missing or unknown:
+        raise SystemExit(f"ota.spice and the OTA rows of the layout disagree: not drawn {missing}, not in the netlist {unknown}")
+
+    def terminals(name):
+        kind, nets, w, l, nf = devices[name]
+        d, g, s, b = (net(x) for x in nets)
+        ring = "vdd" if kind.startswith("p") else "vss"
+        if b != ring:
+            raise SystemExit(f"ota.spice: {name} has its body on {b}, the layout puts it on {ring}")
+        return kind, d, g, s, w, l, nf
+
+    def alike(a, b):
+        if devices[a][0] != devices[b][0] or devices[a][2:] != devices[b][2:]:
+            raise SystemExit(f"ota.spice: {a} and {b} are matched in the layout but differ in model, w, l or nf "
+                             f"({devices[a][0]} {devices[a][2:]} against {devices[b][0]} {devices[b][2:]})")
+
+    rows = []
+    for row in OTA_ROWS:
+        items = []
+        for style, *names in row:
+            if style == "single":
+                kind, d, g, s, w, l, nf = terminals(names[0])
+                width, nf = fingers_of(names[0], w, nf)
+                items.append((kind, width, l, nf, *segment(s, d, g, nf)))
+                continue
+            alike(*names)
+            (kind, da, ga, sa, w, l, nf), (_, db, gb, sb, _, _, _) = (terminals(name) for name in names)
+            width, nf = fingers_of(names[0], w, nf)
+            if style == "interdigitated":
+                if sa != sb:
+                    raise SystemExit(f"ota.spice: {names[0]} and {names[1]} share fingers in the layout, "
+                                     f"so they need one source, not {sa} and {sb}")
+                if nf % 4:
+                    raise SystemExit(f"ota.spice: {names[0]} and {names[1]} have nf = {nf}, which ABBA "
+                                     f"interdigitation can't split (a multiple of 4 is needed)")
+                pattern = "ABBA" * (nf // 4)
+                items.append((kind, width, l, 2 * nf + 2, *pair_rows(sa, (da, ga), (db, gb), pattern)))
+            elif style == "segmented":
+                if nf % 2:
+                    raise SystemExit(f"ota.spice: {names[0]} and {names[1]} have nf = {nf}, which two ABBA "
+                                     f"segments each can't split (an even count is needed)")
+                half = nf // 2
+                a = (kind, width, l, half, *segment(sa, da, ga, half))
+                b = (kind, width, l, half, *segment(sb, db, gb, half))
+                items += [a, b, b, a]
+            else:
+                if nf != 1 or da != db:
+                    raise SystemExit(f"ota.spice: {names[0]} and {names[1]} are drawn as one finger each on a "
+                                     f"shared drain, so they need nf = 1 and one drain")
+                items.append((kind, width, l, 2, [sa, da, sb], [ga, gb]))
+        rows.append(items)
+    return rows
+
+
+# Switches
+
+def switch_device(name, terminals):
+    """Model and length of the one transistor of switches.spice's subcircuit name on the given
+    terminals (d, g, s), in the order that the layout draws them."""
+    ports, _, body = subckt(SPICE / "switches.spice", name)
+    for line in body:
+        fields = line.split()
+        nets = fields[1:5]
+        if fields[0][0] in "xX" and tuple(nets[:3]) == terminals:
+            model = fields[5]
+            if model not in KINDS:
+                raise SystemExit(f"switches.spice: {name} uses {model}, which the layout does not draw")
+            length = dict(f.split("=", 1) for f in fields[6:] if "=" in f).get("l")
+            return KINDS[model], float(length)
+    raise SystemExit(f"switches.spice: {name} has no transistor on {terminals} (d, g, s), as the layout draws it")
+
+
+def sw_n(a, b, gate, w, nf=None):
+    """sw_n from a to b; nf defaults to the rule of switches.spice."""
+    nf = nf or (1 if w <= 2 else 2)
+    kind, length = switch_device("sw_n", ("a", "g", "b"))
+    width, nf = fingers_of("sw_n", w, nf)
+    return (kind, width, length, nf, *segment(a, b, gate, nf))
+
+
+def sw_tg(a, b, gate, gate_b, wn, wp, nf=None):
+    """nfet and pfet of one sw_tg from a to b; nf defaults to the rule of switches.spice."""
+    nf = nf or (1 if wp <= 2 else 2)
+    kind_n, length_n = switch_device("sw_tg", ("a", "g", "b"))
+    kind_p, length_p = switch_device("sw_tg", ("a", "gb", "b"))
+    width_n, nf = fingers_of("sw_tg", wn, nf)
+    width_p, nf = fingers_of("sw_tg", wp, nf)
+    return ((kind_n, width_n, length_n, nf, *segment(a, b, gate, nf)),
+            (kind_p, width_p, length_p, nf, *segment(a, b, gate_b, nf)))
+
+
+def switches(path, name, nets):
+    """Every sw_n and sw_tg of subcircuit name, with its parameters and its nets through the
+    mapping nets: {instance: item}, or {instance: (nfet item, pfet item)} for a sw_tg."""
+    _, _, body = subckt(path, name)
+    found = {}
+    for line in body:
+        fields = line.split()
+        master = [f for f in fields if "=" not in f][-1]
+        if fields[0][0] not in "xX" or master not in ("sw_n", "sw_tg"):
+            continue
+        _, defaults, _ = subckt(SPICE / "switches.spice", master)
+        params = {**defaults, **dict(f.split("=", 1) for f in fields[1:] if "=" in f)}
+        terminals = [nets.get(net, net) for net in fields[1:] if "=" not in net][:-1]
+        try:
+            values = {key: float(params[key]) for key in params}
+        except ValueError:
+            raise SystemExit(f"{path}: {fields[0]} has a parameter that is not a number: {params}") from None
+        if master == "sw_n":
+            a, b, gate, _ = terminals
+            found[fields[0]] = sw_n(a, b, gate, values["w"], values["nf"])
+        else:
+            a, b, gate, gate_b, _, _ = terminals
+            found[fields[0]] = sw_tg(a, b, gate, gate_b, values["wn"], values["wp"], values["nf"])
+    return found
 
 
 # Capacitor array
