@@ -1,4 +1,5 @@
 * 10.833 kHz section (main): capacitor arrays around biquad_core
+* A drawn section: its schematic carries no estimated loads, because extraction gives them.
 
 .subckt biquad_10k83 in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
 Xcore in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
@@ -31,19 +32,6 @@ Xc_freq_1 fr_top fr_bot vss cu1
 Xc_damp_8 vg1 v2 vss cu8
 Xc_damp_2 vg1 v2 vss cu2
 Xc_damp_1 vg1 v2 vss cu1
-
-* estimated wire and plate loads, 2 fF a bottom plate and 0.2 fF a top plate
-Cw_vg1 vg1 vss 34.2f $ 15 wire, 3 OTA input, 81 top plates
-Cw_vg2 vg2 vss 29.6f $ 15 wire, 3 OTA input, 58 top plates
-Cw_out out vss 185f $ 40 wire to sum_sh, 5 OTA output, 70 bottom plates
-Cw_v2 v2 vss 163f $ 20 wire, 5 OTA output, 69 bottom plates
-Cw_in_bot in_bot vss 9f $ 5 wire, 2 bottom plates
-Cw_in_top in_top vss 0.4f $ 2 top plates
-Cw_cp_bot cp_bot vss 19f $ 5 wire, 7 bottom plates
-Cw_cp_top cp_top vss 1.4f $ 7 top plates
-Cw_fr_bot fr_bot vss 23f $ 5 wire, 9 bottom plates
-Cw_fr_top fr_top vss 1.8f $ 9 top plates
-Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
 * at 54 deg of phase margin at ff_cold. In phi2 OTA2 sees almost nothing on vg2 and ran at

@@ -1,4 +1,5 @@
 * 12.500 kHz section (main): capacitor arrays around biquad_core
+* A drawn section: its schematic carries no estimated loads, because extraction gives them.
 
 .subckt biquad_12k50 in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
 Xcore in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
@@ -27,19 +28,6 @@ Xc_freq_1 fr_top fr_bot vss cu1
 * c_damp, 12 units
 Xc_damp_8 vg1 v2 vss cu8
 Xc_damp_4 vg1 v2 vss cu4
-
-* estimated wire and plate loads, 2 fF a bottom plate and 0.2 fF a top plate
-Cw_vg1 vg1 vss 34.4f $ 15 wire, 3 OTA input, 82 top plates
-Cw_vg2 vg2 vss 32.4f $ 15 wire, 3 OTA input, 72 top plates
-Cw_out out vss 185f $ 40 wire to sum_sh, 5 OTA output, 70 bottom plates
-Cw_v2 v2 vss 193f $ 20 wire, 5 OTA output, 84 bottom plates
-Cw_in_bot in_bot vss 9f $ 5 wire, 2 bottom plates
-Cw_in_top in_top vss 0.4f $ 2 top plates
-Cw_cp_bot cp_bot vss 21f $ 5 wire, 8 bottom plates
-Cw_cp_top cp_top vss 1.6f $ 8 top plates
-Cw_fr_bot fr_bot vss 31f $ 5 wire, 13 bottom plates
-Cw_fr_top fr_top vss 2.6f $ 13 top plates
-Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi1 a negative section's output carries neither c_couple nor its summing capacitor, which
 * left OTA1 at 45 deg of phase margin at ss_cold. The load on out gives it back what a positive

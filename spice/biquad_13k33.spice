@@ -1,4 +1,5 @@
 * 13.333 kHz section (high corrector): capacitor arrays around biquad_core
+* A drawn section: its schematic carries no estimated loads, because extraction gives them.
 
 .subckt biquad_13k33 in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
 Xcore in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
@@ -28,19 +29,6 @@ Xc_freq_16 fr_top fr_bot vss cu16
 Xc_damp_8 vg1 v2 vss cu8
 Xc_damp_4 vg1 v2 vss cu4
 Xc_damp_1 vg1 v2 vss cu1
-
-* estimated wire and plate loads, 2 fF a bottom plate and 0.2 fF a top plate
-Cw_vg1 vg1 vss 36.2f $ 15 wire, 3 OTA input, 91 top plates
-Cw_vg2 vg2 vss 32f $ 15 wire, 3 OTA input, 70 top plates
-Cw_out out vss 201f $ 40 wire to sum_sh, 5 OTA output, 78 bottom plates
-Cw_v2 v2 vss 191f $ 20 wire, 5 OTA output, 83 bottom plates
-Cw_in_bot in_bot vss 9f $ 5 wire, 2 bottom plates
-Cw_in_top in_top vss 0.4f $ 2 top plates
-Cw_cp_bot cp_bot vss 21f $ 5 wire, 8 bottom plates
-Cw_cp_top cp_top vss 1.6f $ 8 top plates
-Cw_fr_bot fr_bot vss 37f $ 5 wire, 16 bottom plates
-Cw_fr_top fr_top vss 3.2f $ 16 top plates
-Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi2 a positive section's output carries only c_couple besides c_int1, which left OTA1
 * at 54 deg of phase margin at ff_cold. In phi2 OTA2 sees almost nothing on vg2 and ran at

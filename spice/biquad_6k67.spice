@@ -1,4 +1,5 @@
 * 6.667 kHz section (low corrector): capacitor arrays around biquad_core
+* A drawn section: its schematic carries no estimated loads, because extraction gives them.
 
 .subckt biquad_6k67 in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
 Xcore in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
@@ -26,19 +27,6 @@ Xc_freq_1 fr_top fr_bot vss cu1
 
 * c_damp, 16 units
 Xc_damp_16 vg1 v2 vss cu16
-
-* estimated wire and plate loads, 2 fF a bottom plate and 0.2 fF a top plate
-Cw_vg1 vg1 vss 31.4f $ 15 wire, 3 OTA input, 67 top plates
-Cw_vg2 vg2 vss 31.2f $ 15 wire, 3 OTA input, 66 top plates
-Cw_out out vss 147f $ 40 wire to sum_sh, 5 OTA output, 51 bottom plates
-Cw_v2 v2 vss 189f $ 20 wire, 5 OTA output, 82 bottom plates
-Cw_in_bot in_bot vss 7f $ 5 wire, 1 bottom plate
-Cw_in_top in_top vss 0.2f $ 1 top plate
-Cw_cp_bot cp_bot vss 13f $ 5 wire, 4 bottom plates
-Cw_cp_top cp_top vss 0.8f $ 4 top plates
-Cw_fr_bot fr_bot vss 15f $ 5 wire, 5 bottom plates
-Cw_fr_top fr_top vss 1f $ 5 top plates
-Cw_vcm vcm vss 6f $ two OTA inputs
 
 * In phi1 a negative section's output carries neither c_couple nor its summing capacitor, which
 * left OTA1 at 45 deg of phase margin at ss_cold. The load on out gives it back what a positive

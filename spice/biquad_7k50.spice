@@ -1,5 +1,5 @@
 * 7.500 kHz section (main): capacitor arrays around biquad_core
-* The drawn section: its schematic carries no estimated loads, because extraction gives them.
+* A drawn section: its schematic carries no estimated loads, because extraction gives them.
 
 .subckt biquad_7k50 in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss
 Xcore in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss

@@ -1,6 +1,5 @@
 * Fleischer-Laker bandpass biquad with E-type damping: OTAs and switches
-* The capacitor arrays and the estimated wire loads of an undrawn section sit in the section's
-* own file, so that the drawn section's schematic holds only devices.
+* The capacitor arrays and MIM loads sit in each section's own file.
 
 .subckt biquad_core in out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vbn vbp vcn vcp vdd vss vg1 v2 vg2 in_bot in_top cp_bot cp_top fr_bot fr_top

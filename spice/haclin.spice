@@ -34,4 +34,11 @@ Cw_vcn vcn vss 150f
 Cw_vcp vcp vss 150f
 Cw_vcm vcm vss 300f
 Cw_vin vin vss 150f
+* each section output to sum_sh
+Cw_s6k67 s6k67 vss 40f
+Cw_s7k50 s7k50 vss 40f
+Cw_s9k17 s9k17 vss 40f
+Cw_s10k83 s10k83 vss 40f
+Cw_s12k50 s12k50 vss 40f
+Cw_s13k33 s13k33 vss 40f
 .ends haclin

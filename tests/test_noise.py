@@ -63,12 +63,12 @@ def test_hold_phase_samples_follow_the_section_sign(k):
 
 def test_loads_come_from_the_section_netlists():
     configs = noise.loop_configs(DESIGN)
-    undrawn = " ".join(configs["hold1_9k17"][4])
-    assert "Cw_out" in undrawn and "XCload_out" in undrawn
-    assert any(line.startswith("XCload_v2") for line in configs["ota2_9k17"][4])
-    # the drawn section's schematic has its MIM loads but no estimated wiring
-    drawn = configs["hold1_7k50"][4]
-    assert drawn and not any(line.startswith("Cw_") for line in drawn)
+    for name in lerner.NAMES:
+        out = configs[f"hold1_{name}"][4]
+        assert any(line.startswith("XCload_out") for line in out)
+        assert any(line.startswith("XCload_v2") for line in configs[f"ota2_{name}"][4])
+        # every section is drawn, so no schematic carries estimated wiring
+        assert not any(line.startswith("Cw_") for line in out)
 
 
 def test_missing_spectrum_fails(tmp_path):
