@@ -198,9 +198,9 @@ def fingers_of(name, w, nf):
     return round(snap(width), 3), int(nf)
 
 
-def ota_devices():
+def ota_devices(path):
     """The OTA's transistors from its netlist: {name: (kind, (d, g, s, b), w, l, nf)}."""
-    ports, _, body = subckt(SPICE / "ota.spice", "ota")
+    ports, _, body = subckt(path, "ota")
     found = {}
     for line in body:
         fields = line.split()
@@ -223,10 +223,10 @@ OTA_ROWS = [
 ]
 
 
-def ota_rows(n, inn, out, inp="vcm"):
+def ota_rows(n, inn, out, inp="vcm", netlist=None):
     """Device rows of one OTA, top to bottom: (kind, w per finger, l, fingers, strips, gates).
     The OTA's internal nets take the suffix n."""
-    ports, devices = ota_devices()
+    ports, devices = ota_devices(netlist or SPICE / "ota.spice")
     outside = {"inp": inp, "inn": inn, "out": out}
 
     def net(name):
