@@ -83,7 +83,7 @@ let band2 = 5e-4*abs(final2-start2)
 let band3 = 5e-4*abs(final3-level3)
 let error1 = abs(v(out)-final1)*(time lt $phase_end)
 let error2 = abs(v(xsection.v2)-final2)*(time lt $phase_end)
-let error3 = abs(v(out)-final3)*(time gt $edge2_at)
+let error3 = abs(v(out)-final3)*(time gt $edge2_at)*(time lt $phi2_end)
 meas tran last1 when error1=band1 cross=last
 meas tran last2 when error2=band2 cross=last
 meas tran last3 when error3=band3 cross=last
@@ -124,7 +124,7 @@ let band2t = 5e-4*abs(final2t-start2t)
 let band3t = 5e-4*abs(final3t-level3t)
 let error1t = abs(v(out)-final1t)*(time lt $phase_end)
 let error2t = abs(v(xsection.v2)-final2t)*(time lt $phase_end)
-let error3t = abs(v(out)-final3t)*(time gt $edge2_at)
+let error3t = abs(v(out)-final3t)*(time gt $edge2_at)*(time lt $phi2_end)
 meas tran last1t when error1t=band1t cross=last
 meas tran last2t when error2t=band2t cross=last
 meas tran last3t when error3t=band3t cross=last

@@ -99,7 +99,7 @@ These commands do all the set-up on a fresh machine and run the work:
 ```
 make filter          # the whole filter on transistors at tt, with the model beside it
 make model           # the real-number model at tt, its parameters from its own block runs
-make layout          # build/gds/biquad_7k50.gds from layout/biquad.py (needs Magic)
+make layout          # the six sections in build/gds/ from layout/biquad.py (needs Magic)
 make test            # pytest and the layout, then signoff run on both configurations, then the pending list
 make model-mismatch  # the model at 8 mismatch samples at each corner (records, outside CI)
 make model-records   # state peaks at full scale and 1 dB over it (records, outside CI)
@@ -120,7 +120,7 @@ matplotlib, gdstk, pytest) into `build/venv`.
 |---|---|
 | `spice/` | one block a file: `ota`, `bias_ref`, `phase_gen`, `switches`, `cap_units`, `biquad_core`, six `biquad_*`, `sum_sh`, `haclin` |
 | `benches/` | ngspice decks and command testbenches run by signoff, and the records' configurations (`records.toml`, `model_records.toml`, `crossings.toml`) |
-| `layout/` | `biquad.py`, the gdstk script of the drawn 7.5 kHz section |
+| `layout/` | `biquad.py`, the gdstk script that draws any section from its netlists, and `common.py`, the drawing that the layout scripts share |
 | `model/` | the real-number SystemVerilog model (`haclin.sv`) and its testbench, run in Icarus |
 | `python/haclin/` | design scripts: ideal response, capacitor units, state-space model, gm/ID tables, OTA and switch sizing, measurements, bench helpers, the model's parameters and runs, plots, the datasheet's table |
 | `signoff/` | `haclin.toml` and `haclin_biquad.toml`, the locked limits and `pending` |
