@@ -615,10 +615,19 @@ bound of that state's impulse response, so no input within full scale drives a s
 Layout
 ------
 
-One section, ``biquad_7k50``, is drawn by ``layout/biquad.py`` (``make layout`` writes
-``build/gds/biquad_7k50.gds``, ``make layout-plot`` redraws ``doc/plots/layout.png``). The script
-calls Magic's device generators for every transistor, each with its own guard ring, draws the MIM
-capacitors itself, and places and wires everything with gdstk. There is no router.
+Every section is drawn by ``layout/biquad.py SECTION`` (``make layout`` writes all six to
+``build/gds/``, ``make layout-plot`` redraws ``doc/plots/layout.png`` from ``biquad_7k50``). The
+script calls Magic's device generators for every transistor, each with its own guard ring, draws
+the MIM capacitors itself, and places and wires everything with gdstk. There is no router. The
+drawing that every layout script shares (devices, finger rows, the OTA, switches, unit cell,
+array assignment, column placement, trunks) is in ``layout/common.py``.
+
+The netlists give every device, size, finger count and net: the OTA's transistors from
+``spice/ota.spice``, each switch with its w, wn, wp, nf and nets from ``spice/biquad_core.spice``,
+and the unit counts, plate nets and MIM loads from the section's own file. The script keeps the
+layout knowledge (which row a device goes in, the ABBA patterns, dummies) and stops with a
+message when the netlist asks for something that a pattern can't draw, for example an input
+pair whose nf is no multiple of 4.
 
 .. image:: plots/layout.png
 
@@ -630,8 +639,8 @@ cascodes and clamps, mirror, input pair and tail), the near-vcm switches, the gr
 and the transmission-gate nfets, the transmission-gate pfets, then OTA2 in the opposite order. The
 section's two MIM loads close the column, the 1.5 pF load on out above OTA1 and the 3 pF load on
 v2 below OTA2, so that each sits next to the OTA that drives it. The script takes their sizes from
-the ``XCload_out`` and ``XCload_v2`` lines of ``spice/biquad_7k50.spice`` and stops if that file
-puts its loads on other nets. Every source and drain is taken up on met2 to a met3 track above
+the ``XCload_out`` and ``XCload_v2`` lines of the section's file and stops if that file puts its
+loads on other nets. Every source and drain is taken up on met2 to a met3 track above
 its row, and every gate down to a track below it. The gap between two rows holds the upper row's
 gate tracks and the lower row's strip tracks with a vss track between them, so clock tracks never
 run beside a virtual-ground track. Vertical met4 trunks right of the column join the rows. The
@@ -676,8 +685,7 @@ the smallest odd count (c_couple) takes the centre unit, the next odd counts tak
 units near the centre whose coordinates sum to zero, and the rest go in point-mirrored pairs
 handed out by radius to whichever capacitor is furthest behind its share. So every capacitor
 has the same radial spread. Units left over (the corners and three cells beside the triples) are
-dummies. Dummies have both plates on vss, and LVS drops them. The unit counts are the table
-``UNITS`` at the top of the script, so another section's counts give its own map. The map of
+dummies. Dummies have both plates on vss, and LVS drops them. Each section's counts give its own map. The map of
 this section (``layout/biquad.py --map``, top row first):
 
 ::
