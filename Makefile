@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -66,9 +66,24 @@ datasheet-plots: setup
 datasheet: setup
 	$(PYTHON) -m haclin.datasheet --run build/signoff --name "$(RUN_NAME)"
 
-# the drawn 7.5 kHz section; Magic's device generators run inside
+# the drawn 7.5 kHz section; Magic's device generators run inside. Sign-off simulates the merged
+# extraction, so it is remade with every layout and a fault built by make layout reaches it.
+# signoff extract refuses a layout that does not match its schematic, so a failed extraction
+# leaves no merged netlist, and the lvs check rather than the build gives the verdict.
 layout: setup
 	$(PYTHON) layout/biquad.py --out $(GDS)
+	$(MAKE) --no-print-directory extracted || echo "layout: extraction failed, no merged netlist is left for sign-off"
+
+# Magic's netlist of each drawn cell, and the same with its parallel fingers merged for
+# extracted = "..." in the configurations. -D merged= clears that key, because signoff extract
+# would otherwise write the merged netlist back instead of Magic's.
+DRAWN := biquad_7k50
+extracted: setup
+	rm -f $(foreach cell,$(DRAWN),build/extracted/magic/$(cell).spice build/extracted/merged/$(cell).spice)
+	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log signoff/haclin_biquad.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 layout-plot: setup
 	$(PYTHON) layout/biquad.py --out $(GDS) --plot doc/plots/layout.png
