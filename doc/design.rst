@@ -790,6 +790,43 @@ the least delay within 0.05 us. With mismatch (``--samples 8 -j 2`` at each of t
 on the same commit), ``unit_errors`` was 0 in all 32 samples and the least delay ranged from
 263.34 us (ff_cold, sample 6) to 264.32 us.
 
+Merged fingers
+~~~~~~~~~~~~~~
+
+Magic writes one transistor per finger, 173 in this section where the schematic has 41, and
+device evaluation sets the run time of the whole filter. Sign-off therefore simulates our own
+netlist (``extracted`` in both configurations): ``make layout`` extracts the section through
+``signoff extract`` and ``python -m haclin.fingers`` merges the fingers that share model, l,
+gate, bulk and drain-source pair into one device with the total w, nf fingers and the summed
+diffusion, so that mismatch draws on the whole gate area. The eight dummies with every terminal
+on one net (at the folding sources and the mirrors) are dropped, and every capacitor stays as
+its own instance. The result has 43 transistors and the same 2,955 fF of wiring, and pex matches
+it against the schematic. The two beyond the schematic's 41 are the input pairs' end dummies,
+whose drain, gate and source are all on the tail, so their diffusion loads it. signoff extract
+refuses a layout that does not match its schematic, so a layout fault leaves no merged netlist
+and lvs fails on the GDS itself.
+
+The two netlists against each other, with the layout of commit 0252e9b (settling and the pole at
+ss_cold, without mismatch):
+
+==============================================  ==========  ==========
+Figure                                          Magic       Merged
+==============================================  ==========  ==========
+``settle.settle_ns``                            380.93      379.06
+``sections.angle_7k50_deg``                     4.955955    4.955955
+``sections.radius_7k50``                        0.99036167  0.99036167
+Whole filter, ff_cold, 40 us, wall time (s)*    371         257
+Whole filter, MOS instances                     525         395
+==============================================  ==========  ==========
+
+The merged section settles 1.9 ns sooner. At ss the kit shifts vth by a term in 1/w, which the
+merged device reads with its total w: the input pair needs 0.35 mV less gate voltage for its
+17.7 uA as one device of nf = 8 than as eight separate fingers. The sections bench holds every
+plate net, so the transistors do not enter its figures. In the shortened whole-filter run the
+held samples agree within 0.71 mV.
+
+\* Both runs side by side, one core each, on the shared machine (``build/speed``).
+
 Crossings
 ---------
 
