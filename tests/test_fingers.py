@@ -68,6 +68,7 @@ def test_different_l_gate_bulk_model_or_nets_stay_apart(tmp_path):
     ("garbled", "line 4"),
     ("bad_number", "line 5"),
     ("truncated", ".ends"),
+    ("unknown_device", "line 3"),
 ])
 def test_bad_netlist_fails(name, message, tmp_path, capsys):
     with pytest.raises(SystemExit) as error:

@@ -124,7 +124,7 @@ def merge_netlist(text):
         elif head == ".ends":
             ends = line
         elif head.startswith("x"):
-            name, nets, model, _ = parse_device(tokens, where)
+            name, nets, model, params = parse_device(tokens, where)
             if MOS.match(model):
                 finger = parse_finger(tokens, where)
                 transistors += 1
@@ -134,7 +134,7 @@ def merge_netlist(text):
                     dropped += 1
                 else:
                     fingers.append(finger)
-            elif MIM.match(model) and len(nets) == 2:
+            elif MIM.match(model) and len(nets) == 2 and sorted(params) == ["l", "w"]:
                 kept.append(line)
             else:
                 raise NetlistError(f"{where}: {name} is neither a transistor nor a MIM capacitor ({model})")
