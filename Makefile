@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -66,9 +66,24 @@ datasheet-plots: setup
 datasheet: setup
 	$(PYTHON) -m haclin.datasheet --run build/signoff --name "$(RUN_NAME)"
 
-# the six drawn sections; Magic's device generators run inside
+# every drawn cell; Magic's device generators run inside. Sign-off simulates the merged
+# extractions, so they are remade with every layout and a fault built by make layout reaches them.
+# signoff extract refuses a layout that does not match its schematic, so a failed extraction
+# leaves no merged netlist, and the lvs check rather than the build gives the verdict.
 layout: setup
 	for section in $(SECTIONS); do $(PYTHON) layout/biquad.py $$section --out build/gds/$$section.gds || exit 1; done
+	$(MAKE) --no-print-directory extracted || echo "layout: extraction failed, no merged netlist is left for sign-off"
+
+# Magic's netlist of each drawn cell, and the same with its parallel fingers merged for
+# extracted = "..." in the configurations. -D merged= clears that key, because signoff extract
+# would otherwise write the merged netlist back instead of Magic's.
+DRAWN := $(SECTIONS)
+extracted: setup
+	rm -f $(foreach cell,$(DRAWN),build/extracted/magic/$(cell).spice build/extracted/merged/$(cell).spice)
+	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log signoff/haclin_biquad.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 layout-plot: setup
 	$(PYTHON) layout/biquad.py biquad_7k50 --out build/gds/biquad_7k50.gds --plot doc/plots/layout.png
