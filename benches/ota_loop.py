@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """OTA loop gain in the real section and sum_sh netlists, every OTA in both static phases."""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from haclin import bench, lerner, measure  # noqa: E402
 
-PROJECT_BLOCKS = ["switches", "cap_units", "biquad_core"] + [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh"]
+# ota and bias_ref come from signoff's netlist where they are listed cells, else from their files
+PROJECT_BLOCKS = ["ota", "bias_ref", "switches", "cap_units", "biquad_core"] \
+    + [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh"]
 PHASES = ("phi1", "phi2")
 PHASE_LINES = ("phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db")
 
@@ -357,9 +360,12 @@ def library(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sum-only", action="store_true", help="only the sum_sh OTA, in both phases")
+    args = parser.parse_args()
     corner = bench.corner_from_environment()
     blocks = library(corner)
-    decks = [(f"loop_{name}", *section_deck(corner, blocks, name)) for name in lerner.NAMES]
+    decks = [] if args.sum_only else [(f"loop_{name}", *section_deck(corner, blocks, name)) for name in lerner.NAMES]
     decks.append(("loop_sum", *sum_deck(corner, blocks)))
 
     margins, gains = {}, {}

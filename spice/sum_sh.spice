@@ -40,7 +40,8 @@ Xd_vg cd_top vg phi2 vss sw_n w=16 nf=2
 
 * Charge cancelling dummy on vg, half the channel of the seven 16 um phi2 switches there, on phi2b.
 * Without it the charge they release when phi2 falls lifted vout by about 65 mV through phi1.
-Xvg_dummy vg vg phi2b vss sw_n w=56 nf=2
+* Seven fingers of 8 um, the finger width of the switches whose charge it takes.
+Xvg_dummy vg vg phi2b vss sw_n w=56 nf=7
 
 * capacitor arrays
 * cs_6k67, 13 units
@@ -79,21 +80,4 @@ Xcd_16 cd_top vcm vss cu16
 Xcd_2 cd_top vcm vss cu2
 Xcd_1 cd_top vcm vss cu1
 
-* estimated wire and plate loads, 2 fF a bottom plate and 0.2 fF a top plate
-Cw_vg vg vss 37f $ 30 wire, 3 OTA input, 20 top plates of cf
-Cw_out out vss 105f $ 60 wire, 5 OTA output, 20 bottom plates of cf
-Cw_cd_top cd_top vss 8.8f $ 5 wire, 19 top plates of cd
-Cw_vcm vcm vss 41f $ 3 OTA input, 19 bottom plates of cd
-Cw_b6k67 b6k67 vss 26f $ 13 bottom plates
-Cw_t6k67 t6k67 vss 2.6f $ 13 top plates
-Cw_b7k50 b7k50 vss 46f $ 23 bottom plates
-Cw_t7k50 t7k50 vss 4.6f $ 23 top plates
-Cw_b9k17 b9k17 vss 40f $ 20 bottom plates
-Cw_t9k17 t9k17 vss 4f $ 20 top plates
-Cw_b10k83 b10k83 vss 40f $ 20 bottom plates
-Cw_t10k83 t10k83 vss 4f $ 20 top plates
-Cw_b12k50 b12k50 vss 40f $ 20 bottom plates
-Cw_t12k50 t12k50 vss 4f $ 20 top plates
-Cw_b13k33 b13k33 vss 20f $ 10 bottom plates
-Cw_t13k33 t13k33 vss 2f $ 10 top plates
 .ends sum_sh
