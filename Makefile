@@ -10,7 +10,7 @@ GDS := build/gds/biquad_7k50.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-sum-sh layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -66,9 +66,12 @@ datasheet-plots: setup
 datasheet: setup
 	$(PYTHON) -m haclin.datasheet --run build/signoff --name "$(RUN_NAME)"
 
-# the drawn 7.5 kHz section; Magic's device generators run inside
-layout: setup
+# the drawn 7.5 kHz section and sum_sh; Magic's device generators run inside
+layout: setup layout-sum-sh
 	$(PYTHON) layout/biquad.py --out $(GDS)
+
+layout-sum-sh: setup
+	$(PYTHON) layout/sum_sh.py --out build/gds/sum_sh.gds
 
 layout-plot: setup
 	$(PYTHON) layout/biquad.py --out $(GDS) --plot doc/plots/layout.png

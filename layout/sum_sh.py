@@ -186,8 +186,9 @@ def assign_rows(units, size):
             if not any(p in taken for p in pair):
                 pairs.append(pair)
 
-    # capacitors already in the middle rows first, then the feedback capacitor, then the rest
-    order = odd + [c for c in ("cf",) if c in need and c not in odd] + [c for c in need if c not in odd and c != "cf"]
+    # the feedback capacitor nearest the middle, then those already there, then the rest
+    order = [c for c in ("cf",) if c in need] + [c for c in odd if c != "cf"] \
+        + [c for c in need if c not in odd and c != "cf"]
     queue = [name for name in order for _ in range(need[name] // 2)]
     if len(queue) > len(pairs):
         raise SystemExit(f"{size} x {size} array is too small")
