@@ -108,12 +108,12 @@ def switch_items(switches):
     return [vg_side, near_vcm, tg_n, tg_p]
 
 
-def ota_items():
+def ota_items(path=OTA_NETLIST):
     """The OTA rows as the sections draw them, with every finger's w and l from ota.spice.
 
     The rows fix how many fingers each device has, so a netlist whose nf differs stops the script.
     """
-    ports, body = subckt_lines(OTA_NETLIST, "ota")
+    ports, body = subckt_lines(path, "ota")
     names = dict(zip(ports, ["vcm", "vg", "out", "vbn", "vbp", "vcn", "vcp", "vdd", "vss"]))
     devices = {}
     for line in body:
@@ -133,17 +133,17 @@ def ota_items():
                     continue
                 match = [n for n, d in devices.items() if d[2] == gate and {d[1], d[3]} == ends and d[0] == MODELS[kind]]
                 if len(match) != 1:
-                    raise SystemExit(f"{OTA_NETLIST}: no single {MODELS[kind]} from {sorted(ends)} with gate {gate}")
+                    raise SystemExit(f"{path}: no single {MODELS[kind]} from {sorted(ends)} with gate {gate}")
                 found.add(match[0])
                 drawn[match[0]] += 1
             sizes = {(snap(devices[n][4] / devices[n][6]), devices[n][5]) for n in found}
             if len(sizes) != 1:
-                raise SystemExit(f"{OTA_NETLIST}: {sorted(found)} share a row of fingers but differ in size")
+                raise SystemExit(f"{path}: {sorted(found)} share a row of fingers but differ in size")
             items.append((kind, *sizes.pop(), fingers, strips, gates))
         rows.append(items)
     for name, count in drawn.items():
         if count != devices[name][6]:
-            raise SystemExit(f"{OTA_NETLIST}: {name} has nf={devices[name][6]}, the OTA rows draw {count} fingers")
+            raise SystemExit(f"{path}: {name} has nf={devices[name][6]}, the OTA rows draw {count} fingers")
     return rows
 
 
@@ -320,7 +320,7 @@ def build(folder, path=NETLIST):
     # jumpers between the column's trunks and the array's, clear of every track and line
     taken = [track_y[key] for key in tracks] + [y for _, y, _, _ in lines]
     jumper = {}
-    for net in sorted(array_nets & set(by_net), key=lambda n: n != "vg"):
+    for net in sorted(array_nets & set(by_net), key=lambda n: (n != "vg", n)):
         wanted = sum(track_y[key] for key in by_net[net]) / len(by_net[net])
         wanted = min(max(wanted, array_y + 1.0), array_y + array_height - 1.0)
         jumper[net] = free_y(wanted, taken)
@@ -328,7 +328,7 @@ def build(folder, path=NETLIST):
 
     # column bundle: clocks next to the devices, array nets next to the array
     spans = {}
-    for net in trunked & set(by_net):
+    for net in sorted(trunked & set(by_net)):
         ys = [track_y[key] for key in by_net[net]] + ([jumper[net]] if net in jumper else [])
         spans[net] = (min(ys), max(ys))
     groups = [{n for n in spans if n.startswith("phi")},
@@ -336,12 +336,12 @@ def build(folder, path=NETLIST):
               {n for n in spans if n in array_nets}]
     trunk_x, x = {}, column_right + 1.0
     for group, pitch in zip(groups, (TRACK, TRACK, WIDE)):
-        columns, width = pack({n: spans[n] for n in group})
+        columns, width = pack({n: spans[n] for n in sorted(group)})
         for net, k in columns.items():
             trunk_x[net] = x + k * pitch + WIRE / 2
         x += width * pitch + 1.0
     array_spans = {}
-    for net in array_nets:
+    for net in sorted(array_nets):
         ys = [y for n, y, _, _ in lines if n == net] + ([jumper[net]] if net in jumper else [])
         array_spans[net] = (min(ys), max(ys))
 
