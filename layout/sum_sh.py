@@ -87,25 +87,32 @@ def read_cell(path=NETLIST):
     return ports, switches, units, plates
 
 
-def switch_items(switches):
-    """Device rows of the switches, their fingers and sizes from the netlist:
-    the vg side next to the OTA, then the other nmos switches, then the nmos and pmos halves of the
-    transmission gates."""
+def switch_items(switches, tops):
+    """Device rows of the switches, their fingers and sizes from the netlist: the vg side next to
+    the OTA, the top plates' switches to vcm, the bottom plates' switches to vcm, then the nmos and
+    pmos halves of the transmission gates.
+
+    A top plate's track never shares a zone with another capacitor's bottom plate, because a
+    coupling between them would add to that capacitor's weight in phi2.
+    """
     lengths = switch_lengths()
-    vg_side, near_vcm, tg_n, tg_p = [], [], [], []
+    vg_side, top_side, bottom_side, tg_n, tg_p = [], [], [], [], []
     for name, cell, nodes, params in switches:
         fingers = int(number(params.get("nf", "1")))
         if cell == "sw_n":
             a, b, gate, _ = nodes
             w = number(params["w"])
             item = ("nl", snap(w / fingers), lengths[cell, MODELS["nl"]], fingers, *segment(a, b, gate, fingers))
-            (vg_side if "vg" in (a, b) else near_vcm).append(item)
+            if "vg" in (a, b):
+                vg_side.append(item)
+            else:
+                (top_side if {a, b} & tops else bottom_side).append(item)
         else:
             a, b, gate, gate_b, _, _ = nodes
             wn, wp = number(params["wn"]), number(params["wp"])
             tg_n.append(("nl", snap(wn / fingers), lengths[cell, MODELS["nl"]], fingers, *segment(a, b, gate, fingers)))
             tg_p.append(("pl", snap(wp / fingers), lengths[cell, MODELS["pl"]], fingers, *segment(a, b, gate_b, fingers)))
-    return [vg_side, near_vcm, tg_n, tg_p]
+    return [vg_side, top_side, bottom_side, tg_n, tg_p]
 
 
 def ota_items(path=OTA_NETLIST):
@@ -286,7 +293,7 @@ def build(folder, path=NETLIST):
     order = list(dict.fromkeys(tops + bottoms))
 
     # the OTA, then its vg-side switches next to its input pair, then the rest
-    rows = ota_items() + [row for row in switch_items(switches) if row]
+    rows = ota_items() + [row for row in switch_items(switches, set(tops)) if row]
     specs = sorted({item[:4] for row in rows for item in row}, key=str)
     devices = generate(specs, folder)
     placed, stubs, zones, column_right, column_bottom = place_column(rows, devices)
@@ -317,25 +324,27 @@ def build(folder, path=NETLIST):
     array_nets = {net for net, *_ in lines}
     trunked = {net for net, keys in by_net.items() if len(keys) > 1 or net in array_nets or net in ports}
 
-    # jumpers between the column's trunks and the array's, clear of every track and line
+    # jumpers between the column's trunks and the array's, clear of every track and line, and
+    # 2.4 um apart, since they run side by side for tens of um
     taken = [track_y[key] for key in tracks] + [y for _, y, _, _ in lines]
     jumper = {}
     for net in sorted(array_nets & set(by_net), key=lambda n: (n != "vg", n)):
         wanted = sum(track_y[key] for key in by_net[net]) / len(by_net[net])
         wanted = min(max(wanted, array_y + 1.0), array_y + array_height - 1.0)
-        jumper[net] = free_y(wanted, taken)
-        taken.append(jumper[net])
+        jumper[net] = free_y(wanted, taken + [y + offset for y in jumper.values() for offset in (-1.6, 0, 1.6)])
 
-    # column bundle: clocks next to the devices, array nets next to the array
     spans = {}
     for net in sorted(trunked & set(by_net)):
         ys = [track_y[key] for key in by_net[net]] + ([jumper[net]] if net in jumper else [])
         spans[net] = (min(ys), max(ys))
+    # column bundle: clocks next to the devices, then the array's bottom-plate nets, the supplies,
+    # bias and inputs, and the top-plate nets next to the array, away from the bottom plates
     groups = [{n for n in spans if n.startswith("phi")},
+              {n for n in spans if n in array_nets and n not in tops},
               {n for n in spans if n not in array_nets and not n.startswith("phi")},
-              {n for n in spans if n in array_nets}]
+              {n for n in spans if n in tops}]
     trunk_x, x = {}, column_right + 1.0
-    for group, pitch in zip(groups, (TRACK, TRACK, WIDE)):
+    for group, pitch in zip(groups, (TRACK, WIDE, TRACK, WIDE)):
         columns, width = pack({n: spans[n] for n in sorted(group)})
         for net, k in columns.items():
             trunk_x[net] = x + k * pitch + WIRE / 2

@@ -25,9 +25,11 @@ def test_netlist_gives_switches_units_and_plates():
 
 
 def test_switch_fingers_come_from_the_netlist():
-    rows = layout.switch_items(layout.read_cell()[1])
-    vg_side, near_vcm, tg_n, tg_p = rows
-    assert len(vg_side) == 8 and len(near_vcm) == 12 and len(tg_n) == len(tg_p) == 7
+    _, switches, _, plates = layout.read_cell()
+    vg_side, top_side, bottom_side, tg_n, tg_p = layout.switch_items(switches, {top for top, _ in plates.values()})
+    assert len(vg_side) == 8 and len(top_side) == len(bottom_side) == 6 and len(tg_n) == len(tg_p) == 7
+    assert all(item[4][0].startswith("t") for item in top_side)
+    assert all(item[4][0].startswith("b") for item in bottom_side)
     dummy = [item for item in vg_side if item[5][0] == "phi2b"]
     assert [item[1:4] for item in dummy] == [(8.0, 0.5, 7)]
     assert tg_p[0][:4] == ("pl", 6.0, 0.35, 2)
