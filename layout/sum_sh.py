@@ -21,7 +21,6 @@ CELL = "sum_sh"
 NETLIST = ROOT / "spice" / "sum_sh.spice"
 OTA_NETLIST = ROOT / "spice" / "ota.spice"
 SWITCHES = ROOT / "spice" / "switches.spice"
-M1 = (68, 20)
 
 
 # Netlists
@@ -92,8 +91,8 @@ def switch_items(switches, tops):
     the OTA, the top plates' switches to vcm, the bottom plates' switches to vcm, then the nmos and
     pmos halves of the transmission gates.
 
-    A top plate's track never shares a zone with another capacitor's bottom plate, because a
-    coupling between them would add to that capacitor's weight in phi2.
+    The top-plate and bottom-plate switches to vcm get rows of their own, because one capacitor's
+    top-plate track beside another's bottom-plate track would add to that capacitor's weight in phi2.
     """
     lengths = switch_lengths()
     vg_side, top_side, bottom_side, tg_n, tg_p = [], [], [], [], []
@@ -301,7 +300,7 @@ def build(folder, path=NETLIST):
     unit, plate, capm = unit_cell()
     size = array_size(units)
     grid = assign_rows(units, size)
-    units_at, lines, array_stubs, array_width, array_height = plan_array(grid, size, plates, order, plate, capm)
+    units_at, lines, array_stubs, _, array_height = plan_array(grid, size, plates, order, plate, capm)
 
     # column tracks
     tracks = {}
