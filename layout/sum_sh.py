@@ -192,9 +192,10 @@ def assign_rows(units, size):
             if not any(p in taken for p in pair):
                 pairs.append(pair)
 
-    # the feedback capacitor nearest the middle, then those already there, then the rest
-    order = [c for c in ("cf",) if c in need] + [c for c in odd if c != "cf"] \
-        + [c for c in need if c not in odd and c != "cf"]
+    # the feedback capacitor nearest the middle, then the damping one, since its top plate's
+    # wiring adds to it, then those already there, then the rest
+    order = [c for c in ("cf", "cd") if c in need] + [c for c in odd if c not in ("cf", "cd")] \
+        + [c for c in need if c not in odd and c not in ("cf", "cd")]
     queue = [name for name in order for _ in range(need[name] // 2)]
     if len(queue) > len(pairs):
         raise SystemExit(f"{size} x {size} array is too small")
