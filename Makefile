@@ -4,7 +4,7 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
-CONFIGS := $(CONFIG) signoff/haclin_biquad.toml
+CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml
 GDS := build/gds/biquad_7k50.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
