@@ -4,13 +4,13 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
-CONFIGS := $(CONFIG) signoff/haclin_biquad.toml
+CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml
 SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad_13k33
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-sum-sh layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -70,20 +70,30 @@ datasheet: setup
 # extractions, so they are remade with every layout and a fault built by make layout reaches them.
 # signoff extract refuses a layout that does not match its schematic, so a failed extraction
 # leaves no merged netlist, and the lvs check rather than the build gives the verdict.
-layout: setup
+layout: setup layout-sum-sh
 	for section in $(SECTIONS); do $(PYTHON) layout/biquad.py $$section --out build/gds/$$section.gds || exit 1; done
 	$(MAKE) --no-print-directory extracted || echo "layout: extraction failed, no merged netlist is left for sign-off"
 
 # Magic's netlist of each drawn cell, and the same with its parallel fingers merged for
 # extracted = "..." in the configurations. -D merged= clears that key, because signoff extract
-# would otherwise write the merged netlist back instead of Magic's.
-DRAWN := $(SECTIONS)
+# would otherwise write the merged netlist back instead of Magic's. Each cell is extracted on its
+# own, so that one that fails LVS leaves the others' netlists.
+DRAWN := $(SECTIONS) sum_sh
 extracted: setup
 	rm -f $(foreach cell,$(DRAWN),build/extracted/magic/$(cell).spice build/extracted/merged/$(cell).spice)
-	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log signoff/haclin_biquad.toml $(DRAWN)
+	status=0; \
+	for cell in $(SECTIONS); do \
+	    signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/$$cell signoff/haclin_biquad.toml $$cell || status=1; \
+	done; \
+	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/sum_sh signoff/haclin_sum_sh.toml sum_sh || status=1; \
 	for cell in $(DRAWN); do \
-	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
-	done
+	    test -f build/extracted/magic/$$cell.spice || continue; \
+	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || status=1; \
+	done; \
+	exit $$status
+
+layout-sum-sh: setup
+	$(PYTHON) layout/sum_sh.py --out build/gds/sum_sh.gds
 
 layout-plot: setup
 	$(PYTHON) layout/biquad.py biquad_7k50 --out build/gds/biquad_7k50.gds --plot doc/plots/layout.png
