@@ -10,7 +10,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from biquad import (  # noqa: E402
+from common import (  # noqa: E402
     CAPM, LABEL, LINE2, LINE3, M2, M3, M4, MODELS, NWELL, PLATE_CLEAR, STUB, TRACK, UNIT_PITCH, UNIT_VIAS,
     WIDE, WIRE, Layout, array_size, box, free_y, generate, ota_rows, pack, place_column, segment, snap,
     square, top_contact, unit_cell, via1, via2, via3,
@@ -115,42 +115,8 @@ def switch_items(switches, tops):
 
 
 def ota_items(path=OTA_NETLIST):
-    """The OTA rows as the sections draw them, with every finger's w and l from ota.spice.
-
-    The rows fix how many fingers each device has, so a netlist whose nf differs stops the script.
-    """
-    ports, body = subckt_lines(path, "ota")
-    names = dict(zip(ports, ["vcm", "vg", "out", "vbn", "vbp", "vcn", "vcp", "vdd", "vss"]))
-    devices = {}
-    for line in body:
-        words = line.split()
-        drain, gate, source, _, model = (names.get(n, n) for n in [w for w in words[1:] if "=" not in w])
-        params = parameters(words)
-        devices[words[0]] = (model, drain, gate, source, number(params["w"]), number(params["l"]),
-                             int(number(params.get("nf", "1"))))
-    rows, drawn = [], {name: 0 for name in devices}
-    for row in ota_rows("", "vg", "out"):
-        items = []
-        for kind, _, _, fingers, strips, gates in row:
-            found = set()
-            for k, gate in enumerate(gates):
-                ends = {strips[k], strips[k + 1]}
-                if ends == {gate}:
-                    continue
-                match = [n for n, d in devices.items() if d[2] == gate and {d[1], d[3]} == ends and d[0] == MODELS[kind]]
-                if len(match) != 1:
-                    raise SystemExit(f"{path}: no single {MODELS[kind]} from {sorted(ends)} with gate {gate}")
-                found.add(match[0])
-                drawn[match[0]] += 1
-            sizes = {(snap(devices[n][4] / devices[n][6]), devices[n][5]) for n in found}
-            if len(sizes) != 1:
-                raise SystemExit(f"{path}: {sorted(found)} share a row of fingers but differ in size")
-            items.append((kind, *sizes.pop(), fingers, strips, gates))
-        rows.append(items)
-    for name, count in drawn.items():
-        if count != devices[name][6]:
-            raise SystemExit(f"{path}: {name} has nf={devices[name][6]}, the OTA rows draw {count} fingers")
-    return rows
+    """The OTA rows as the sections draw them, with every finger's w, l and count from ota.spice."""
+    return ota_rows("", "vg", "out", netlist=path)
 
 
 # Capacitor array

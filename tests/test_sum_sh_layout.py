@@ -45,7 +45,7 @@ def test_ota_rows_take_their_sizes_from_the_netlist():
 
 
 def test_ota_with_other_fingers_stops_the_layout():
-    with pytest.raises(SystemExit, match="xin_p has nf=16, the OTA rows draw 8"):
+    with pytest.raises(SystemExit, match="xin_n and xin_p are matched in the layout but differ"):
         layout.ota_items(CASES / "ota_other_fingers.spice")
 
 
