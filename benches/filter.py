@@ -58,7 +58,9 @@ Cload vout 0 5p
 * presets fails at ff_cold. At 1e12 ohm on 8 pF the leak takes seconds.
 * Trapezoidal integration at the default reltol keeps ff_cold within 15 minutes. Against gear
 * it moved the 10 kHz gain by 0.03 dB at tt and ff_cold, and reltol=1e-4 moved it by 0.02 dB.
-.options rshunt=1e12
+* KLU solves the matrix about 10% faster than ngspice's default sparse solver, with the same
+* waveform (doc/design.rst, run-time study).
+.options rshunt=1e12 klu
 .tran {TMAX} {STOP} 0 {TMAX}
 
 .control
