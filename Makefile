@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-sum-sh layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -108,11 +108,20 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# pytest and the layout side by side, then the sign-off
+# pytest and the layout side by side, then the three sign-offs at once, each printed whole when
+# it ends. The whole filter's four corners set the length of the run, so haclin.toml takes most
+# of the cores and the two cell configurations fill the rest.
+SIGNOFF_JOBS_haclin := 5
+SIGNOFF_JOBS_haclin_biquad := 2
+SIGNOFF_JOBS_haclin_sum_sh := 1
 test:
 	$(MAKE) --no-print-directory -j2 pytest layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory -k -j3 --output-sync=target \
+	    $(foreach config,$(CONFIGS),signoff-$(basename $(notdir $(config)))) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml -j $(SIGNOFF_JOBS_$*)
 
 clean:
 	rm -rf build

@@ -81,9 +81,10 @@ def read_cell(path=NETLIST):
                 raise SystemExit(f"{path}: {words[0]} has plates {nodes[:2]}, its other units {plates[cap]}")
         elif cell != "ota":
             raise SystemExit(f"{path}: {words[0]} is a {cell}, which this layout does not draw")
-    if [w.split() for w in body if w.split()[-1].lower() == "ota"] != [["Xota", "vcm", "vg", "out", *ports[-6:], "ota"]]:
-        raise SystemExit(f"{path}: the layout draws one OTA, Xota vcm vg out vbn vbp vcn vcp vdd vss")
-    return ports, switches, units, plates
+    otas = [w.split() for w in body if w.split()[-1].lower() == "ota"]
+    if not otas or any(words[1:] != ["vcm", "vg", "out", *ports[-6:], "ota"] for words in otas):
+        raise SystemExit(f"{path}: the layout draws OTAs in parallel, each on vcm vg out vbn vbp vcn vcp vdd vss")
+    return ports, switches, units, plates, len(otas)
 
 
 def switch_items(switches, tops):
@@ -114,9 +115,12 @@ def switch_items(switches, tops):
     return [vg_side, top_side, bottom_side, tg_n, tg_p]
 
 
-def ota_items(path=OTA_NETLIST):
-    """The OTA rows as the sections draw them, with every finger's w, l and count from ota.spice."""
-    return ota_rows("", "vg", "out", netlist=path)
+def ota_items(path=OTA_NETLIST, count=1):
+    """The OTA rows as the sections draw them, with every finger's w, l and count from ota.spice.
+    OTAs in parallel sit side by side, so that their input pairs share one row next to the vg
+    switches; each keeps its own inner nets."""
+    copies = [ota_rows(f"_{k + 1}" if count > 1 else "", "vg", "out", netlist=path) for k in range(count)]
+    return [[item for copy in row for item in copy] for row in zip(*copies)]
 
 
 # Capacitor array
@@ -253,13 +257,13 @@ def array_map(grid, size, letters):
 # Whole cell
 
 def build(folder, path=NETLIST):
-    ports, switches, units, plates = read_cell(path)
+    ports, switches, units, plates, otas = read_cell(path)
     tops = [plates[c][0] for c in sorted(plates, key=lambda c: (c != "cf", c != "cd", c))]
     bottoms = [plates[c][1] for c in sorted(plates, key=lambda c: (c != "cf", c != "cd", c))]
     order = list(dict.fromkeys(tops + bottoms))
 
     # the OTA, then its vg-side switches next to its input pair, then the rest
-    rows = ota_items() + [row for row in switch_items(switches, set(tops)) if row]
+    rows = ota_items(count=otas) + [row for row in switch_items(switches, set(tops)) if row]
     specs = sorted({item[:4] for row in rows for item in row}, key=str)
     devices = generate(specs, folder)
     placed, stubs, zones, column_right, column_bottom = place_column(rows, devices)

@@ -3,7 +3,11 @@
 .subckt sum_sh s6k67 s7k50 s9k17 s10k83 s12k50 s13k33 out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vbn vbp vcn vcp vdd vss
 
-Xota vcm vg out vbn vbp vcn vcp vdd vss ota
+* Two OTAs in parallel, 80 uA in all, to drive the 5 pF output and the 0.14 feedback factor of phi2.
+* With one OTA a negative section's output, tied to vg through its Cs in phi2, settled in
+* 620 ns at ss_cold.
+Xota1 vcm vg out vbn vbp vcn vcp vdd vss ota
+Xota2 vcm vg out vbn vbp vcn vcp vdd vss ota
 
 * positive sections: sampled at the end of phi1, dumped into vg in phi2
 Xp7k50_sig b7k50 s7k50 phi1d phi1db vdd vss sw_tg wn=6 wp=12 nf=2

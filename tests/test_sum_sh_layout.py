@@ -16,7 +16,8 @@ UNITS = {"cs_6k67": 13, "cs_7k50": 23, "cs_9k17": 20, "cs_10k83": 20, "cs_12k50"
 
 
 def test_netlist_gives_switches_units_and_plates():
-    ports, switches, units, plates = layout.read_cell()
+    ports, switches, units, plates, otas = layout.read_cell()
+    assert otas == 2
     assert units == UNITS
     assert plates["cf"] == ("vg", "out") and plates["cd"] == ("cd_top", "vcm")
     assert plates["cs_9k17"] == ("t9k17", "b9k17")
@@ -25,7 +26,7 @@ def test_netlist_gives_switches_units_and_plates():
 
 
 def test_switch_fingers_come_from_the_netlist():
-    _, switches, _, plates = layout.read_cell()
+    _, switches, _, plates, _ = layout.read_cell()
     vg_side, top_side, bottom_side, tg_n, tg_p = layout.switch_items(switches, {top for top, _ in plates.values()})
     assert len(vg_side) == 8 and len(top_side) == len(bottom_side) == 6 and len(tg_n) == len(tg_p) == 7
     assert all(item[4][0].startswith("t") for item in top_side)
@@ -70,7 +71,7 @@ def test_array_is_common_centroid_with_few_lines():
     for y in range(-6, 7):
         assert len({held for (_, row), held in grid.items() if row == y}) <= 4
 
-    _, _, plates = layout.read_cell()[1:]
+    plates = layout.read_cell()[3]
     order = list(dict.fromkeys([p[0] for p in plates.values()] + [p[1] for p in plates.values()]))
     _, plate, capm = layout.unit_cell()
     _, lines, _, width, height = layout.plan_array(grid, size, plates, order, plate, capm)
@@ -78,3 +79,14 @@ def test_array_is_common_centroid_with_few_lines():
     assert 80 <= len(lines) <= 110
     assert width == 150 and height < 300
     assert sum(1 for net, *_ in lines if net == "vg") == 2
+
+
+def test_parallel_otas_share_rows_with_their_own_inner_nets():
+    one, two = layout.ota_items(), layout.ota_items(count=2)
+    assert [len(row) for row in two] == [2 * len(row) for row in one]
+    pair_row = two[4]
+    half = len(pair_row) // 2
+    first = {net for item in pair_row[:half] for net in item[4]}
+    second = {net for item in pair_row[half:] for net in item[4]}
+    assert first & second == {"vg", "vcm", "out", "vss"} & first
+    assert first != second

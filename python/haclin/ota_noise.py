@@ -25,6 +25,15 @@ def fixed_loads(files, nodes):
     return loads
 
 
+def parallel_otas(path="sum_sh.spice"):
+    """How many OTAs a block's netlist puts in parallel."""
+    count = sum(1 for _, line in netlist.logical_lines(bench.ROOT / "spice" / path)
+                if line.split()[-1].lower() == "ota")
+    if not count:
+        raise ValueError(f"{path} holds no OTA")
+    return count
+
+
 def loop_configs(design):
     """Each OTA in one phase: feedback units, units from the virtual ground to vcm, switched load
     units, fixed load lines on its virtual ground and on its output, and the node read.
@@ -72,7 +81,8 @@ def noise_deck(corner, configs, per_decade=20):
     blocks = []
     for name, (feedback, grounded, load, vg_loads, out_loads, _) in configs.items():
         vg, out = f"vg_{name}", f"out_{name}"
-        lines = [f"Xota_{name} vcm {vg} {out} vbn vbp vcn vcp vdd 0 ota"]
+        copies = parallel_otas() if name in ("sum", "hold_sum") else 1
+        lines = [f"Xota_{name}_{k} vcm {vg} {out} vbn vbp vcn vcp vdd 0 ota" for k in range(copies)]
         lines += capacitor(f"f_{name}", feedback, (vg, out))
         lines += capacitor(f"g_{name}", grounded, (vg, "vcm"))
         lines += capacitor(f"l_{name}", load, (out, "0"))
