@@ -66,6 +66,20 @@ def drive_groups(caps):
     return [sorted(nodes[i] for nodes in drives.values() if i < len(nodes)) for i in range(runs)]
 
 
+def switched_cd():
+    """Control lines that print the capacitance that cd_top carries into vg in phi2.
+
+    cd_top swings between out in phi1 and vg in phi2, so its wiring to every still net adds to
+    Cd. Its coupling to vg carries no charge, and its coupling to out only adds to Cf in phi2,
+    so both are taken off the total that the driving source sees.
+    """
+    total = f"abs(imag(i({source_name(sum_net('cd_top'))})))"
+    to_vg = f"imag(i({source_name(sum_net('vg'))}))"
+    to_out = f"imag(i({source_name(sum_net('out'))}))"
+    return (f"let cap_sum_cd_switched = real({total} - {to_vg} - {to_out})/(2*pi*{FREQUENCY})\n"
+            "print cap_sum_cd_switched")
+
+
 def deck(corner, caps, groups):
     vcm = corner.vcm
     nets = sorted({node for _, _, drive, read in caps for node in (drive, read)})
@@ -90,6 +104,8 @@ def deck(corner, caps, groups):
                     f"let cap_{key} = real(imag(i({source_name(read)})))/(2*pi*{FREQUENCY})"
                 )
                 lines.append(f"print cap_{key}")
+        if sum_net("cd_top") in group:
+            lines.append(switched_cd())
         runs.append("\n".join(lines))
     off = "\n".join(f"alter @{source_name(node)}[acmag] = 0" for node in nets)
 
@@ -131,7 +147,7 @@ print ota_gain
 
 def read_results(path, caps):
     """Capacitances (F) and the OTA gain (dB) that the deck printed, each exactly once."""
-    wanted = [f"cap_{key}" for key, *_ in caps] + ["ota_gain"]
+    wanted = [f"cap_{key}" for key, *_ in caps] + ["cap_sum_cd_switched", "ota_gain"]
     found = measure.read_printed(path, wanted, once=True)
     values = {name: found[name] for name in wanted}
     bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]

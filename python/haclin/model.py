@@ -44,7 +44,8 @@ def parameters(capacitances, gain_db, residues, tap_table, temperature, variance
         "residue_sum": residues["sum"],
         "temperature": temperature,
         "cf": capacitances["sum_cf"],
-        "cd": capacitances["sum_cd"],
+        # Cd with the wiring of its switched plate, which carries charge as Cd does
+        "cd": capacitances.get("sum_cd_switched", capacitances["sum_cd"]),
         "noise_sum": variances.get("sum", 0.0),
         "noise_hold_sum": variances.get("hold_sum", 0.0),
         "init_vout": presets.get("vout", 0.0),
