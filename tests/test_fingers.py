@@ -81,3 +81,10 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit) as error:
         fingers.main([str(CASES / "absent.spice"), str(tmp_path / "out.spice")])
     assert "absent.spice" in str(error.value)
+
+
+def test_scale_suffixes_are_read():
+    assert fingers.to_float("1.14114k", "here") == pytest.approx(1141.14)
+    assert fingers.to_float("2.5u", "here") == pytest.approx(2.5e-6)
+    with pytest.raises(fingers.NetlistError, match="'1k2' is not a number"):
+        fingers.to_float("1k2", "here")

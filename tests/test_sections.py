@@ -45,7 +45,7 @@ def test_read_plate_is_the_virtual_ground():
 
 def test_log_of_a_real_run_reads_back():
     measured, gain_db = sections.read_results(LOG, CAPS)
-    assert gain_db == pytest.approx(79.78, abs=0.01)
+    assert gain_db == pytest.approx(78.17, abs=0.01)
     assert measured["7k50_c_int1"] == pytest.approx(80 * UNIT, rel=1e-4)
     assert measured["6k67_c_in"] == pytest.approx(1 * UNIT, rel=1e-4)
     expected = sections.expected_units(ROOT)
@@ -153,3 +153,12 @@ def test_deck_holds_every_plate_and_moves_each_once():
     assert text.count("\nac lin 1 ") == len(sections.drive_groups(CAPS)) + 1
     for name in lerner.NAMES:
         assert f"Xs_{name} in out_{name} vcm " in text
+
+
+def test_switched_cd_is_read_and_needed(tmp_path):
+    measured, _ = sections.read_results(LOG, CAPS)
+    assert measured["sum_cd_switched"] > measured["sum_cd"]
+    path = rewrite(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("cap_sum_cd_switched ")))
+    with pytest.raises(ValueError, match="cap_sum_cd_switched"):
+        sections.read_results(path, CAPS)

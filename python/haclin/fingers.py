@@ -14,11 +14,17 @@ class NetlistError(ValueError):
     pass
 
 
+# SPICE scale suffixes; Magic writes a long perimeter as, for example, ps=1.14114k
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
 def to_float(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{where}: '{text}' is not a number") from None
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    value = float(match[1])
+    return value * SCALE[match[2].lower()] if match[2] else value
 
 
 def parse_device(tokens, where):
