@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout layout-sum-sh layout-plot crossings bringup model-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout layout-sum-sh layout-plot crossings bringup model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -116,6 +116,17 @@ test:
 
 clean:
 	rm -rf build
+
+# area, extracted loads of the estimated nets and pole shift of each drawn cell, and a picture of
+# all seven; the two sections runs take a few minutes each
+CELL_RUNS := build/records/sections_schematic build/records/sections_extracted
+cell-records: setup layout
+	mkdir -p build/records
+	signoff sim $(CONFIG) sections --corner tt --samples 0 --schematic --out build/records/sections_schematic \
+	    > build/records/sections_schematic.txt 2>&1
+	signoff sim $(CONFIG) sections --corner tt --samples 0 --out build/records/sections_extracted \
+	    > build/records/sections_extracted.txt 2>&1
+	$(PYTHON) -m haclin.cell_records $(CELL_RUNS) --plot doc/plots/cells.png
 
 # short benches at the crossings of the supply, temperature and process ranges, outside CI;
 # the whole filter only at the two crossings nearest its headroom limits
