@@ -1,4 +1,4 @@
-* made-up section, extracted by Magic
+* made-up section, in the form of Magic's netlist
 .subckt section in out vg1 vg2 v2 vss
 X0 vg1 out sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X1 vg2 v2 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
