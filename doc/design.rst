@@ -835,6 +835,59 @@ held samples agree within 0.71 mV.
 
 \* Both runs side by side, one core each, on the shared machine (``build/speed``).
 
+Drawn cells
+~~~~~~~~~~~
+
+All six sections and sum_sh are drawn, side by side here to scale (capm, met4, met3, diff and
+poly):
+
+.. image:: plots/cells.png
+
+``python -m haclin.cell_records`` gives one row for each cell. The area is the bounding box of
+the top cell in ``build/gds/CELL.gds``. A net column sums the C elements on that net in Magic's
+netlist (``build/extracted/magic/CELL.spice``), to every other net and vss alike. The MIM units
+and loads are devices in that netlist, so they are not in the sums. Each figure is given
+against the ``Cw_`` load to vss that the cell's schematic carried before it was drawn (commit
+b803074), as extracted / estimate. biquad_7k50 was drawn first and never carried one. A section's
+nets are vg1, vg2, out and v2, and sum_sh's are vg, out and cd_top. The pole columns give the
+extracted angle and radius of each section from the ``sections`` bench, with their shift from
+the same bench on the schematic.
+
+============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
+Cell          Area (um2)  vg1, vg (fF)  vg2 (fF)    out (fF)   v2, cd_top (fF)  Angle (deg)  Angle shift (%)  Radius      Radius shift
+============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
+biquad_6k67   70,562      258 / 31.4    250 / 31.2  345 / 147  415 / 189        4.403856     -0.0007          0.99043988  +3.8e-07
+biquad_7k50   79,998      343 / -       301 / -     466 / -    530 / -          4.955862     +0.0009          0.99036059  -4.0e-08
+biquad_9k17   87,013      327 / 35.2    315 / 33.6  443 / 183  528 / 215        6.055884     +0.0037          0.99046489  -1.2e-06
+biquad_10k83  87,013      323 / 34.2    284 / 29.6  443 / 185  446 / 163        7.153622     -0.0050          0.99045710  -4.0e-07
+biquad_12k50  87,650      325 / 34.4    308 / 32.4  450 / 185  499 / 193        8.257224     -0.0043          0.99041251  -6.5e-07
+biquad_13k33  85,312      332 / 36.2    304 / 32    469 / 201  489 / 191        8.804726     -0.0027          0.99041127  -6.8e-07
+sum_sh        71,957      140 / 37      -           158 / 105  133 / 8.8        -            -                -           -
+============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
+
+The figures come from ``make cell-records`` on commit dfcd482, which redrew and extracted every
+cell and then ran
+
+::
+
+   signoff sim signoff/haclin.toml sections --corner tt --samples 0 --schematic --out build/records/sections_schematic
+   signoff sim signoff/haclin.toml sections --corner tt --samples 0 --out build/records/sections_extracted
+   python -m haclin.cell_records build/records/sections_schematic build/records/sections_extracted --plot doc/plots/cells.png
+
+The extracted run simulates the merged netlists. The same two runs on commit a89fee2, before
+the module was added, left identical logs.
+
+A section's virtual grounds carry eight to ten times their estimate, and its out and v2 two to
+three times. In biquad_6k67, biquad_13k33 and sum_sh, between half and three quarters of each
+figure is to vss. sum_sh's cd_top is furthest off, at 133 fF against 8.8 fF. Note that a section's
+out figure ends at the cell's edge, while its estimate held 40 fF of wire to sum_sh, which
+``spice/haclin.spice`` now carries (``Cw_s6k67`` and the like).
+
+The poles hardly move, because the wiring between the plate nets adds about the same share to
+every capacitor. In the same two runs every capacitor of the sections and of sum_sh reads 0.23 to
+0.34% above its schematic value. The largest angle shift is 0.0050% (biquad_10k83), a quarter of
+the 0.02% budget on any angle, and no radius moves by more than 1.2e-6.
+
 Crossings
 ---------
 
