@@ -103,6 +103,7 @@ make layout          # the six sections in build/gds/ from layout/biquad.py (nee
 make test            # pytest and the layout, then signoff run on both configurations, then the pending list
 make model-mismatch  # the model at 8 mismatch samples at each corner (records, outside CI)
 make model-records   # state peaks at full scale and 1 dB over it (records, outside CI)
+make cell-records    # area, extracted net loads and pole shift of the seven drawn cells, and doc/plots/cells.png
 make bringup         # the whole filter from a supply ramp at tt and ss_cold (about an hour a corner)
 make datasheet-plots # the datasheet's plots from the last signoff run
 ```
