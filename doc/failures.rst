@@ -336,3 +336,63 @@ block decks solves the operating point again with gmin stepping (nine and twenty
 noise points a decade instead of ten saved only 2 s and moved the sampled OTA densities by up to
 10%, so they were kept. The noise deck and noise run are now left out on mismatch samples, where
 no row reads them, and a sample takes about 26 s.
+
+Whole filter past its 30-minute time-out at ff_cold
+---------------------------------------------------
+
+In the CI run of b803074 the ``filter`` bench at ff_cold had not finished after 30 minutes, and
+alone it took 2012 s. A 40 us cut of that deck at ff_cold (netlists of b803074, the machine
+loaded by four to eight other runs) wrote 11,384 time points, 2,175 of them rejected, with 7.6
+Newton iterations a point against 3.7 at tt. Device evaluation took 318 s of its 411 s, the
+factorisation 53 s and the solve 16.5 s. Sixty per cent of the points fall within 40 ns of a
+clock edge, about 125 an edge, because phase_gen's edges at ff_cold are fast, and phase_gen
+alone with its 2 pF loads needs 6.6 iterations a point at ff_cold against 3.5 at tt. So the cost
+is device evaluations at the edges. A larger time-step cap (20 ns: 399 s), gear (450 s), trtol 14
+(450 s), itl4 30 (374 s) and xmu 0.45 (367 s) did not help. KLU cut 10% (369 s), and merging
+Magic's parallel fingers cut the drawn section from 173 transistors to 43. With both, on
+a89fee2 (all seven cells drawn, merged), the same 40 us cut took 96 s with 11,307 points, and the
+whole ff_cold run 788 s of ngspice under a load of eight to twelve runs. Device bypass
+(``bypass=1``) saved another 10% but took more iterations, so it was left out.
+
+Negative sections held up by sum_sh in phi2
+-------------------------------------------
+
+With sum_sh drawn and on every settling deck, the negative sections read 503 ns (6.67 kHz),
+622 ns (9.17 kHz) and 612 ns (12.5 kHz) at ss_cold on a89fee2. The time was spent in phi2, where
+the section's Cs connects its output to sum_sh's vg. sum_sh's loop works at a feedback factor near
+0.14 into the 5 pF load, so its unity-gain frequency in phi2 was 0.89 MHz at ss_cold
+(``sum_loop``) and vg recovered with a 180 ns time constant. OTA1 of the section holds its output
+with gm times its own feedback factor, about 160 uS, so the output followed vg at about Cs over
+(160 uS times 180 ns), 7%, and stayed outside its 0.05% band for most of the phase. The plan gives
+sum_sh 80 uA, so sum_sh now has two OTAs in parallel: 343, 420 and 412 ns at ss_cold on 65ec547
+(sum_loop 71.0 deg). A third OTA took phi2 to 342 and 332 ns for 9.17 and 12.5 kHz, and the rows
+to 384 and 378 ns, where the sections' own OTA2 is then the slowest, but the filter's power at tt came to 1.434 mW against the 1.4 mW limit (``filter``
+on 65ec547 with a third OTA), against 1.342 mW with two and 1.250 mW with one. The two rows stay
+on the pending list with the two-OTA figures.
+
+Drawn Cd wiring moved the gain and the model apart
+--------------------------------------------------
+
+Cd's top plate swings between vout in phi1 and vg in phi2, so every bit of its wiring to a still
+net carries charge as Cd does. The drawn sum_sh puts 146 fF there at tt (2.050 pF switched
+against 1.904 pF of Cd), against the 8.8 fF estimate that the schematic carried. The leftover
+pole moved from +0.05 to -0.02, the 10 kHz gain at tt from -0.432 dB (b803074) to -0.832 dB
+(a89fee2), and the model, which took Cd from its plates alone, read 0.61 dB above the
+transistors against the 0.5 dB row. The model now reads Cd as the capacitance that cd_top carries
+to every net but vg and out (``cap_sum_cd_switched``), and the difference at tt is 0.031 dB on
+b75cbf4. Cd's count is still the one that the unit search chose without that wiring, so the gain
+keeps its 0.46 dB loss (-0.890 dB at tt), within its row.
+
+Fault patch lost its context
+----------------------------
+
+Writing nf on every switch of sum_sh changed the lines that ``high_corrector_phase.patch``
+rewrites, so the patch no longer applied and the fault could not run. The patch was written again
+against the new lines, and the fault now rebuilds the drawn sum_sh (``build = "make layout"``).
+
+Finger merge stopped on a scale suffix
+--------------------------------------
+
+Magic wrote the perimeter of a wide dummy as ``ps=1.14114k`` in a trial sum_sh with three OTAs,
+and ``haclin.fingers`` stopped on it as no number, so no merged netlist was left. It now reads
+the SPICE scale suffixes.
