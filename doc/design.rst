@@ -73,12 +73,21 @@ plate stays at vcm, so
 
    v_{out}[n] = \left(1 - \frac{C_d}{C_f}\right) v_{out}[n-1] + \sum_k s_k \frac{C_{s,k}}{C_f} v_{1,k}[n].
 
-Cd is one unit below Cf, so the leftover pole sits near 0.04 and the damping stays monotonic even
-with the toggled plate's parasitic. A positive section's Cs is charged to v1 at the end of phi1
+Cd is one unit below Cf, so the leftover pole was to sit near 0.04. The toggled plate's wiring
+carries charge as Cd does, though, and the drawn sum_sh puts 146 fF on cd_top at tt (2.050 pF
+switched against 1.904 pF of Cd), which moves that pole to about -0.02 and the 10 kHz gain down by
+about 0.46 dB. The model reads Cd with that wiring (``cap_sum_cd_switched`` of the ``sections``
+deck), so it follows. Cd's count is still the one that the unit search chose for the schematic. A positive section's Cs is charged to v1 at the end of phi1
 and dumped in phi2, and a negative section's Cs is connected between v1 and the virtual ground in
 phi2. Both therefore reach vout in the same phi2, and vout is valid at its end and held through
 the next phi1. Each section has its own summing capacitor, so that each residue can be rounded on
 its own.
+
+sum_sh's amplifier is two of the biquads' OTAs in parallel, 80 uA in all. In phi2 its virtual
+ground carries Cf, Cd and all six Cs, a feedback factor near 0.14, into the 5 pF load, and a
+negative section's output is tied to that virtual ground through its Cs for the whole phase.
+With one OTA the loop's unity-gain frequency in phi2 was 0.89 MHz at ss_cold, and the negative
+sections' outputs followed its slow recovery (Settling, below).
 
 The delay that the specification holds is the one from the continuous input to the held output.
 The input is sampled at the start of period n, vout steps during phi2 of the same period and holds
@@ -88,7 +97,8 @@ script adds that latency to the delay of the sampled sum and centres rho on the 
 OTA and bias
 ------------
 
-All 13 amplifiers are the same single-ended folded cascode (``ota``). The nfet_01v8_lvt input
+All 14 amplifiers are the same single-ended folded cascode (``ota``), two in each section and two
+in parallel in sum_sh. The nfet_01v8_lvt input
 pair (68/1 um) runs at gm/ID 22 for about 390 uS at tt, long enough to keep its flicker noise
 small. The pfet folding sources (136/1.5 um) run at gm/ID 15, so their noise refers to the input
 at a fraction of the pair's, and they carry less than the tail. They are wide so that they stay
@@ -151,10 +161,50 @@ The loads that the noise asks for make the 7.5 kHz section the slowest, so it st
 one. An earlier comparison (deck of 359afa9, first bias, lighter loads) had found the 13.3 kHz
 section slowest at 347 ns, with the 7.5 kHz one run without its wiring.
 
-sum_sh's OTA is the biquads' cell. It leaves about 1% of its phi2 transfer at ss_cold, because it
-works at a feedback factor near 0.14 into the 5 pF load. That error acts as a pole near the
-origin in the held output, and the state-space model moves the group delay by 0.02 us for 1%
-and 0.06 us for 3%, so our own row ``settle_residue_sum`` allows 2%.
+With every section drawn, each has its own deck (``benches/settle_SECTION.sp``, written by
+``benches/settle_decks.py`` from one template), and each section's output drives the drawn sum_sh
+through the 40 fF wire estimate. The decks also judge OTA1 in the following phi2, up to that
+phase's end, because c_couple samples out then. In a negative section that phase is where sum_sh
+takes the section: its Cs ties the section's output to sum_sh's virtual ground, and the output
+follows that node's recovery at about Cs over (gm times feedback factor of OTA1, times sum_sh's
+time constant), 7% with one OTA in sum_sh. The figures below are the row's (the slowest of OTA1
+in phi1, OTA2 in phi1 and OTA1 in phi2), extracted and merged, from the release sign-off of
+``signoff/haclin_biquad.toml`` on RELEASE_COMMIT:
+
+==========  ========  ========  ========  ========  ==========================
+Section     tt        ss_hot    ss_cold   ff_cold   Slowest at ss_cold
+==========  ========  ========  ========  ========  ==========================
+6k67        278.1     336.8     343.1     222.3     OTA1 in phi2
+7k50        286.7     378.2     387.3     211.8     OTA2
+9k17        338.8     413.1     419.6     269.0     OTA1 in phi2
+10k83       281.2     370.9     372.9     205.9     OTA1
+12k50       333.3     405.5     412.3     265.4     OTA1 in phi2
+13k33       278.2     367.9     385.4     205.5     OTA2
+==========  ========  ========  ========  ========  ==========================
+
+All in ns, against the 400 ns row and our 360 ns target. The 9.17 and 12.5 kHz sections miss the
+row at both ss corners and stay on the pending list. A third OTA in sum_sh met it (384 and 378 ns
+at ss_cold) but took the power at tt to 1.434 mW (doc/failures.rst). The 360 ns target is missed
+at the ss corners by every section but the 6.67 kHz one. Before sum_sh was drawn the 7.5 kHz
+section read 380.8 ns at ss_cold, and two OTAs in sum_sh share the bias lines of the settling
+deck with it, which added 6 ns to its OTA2.
+
+Writing the fingers into the schematics (finding 24 of the review) brought the schematic's
+settling closer to the extracted one. On the 7.5 kHz section at ss_cold, before sum_sh was drawn
+(``settle --schematic`` on b803074 and c83a24f, and the extracted runs of the same commits):
+
+==================  ==========  =========
+Netlist             Without nf  With nf
+==================  ==========  =========
+schematic           337.95      348.74
+extracted           380.8       380.93
+==================  ==========  =========
+
+sum_sh's pair of OTAs leaves about 0.1% of its phi2 transfer (``settle_residue_sum``, at most
+1028 ppm at ss_hot in the release sign-off of ``signoff/haclin_sum_sh.toml``). That error acts as
+a pole near the origin in the held output, and the state-space model moves the group delay by
+0.02 us for 1% and 0.06 us for 3%, so our own row allows 2%. ``sum_loop`` reads the loop's phase
+margin at 71.0 deg at ss_cold, its worst corner.
 
 Switches and clocks
 -------------------
@@ -814,26 +864,71 @@ whose drain, gate and source are all on the tail, so their diffusion loads it. s
 refuses a layout that does not match its schematic, so a layout fault leaves no merged netlist
 and lvs fails on the GDS itself.
 
-The two netlists against each other, with the layout of commit 0252e9b (settling and the pole at
-ss_cold, without mismatch):
+The two netlists against each other at ss_cold, on 0251606 with all seven cells drawn
+(``signoff sim signoff/haclin_biquad.toml settle --corner ss_cold`` and ``signoff sim
+signoff/haclin.toml sections --corner ss_cold --samples 0``, each once more with ``-D merged=``):
 
-==============================================  ==========  ==========
-Figure                                          Magic       Merged
-==============================================  ==========  ==========
-``settle.settle_ns``                            380.93      379.06
-``sections.angle_7k50_deg``                     4.955955    4.955955
-``sections.radius_7k50``                        0.99036167  0.99036167
-Whole filter, ff_cold, 40 us, wall time (s)*    371         257
-Whole filter, MOS instances                     525         395
-==============================================  ==========  ==========
+==============================  ==========  ==========
+Figure                          Magic       Merged
+==============================  ==========  ==========
+``settle.settle_ota1_ns``       381.68      379.87
+``settle.settle_ota2_ns``       387.67      387.25
+``settle.settle_phi2_ns``       116.89      116.17
+``sections.angle_7k50_deg``     4.955953    4.955953
+``sections.radius_7k50``        0.99036166  0.99036166
+==============================  ==========  ==========
 
-The merged section settles 1.9 ns sooner. At ss the kit shifts vth by a term in 1/w, which the
-merged device reads with its total w: the input pair needs 0.35 mV less gate voltage for its
-17.7 uA as one device of nf = 8 than as eight separate fingers. The sections bench holds every
-plate net, so the transistors do not enter its figures. In the shortened whole-filter run the
-held samples agree within 0.71 mV.
+The row's figure (the slower OTA) differs by 0.42 ns and OTA1 by 1.8 ns, within the 2 ns that we
+allow, and the pole is the same to every printed digit. The merged OTA1 settles a little sooner
+because at ss the kit shifts vth by a term in 1/w, which the merged device reads with its total
+w: the input pair needs 0.35 mV less gate voltage for its 17.7 uA as one device of nf = 8 than
+as eight separate fingers. The sections bench holds every plate net, so the transistors do not
+enter its figures. sum_sh merges from 221 transistors to 62, and the seven drawn cells hold 320
+against 1,259 in Magic's netlists.
 
-\* Both runs side by side, one core each, on the shared machine (``build/speed``).
+Run time of the whole filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``filter`` bench runs 0.35 ms of the whole filter with a 10 ns cap on the time step. On
+b803074 (one section drawn, its netlist as Magic wrote it, ngspice's sparse solver) it took 2012 s
+alone at ff_cold and about 900 s at tt. A 40 us cut of the ff_cold deck, run beside four to eight
+other runs, shows where the time goes:
+
+==========================  ==========  ==================================
+Run                         Wall (s)    Points, iterations a point
+==========================  ==========  ==================================
+as in the bench             411         11,384 (2,175 rejected), 7.6
+time-step cap 20 ns         399         9,686
+gear, order 2               450         16,670
+KLU                         369
+KLU, trtol 14               450
+KLU, itl4 30                374
+KLU, xmu 0.45               367
+tt, KLU                     156         8,540, 3.7
+==========================  ==========  ==================================
+
+Device evaluation took 318 s of the first run, the factorisation 53 s and the solve 16.5 s, and
+60% of the points lie within 40 ns of a clock edge. phase_gen alone with its 2 pF loads needs 6.6
+iterations a point at ff_cold against 3.5 at tt, so its fast edges at ff_cold set the cost. What
+cuts it while keeping the figures is fewer device evaluations and a quicker solver: the merged
+fingers (Merged fingers, above) and KLU (``.options klu`` in the deck). With both and all seven
+cells drawn (a89fee2) the same 40 us cut took 96 s with 11,307 points and 86,307 iterations,
+beside eight to twelve other runs.
+
+Neither lever moves the figures. On 0251606 at tt the whole filter gave:
+
+=====================  =============  =============  =============
+Figure                 KLU, merged    sparse         KLU, Magic's
+=====================  =============  =============  =============
+gain_10k_db            -0.8902        -0.8901        MAGIC_GAIN
+phase_10k_deg          91.873         91.873         MAGIC_PHASE
+power_mw               1.3423         1.3423         MAGIC_POWER
+offset_mv              -12.332        -12.334        MAGIC_OFFSET
+=====================  =============  =============  =============
+
+The sparse run is the bench's deck with ``klu`` taken out of its options, and its figures come
+from the same fit as the bench's. Magic's is ``-D merged=``, which simulates Magic's netlist of
+every drawn cell. ALONE_TEXT
 
 Drawn cells
 ~~~~~~~~~~~

@@ -185,3 +185,99 @@ a bench of ``signoff/haclin.toml`` or a pytest module under ``tests/``.
      - Four of the 0.42/20 um devices in series draw 0.29 uA at tt and 0.56 uA at ff_cold.
        Start-up takes 2.6 to 4.3 us.
      - bench ``bias_start``, fault ``startup_kick_gate``
+
+Review of the drawing step
+--------------------------
+
+A second review, of the plan's steps beyond the specification, found the six cases below before
+the other sections and sum_sh were drawn. They keep that review's numbers, 19 to 24, which are
+not the findings above. Finding 23 concerns power-down, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 19
+     - The circuit faults patch ``spice/sum_sh.spice`` and ``spice/bias_ref.spice``. Once a cell
+       is drawn every bench simulates its extraction from the unpatched GDS, so the faults stop
+       acting.
+     - serious
+     - ``layout/biquad.py`` and ``layout/sum_sh.py`` take every device, size, finger count and
+       net from the cell's netlists, and ``make layout`` extracts and merges every drawn cell.
+       ``high_corrector_phase`` and ``high_corrector_phase_model`` are netlist patches with
+       ``build = "make layout"``, so the drawn sum_sh carries them. bias_ref is not drawn yet,
+       so ``startup_kick_gate`` still acts on its schematic.
+     - faults ``high_corrector_phase``, ``high_corrector_phase_model``, ``startup_kick_gate``
+   * - 20
+     - Magic writes one transistor per finger (173 in a section against 44 in its schematic),
+       which would make the whole filter about 2.4 times slower.
+     - serious
+     - Sign-off simulates Magic's netlist with each device's parallel fingers merged
+       (``python -m haclin.fingers``, ``extracted = "$merged"`` in all three configurations),
+       43 transistors a section and 62 in sum_sh, every capacitor kept.
+     - the merged and Magic's netlists compared at ss_cold (design notes, Merged fingers);
+       ``tests/test_fingers.py``
+   * - 21
+     - The shared array code puts a line for every plate net in every channel, 206 lines for
+       sum_sh's 16 plate nets, which overflows its area budget.
+     - serious for the step
+     - sum_sh's array is planned row by row (``assign_rows``), with few capacitors in each row
+       and so few lines in each channel (80 to 110). The sections are 70,562 to 87,650 um2 and
+       sum_sh 82,923 um2, within 90,000 and 100,000 um2.
+     - rows ``area_*`` of ``haclin_biquad.toml`` and ``sum_area`` of ``haclin_sum_sh.toml``;
+       ``tests/test_sum_sh_layout.py``
+   * - 22
+     - Settling margin goes to the drawn sum_sh and the wire between the cells, which vanishes
+       from every netlist once a section loses its estimated loads.
+     - serious
+     - The 40 fF wire to sum_sh stays in ``spice/haclin.spice`` and in every settling deck, whose
+       section output drives the drawn sum_sh. sum_sh then held the negative sections' outputs
+       in phi2 for up to 622 ns at ss_cold, and now has two OTAs. The 9.17 and 12.5 kHz sections
+       still miss 400 ns at ss_hot and ss_cold (pending, three attempts in doc/failures.rst), and
+       the 360 ns design target is missed by five sections at the ss corners.
+     - the six ``ota_settling*`` rows of ``haclin_biquad.toml``
+   * - 23
+     - A power-down released at any time lets the next clk edge start one phase while the other
+       delayed phase is still high.
+     - serious
+     - Not built yet: power-down comes in the next step, with the fix that the review gives.
+     - none yet
+   * - 24
+     - The schematics drew each transistor as one wide finger, while the layout draws many
+       narrow ones, and the kit's models depend on the width of each finger.
+     - moderate
+     - Every schematic states the fingers that its layout draws (``nf``). On the 7.5 kHz
+       section at ss_cold the schematic's settling went from 337.95 to 348.74 ns and the
+       extracted one from 380.8 to 380.93 ns, so the two now differ by 32 ns instead of 43 ns.
+     - ``settle`` with and without ``--schematic``
+
+The last landing's review also asked for these repairs, made with the cells above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 40 22
+
+   * - Repair
+     - Result
+     - Run
+   * - CI back within its time-outs
+     - KLU in the filter deck and merged fingers. The whole filter's time is in the README and
+       the design notes (Run time).
+     - ``filter`` at ff_cold
+   * - statespace and units imported each other
+     - ``Section``, ``Summer``, ``Design`` and ``pole_of`` live in ``haclin.statespace``, which
+       imports nothing of units.
+     - pytest
+   * - The filter's supply current rings from step to step under trapezoidal integration
+     - At tt the mean power read 1.2502 mW with the bench's trapezoidal integration and
+       1.2496 mW with gear (order 2) on the same netlists, 0.05% apart.
+     - ``filter`` at tt on a89fee2, and its deck with ``method=gear maxord=2``
+   * - ``make filter`` and ``make model`` failed on a fresh clone
+     - Every target that simulates builds the layout and the merged extractions first. Both
+       passed in a fresh clone of 171bdc4 with an empty HOME (7 min 57 s and 1 min 40 s).
+     - ``make filter``, ``make model``

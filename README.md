@@ -16,7 +16,7 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
              +-> biquad_12k50 --(- Cs)------+
              +-> biquad_13k33 --(+ rho Cs)--+
  clk --> phase_gen --> phi1, phi1d, phi2, phi2d and complements --> every switch
- bias_ref (self-biased, start-up) --> vbn vbp vcn vcp --> 13 OTAs
+ bias_ref (self-biased, start-up) --> vbn vbp vcn vcp --> 14 OTAs
  vcm (vdd/2 from the chip's reference) --> OTA inputs and capacitor plates
 ```
 
@@ -99,8 +99,8 @@ These commands do all the set-up on a fresh machine and run the work:
 ```
 make filter          # the whole filter on transistors at tt, with the model beside it
 make model           # the real-number model at tt, its parameters from its own block runs
-make layout          # the six sections in build/gds/ from layout/biquad.py (needs Magic)
-make test            # pytest and the layout, then signoff run on both configurations, then the pending list
+make layout          # the six sections and sum_sh in build/gds/, and their merged extractions (needs Magic)
+make test            # pytest and the layout, then signoff run on the three configurations at once, then the pending list
 make model-mismatch  # the model at 8 mismatch samples at each corner (records, outside CI)
 make model-records   # state peaks at full scale and 1 dB over it (records, outside CI)
 make cell-records    # area, extracted net loads and pole shift of the seven drawn cells, and doc/plots/cells.png
@@ -110,7 +110,7 @@ make datasheet-plots # the datasheet's plots from the last signoff run
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice 45, Icarus Verilog (`iverilog`, `vvp`) for the model, Magic and Netgen for the drawn
-section, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+cells, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 `signoff/pending`, which CI prints. `make` installs the Python packages it imports (numpy,
 matplotlib, gdstk, pytest) into `build/venv`.
@@ -121,9 +121,9 @@ matplotlib, gdstk, pytest) into `build/venv`.
 |---|---|
 | `spice/` | one block a file: `ota`, `bias_ref`, `phase_gen`, `switches`, `cap_units`, `biquad_core`, six `biquad_*`, `sum_sh`, `haclin` |
 | `benches/` | ngspice decks and command testbenches run by signoff, and the records' configurations (`records.toml`, `model_records.toml`, `crossings.toml`) |
-| `layout/` | `biquad.py`, the gdstk script that draws any section from its netlists, and `common.py`, the drawing that the layout scripts share |
+| `layout/` | `biquad.py`, the gdstk script that draws any section from its netlists, `sum_sh.py`, which draws sum_sh, and `common.py`, the drawing that both share |
 | `model/` | the real-number SystemVerilog model (`haclin.sv`) and its testbench, run in Icarus |
-| `python/haclin/` | design scripts: ideal response, capacitor units, state-space model, gm/ID tables, OTA and switch sizing, measurements, bench helpers, the model's parameters and runs, plots, the datasheet's table |
-| `signoff/` | `haclin.toml` and `haclin_biquad.toml`, the locked limits and `pending` |
+| `python/haclin/` | design scripts: ideal response, capacitor units, state-space model, gm/ID tables, OTA and switch sizing, measurements, bench helpers, the model's parameters and runs, the finger merge of extracted netlists, the drawn cells' records, plots, the datasheet's table |
+| `signoff/` | `haclin.toml`, `haclin_biquad.toml` and `haclin_sum_sh.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet (`datasheet.rst`), design notes (`design.rst`), design review (`design_review.rst`), design failures (`failures.rst`), plots |
