@@ -396,3 +396,17 @@ Finger merge stopped on a scale suffix
 Magic wrote the perimeter of a wide dummy as ``ps=1.14114k`` in a trial sum_sh with three OTAs,
 and ``haclin.fingers`` stopped on it as no number, so no merged netlist was left. It now reads
 the SPICE scale suffixes.
+
+OTA gain at the top of the swing lost to the fingers
+----------------------------------------------------
+
+With nf written into the OTA, the crossing row ``ota_gain_swing_high_fast_hot`` (ff, 1.62 V,
+85 C) read 65.38 dB against 66 dB in the release sign-off of efcaf84, where it had read 66.5 dB
+with one finger a device. Both pmos devices of the output branch sit near 0.18 V there. The
+finger width of the cascode's bias diode made to match the OTA's (9 um) gave 65.36 dB, and the
+drop below vcp stepped from 28 to 40 um of resistor gave at best 65.38 dB, at the 33 um that it
+has. The pmos cascodes are now 96/1.2 um in 8 fingers (from 72/1), and the vcp diode 83/1.2 um at
+the same density, which gives 66.34 dB there and 66.85 dB at the low end of the swing. The larger
+cascode also settles faster: on the 7.5 kHz section at ss_cold 380.7 ns against 387.3 ns, and
+ota_loop's worst loop at ff_cold reads 64.5 deg (schematic runs of ota_swing, extracted settle
+and ota_loop on the tree of c702841 with this change).

@@ -16,7 +16,7 @@ xrdrop_cn drop_cn vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.17 V at tt f
 
 * vcp, one resistor drop below a diode at the OTA cascode's density
 xrdrop_cp vdd drop_cp vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.16 V at tt for the OTA sources' vsd, the rest of the headroom to the cascode
-xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ the OTA cascode's density, 64 um at 5 uA against 72 um at 5.8 uA
+xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=83 l=1.2 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ the OTA cascode's density and length, 83 um at 5 uA against 96 um at 5.8 uA
 xsink_cp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * vbp, diode of the folding sources

@@ -21,8 +21,8 @@ xclamp_n vdd vdd fold_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 a
 xclamp_p vdd vdd fold_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supplies the tail's excess in a step
 
 * pmos cascodes
-xpc_n out vcp fold_n vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/ID 17 at 5.8 uA, vdsat 0.07 V for the top of the swing
-xpc_p mir vcp fold_p vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/ID 17 at 5.8 uA, vdsat 0.07 V for the top of the swing
+xpc_n out vcp fold_n vdd sky130_fd_pr__pfet_01v8 w=96 l=1.2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ gm/ID 17 at 5.8 uA; long and wide for the gain at the top of the swing at ff, 1.62 V, 85 C
+xpc_p mir vcp fold_p vdd sky130_fd_pr__pfet_01v8 w=96 l=1.2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ gm/ID 17 at 5.8 uA; long and wide for the gain at the top of the swing at ff, 1.62 V, 85 C
 
 * nmos cascodes
 xnc_n out vcn low_n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ gm/ID 20, vdsat near 0.08 V for the low end of the swing

@@ -18,8 +18,8 @@ def test_ota_rows_follow_the_netlist():
     assert sources[:4] == ("p", 17, 1.5, 18)
     assert sources[4].count("fold_n1") == 4 and sources[4].count("fold_p1") == 4
     assert sources[5] == ["vdd"] + ["vbp"] * 16 + ["vdd"]
-    # pmos cascodes as ABBA segments of 4 fingers of 9 um
-    assert [item[:4] for item in rows[1]] == [("p", 9, 1, 4)] * 4
+    # pmos cascodes as ABBA segments of 4 fingers of 12 um
+    assert [item[:4] for item in rows[1]] == [("p", 12, 1.2, 4)] * 4
     assert [item[4][1] for item in rows[1]] == ["out", "mir1", "mir1", "out"]
     # clamps on one shared drain, and the input pair on vg1 and vcm
     assert rows[2][-1] == ("nl", 2, 0.5, 2, ["fold_n1", "vdd", "fold_p1"], ["vdd", "vdd"])
