@@ -98,12 +98,13 @@ OTA and bias
 ------------
 
 All 14 amplifiers are the same single-ended folded cascode (``ota``), two in each section and two
-in parallel in sum_sh. The nfet_01v8_lvt input
-pair (68/1 um) runs at gm/ID 22 for about 390 uS at tt, long enough to keep its flicker noise
+in parallel in sum_sh. The nfet_01v8_lvt input pair (68/1 um) runs at gm/ID 22 for about 390 uS at tt, long enough to keep its flicker noise
 small. The pfet folding sources (136/1.5 um) run at gm/ID 15, so their noise refers to the input
 at a fraction of the pair's, and they carry less than the tail. They are wide so that they stay
 saturated on the 0.16 V that the top of the swing leaves them at ff, 1.62 V and 85 C, where the
-first 68 um devices gave the OTA only 64.1 dB of gain. Two small lvt diodes from vdd hold the
+first 68 um devices gave the OTA only 64.1 dB of gain. The pmos cascodes (96/1.2 um) are long
+and wide for the same corner, where the 72/1 um ones lost 0.6 dB once the schematic drew their
+8 fingers. Two small lvt diodes from vdd hold the
 folding nodes up during a large step, so that the whole source current slews the output. The
 wide-swing nmos mirror is lvt too, for its lower flicker. Each OTA takes about 48 uA at tt.
 
@@ -169,25 +170,26 @@ takes the section: its Cs ties the section's output to sum_sh's virtual ground, 
 follows that node's recovery at about Cs over (gm times feedback factor of OTA1, times sum_sh's
 time constant), 7% with one OTA in sum_sh. The figures below are the row's (the slowest of OTA1
 in phi1, OTA2 in phi1 and OTA1 in phi2), extracted and merged, from the release sign-off of
-``signoff/haclin_biquad.toml`` on RELEASE_COMMIT:
+``signoff/haclin_biquad.toml`` on fd8a1ae:
 
 ==========  ========  ========  ========  ========  ==========================
 Section     tt        ss_hot    ss_cold   ff_cold   Slowest at ss_cold
 ==========  ========  ========  ========  ========  ==========================
-6k67        278.1     336.8     343.1     222.3     OTA1 in phi2
-7k50        286.7     378.2     387.3     211.8     OTA2
-9k17        338.8     413.1     419.6     269.0     OTA1 in phi2
-10k83       281.2     370.9     372.9     205.9     OTA1
-12k50       333.3     405.5     412.3     265.4     OTA1 in phi2
-13k33       278.2     367.9     385.4     205.5     OTA2
+6k67        275.2     333.4     339.5     220.0     OTA1 in phi2
+7k50        276.7     367.2     380.7     205.2     OTA2
+9k17        335.4     409.0     415.2     266.3     OTA1 in phi2
+10k83       269.7     359.0     356.9     195.5     OTA2
+12k50       330.0     401.6     408.5     262.7     OTA1 in phi2
+13k33       268.3     357.2     374.6     195.8     OTA2
 ==========  ========  ========  ========  ========  ==========================
 
 All in ns, against the 400 ns row and our 360 ns target. The 9.17 and 12.5 kHz sections miss the
 row at both ss corners and stay on the pending list. A third OTA in sum_sh met it (384 and 378 ns
-at ss_cold) but took the power at tt to 1.434 mW (doc/failures.rst). The 360 ns target is missed
-at the ss corners by every section but the 6.67 kHz one. Before sum_sh was drawn the 7.5 kHz
-section read 380.8 ns at ss_cold, and two OTAs in sum_sh share the bias lines of the settling
-deck with it, which added 6 ns to its OTA2.
+at ss_cold, before the wider cascodes) but took the power at tt to 1.434 mW (doc/failures.rst),
+and with two the power is 1.342 mW. The 360 ns target is missed at ss_cold by the 7.5, 9.17, 12.5
+and 13.3 kHz sections and at ss_hot by the 7.5, 9.17 and 12.5 kHz ones. Before sum_sh was drawn
+the 7.5 kHz section read 380.8 ns at ss_cold. Two OTAs in sum_sh share the bias lines of the
+settling deck with it, which added 6 ns to its OTA2, and the wider OTA cascodes took that back.
 
 Writing the fingers into the schematics (finding 24 of the review) brought the schematic's
 settling closer to the extracted one. On the 7.5 kHz section at ss_cold, before sum_sh was drawn
@@ -201,10 +203,10 @@ extracted           380.8       380.93
 ==================  ==========  =========
 
 sum_sh's pair of OTAs leaves about 0.1% of its phi2 transfer (``settle_residue_sum``, at most
-1028 ppm at ss_hot in the release sign-off of ``signoff/haclin_sum_sh.toml``). That error acts as
+1034 ppm at ss_hot in the release sign-off of ``signoff/haclin_sum_sh.toml`` on fd8a1ae). That error acts as
 a pole near the origin in the held output, and the state-space model moves the group delay by
 0.02 us for 1% and 0.06 us for 3%, so our own row allows 2%. ``sum_loop`` reads the loop's phase
-margin at 71.0 deg at ss_cold, its worst corner.
+margin at 67.3 deg at ss_cold, its worst corner, in the same run.
 
 Switches and clocks
 -------------------
@@ -917,18 +919,21 @@ beside eight to twelve other runs.
 
 Neither lever moves the figures. On 0251606 at tt the whole filter gave:
 
-=====================  =============  =============  =============
-Figure                 KLU, merged    sparse         KLU, Magic's
-=====================  =============  =============  =============
-gain_10k_db            -0.8902        -0.8901        MAGIC_GAIN
-phase_10k_deg          91.873         91.873         MAGIC_PHASE
-power_mw               1.3423         1.3423         MAGIC_POWER
-offset_mv              -12.332        -12.334        MAGIC_OFFSET
-=====================  =============  =============  =============
+=====================  =============  =============
+Figure                 KLU            sparse
+=====================  =============  =============
+gain_10k_db            -0.8902        -0.8901
+phase_10k_deg          91.873         91.873
+power_mw               1.3423         1.3423
+offset_mv              -12.332        -12.334
+ngspice wall time (s)  380            466
+=====================  =============  =============
 
 The sparse run is the bench's deck with ``klu`` taken out of its options, and its figures come
-from the same fit as the bench's. Magic's is ``-D merged=``, which simulates Magic's netlist of
-every drawn cell. ALONE_TEXT
+from the same fit as the bench's. Both ran beside about ten other runs. The same bench with
+``-D merged=``, which simulates Magic's netlist of every drawn cell (1,259 transistors in the
+seven cells against 320 merged), had not finished after 30 minutes, the time-out that the bench
+had then. ALONE_TEXT
 
 Drawn cells
 ~~~~~~~~~~~

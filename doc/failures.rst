@@ -367,8 +367,9 @@ with gm times its own feedback factor, about 160 uS, so the output followed vg a
 sum_sh 80 uA, so sum_sh now has two OTAs in parallel: 343, 420 and 412 ns at ss_cold on 65ec547
 (sum_loop 71.0 deg). A third OTA took phi2 to 342 and 332 ns for 9.17 and 12.5 kHz, and the rows
 to 384 and 378 ns, where the sections' own OTA2 is then the slowest, but the filter's power at tt came to 1.434 mW against the 1.4 mW limit (``filter``
-on 65ec547 with a third OTA), against 1.342 mW with two and 1.250 mW with one. The two rows stay
-on the pending list with the two-OTA figures.
+on 65ec547 with a third OTA), against 1.342 mW with two and 1.250 mW with one. With the wider OTA cascodes of the next entry the
+two sections read 415.2 and 408.5 ns at ss_cold and 409.0 and 401.6 ns at ss_hot (release
+sign-off of fd8a1ae), and the two rows stay on the pending list with those figures.
 
 Drawn Cd wiring moved the gain and the model apart
 --------------------------------------------------
