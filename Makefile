@@ -109,9 +109,11 @@ pending:
 	@cat signoff/pending
 
 # pytest and the layout side by side, then the three sign-offs at once, each printed whole when
-# it ends. The whole filter's four corners set the length of the run, so haclin.toml takes most
-# of the cores and the two cell configurations fill the rest.
-SIGNOFF_JOBS_haclin := 5
+# it ends. haclin.toml sets the length of the run: its whole filter at ff_cold, then its planted
+# faults, which took 19 minutes when it had five cores and each fault ran on one (-j 1). It
+# takes all eight cores, which the two cell configurations share with it until they end (7 and
+# 17 minutes in the release sign-off of be367e5).
+SIGNOFF_JOBS_haclin := 8
 SIGNOFF_JOBS_haclin_biquad := 2
 SIGNOFF_JOBS_haclin_sum_sh := 1
 test:

@@ -72,39 +72,43 @@ response at half weight beside the chosen weight.
 Results
 -------
 
-The figures come from ``.ci/run`` in a fresh clone of commit 2aa9a03 (exit 0, 29.6 minutes),
-which ended ``SIGNOFF PASS`` on both configurations.
+The figures come from the release sign-off of be367e5: ``signoff run signoff/NAME.toml
+--release`` on the three configurations at once, in a fresh clone. ``signoff/haclin.toml`` and
+``signoff/haclin_sum_sh.toml`` ended ``SIGNOFF PASS``. ``signoff/haclin_biquad.toml`` ended
+``SIGNOFF FAIL``, on the settling of the 9.17 and 12.5 kHz sections alone, which stay open on
+``signoff/pending`` (Open items, below).
 
 .. include:: datasheet_rows.rst
 
 The table is written by ``make datasheet`` (``python -m haclin.datasheet``) from the values of
-that run. Every row of the specification is met at every corner it names, and the stretch
-stopband of 40 dB too. The stretch noise of 150 uV is missed (273.0 uV at tt, 280.3 uV at
-ss_hot). The response rows come from the real-number model, whose capacitors, OTA gain, settling
-and section timing are simulated at the same corner and mismatch sample with the drawn section
-extracted. The drawn section passes DRC and LVS with no errors in the same run
-(``signoff/haclin_biquad.toml``).
+that run. Every row of the specification is met at every corner it names, but for the settling
+of two sections at the two slow corners, and the stretch stopband of 40 dB too. The stretch
+noise of 150 uV is missed (279.43 uV at tt, 286.28 uV at ss_hot). The six sections and sum_sh
+are drawn and simulated extracted in every bench that holds them; phase_gen and bias_ref are
+schematics. The response rows come from the real-number model, whose capacitors, OTA gain,
+settling and section timing are simulated at the same corner and mismatch sample with the drawn
+cells extracted. Every drawn cell passes DRC and LVS with no errors in the same run.
 
 =====================================  ================================================================
 Figure                                 Value
 =====================================  ================================================================
-supply power                           1.209 mW at tt, 1.8 V, 27 C (transistors)
-output offset, untrimmed               -12.055 mV at tt, -8.74 mV at ss_hot, -6.59 mV at ss_cold and
-                                       -21.99 mV at ff_cold, without mismatch. With the mismatch seeds
+supply power                           1.3425 mW at tt, 1.8 V, 27 C (transistors)
+output offset, untrimmed               -12.386 mV at tt, -9.04 mV at ss_hot, -7.013 mV at ss_cold and
+                                       -19.094 mV at ff_cold, without mismatch. With the mismatch seeds
                                        1 to 4 at tt it read -2.73 to -13.96 mV, mostly the sum_sh
-                                       OTA's input offset times 6.58 (``make filter-mismatch``,
-                                       design notes).
-output noise, 6.67 to 13.33 kHz        273.0 uV rms at tt and 280.3 uV rms at ss_hot, an estimate
-                                       from ``.noise`` and kT/C on the schematic. The model with every
-                                       source on reads 269.5 uV at tt.
-gain at 10 kHz                         -0.388 to -0.459 dB over the corners (transistors), and the
-                                       model within 0.17 to 0.24 dB of it
-group delay                            263.36 to 335.33 us over 7.5 to 12.5 kHz, worst of 8 samples
+                                       OTA's input offset times 6.58 (``make filter-mismatch`` on
+                                       575c7ef, before the cells were drawn; design notes).
+output noise, 6.67 to 13.33 kHz        279.43 uV rms at tt and 286.28 uV rms at ss_hot, an estimate
+                                       from ``.noise`` and kT/C on the schematic.
+gain at 10 kHz                         -0.765 to -0.959 dB over the corners (transistors), and the
+                                       model within 0.004 to 0.023 dB of it
+group delay                            263.47 to 335.40 us over 7.5 to 12.5 kHz, worst of 8 samples
                                        at each corner (model)
-start-up                               bias reference started in 3.9 to 6.3 us from a discharged
-                                       state; the whole filter within 1 mV of its final offset
+start-up                               bias reference started in 4.0 to 6.4 us from a discharged
+                                       state. The whole filter was within 1 mV of its final offset
                                        1.003 ms after a 10 us supply ramp at tt and 1.008 ms at
-                                       ss_cold (``make bringup``, design notes)
+                                       ss_cold (``make bringup``, with one section drawn; design
+                                       notes).
 =====================================  ================================================================
 
 The transient below is the ``filter`` bench at tt in the same run: a 200 mV peak tone at 10 kHz
@@ -120,22 +124,39 @@ the netlists' units beside it.
 Area
 ----
 
-The drawn 7.5 kHz section (``layout/biquad.py``) is 266.2 by 300.5 um, 79,998 um2, with its two
-OTAs, its switches, its common-centroid array of 194 units with dummies and its two MIM loads.
-It holds the most capacitor units of the six sections, and the other sections differ in their
-MIM loads by at most 1,300 um2, so we estimate each undrawn section at the same area. sum_sh
-has one OTA and 145 units, which we estimate at 50,000 um2, and phase_gen and bias_ref at
-5,000 um2 together. The whole filter is then about 0.54 mm2 before top-level wiring. Only the
-7.5 kHz section is drawn, so every other figure here is an estimate.
+Each cell's area is the bounding box of its top cell, as the same run measured it:
 
-.. image:: plots/layout.png
+=============  ==========  ===========================================================
+Cell           Area (um2)  Contents
+=============  ==========  ===========================================================
+biquad_6k67    71,997      two OTAs, 12 switches, a common-centroid array of the
+biquad_7k50    80,929      section's units with a ring of dummies, and its two MIM
+biquad_9k17    87,585      loads on out and v2 (1 to 4 pF each, from the section's
+biquad_10k83   87,585      netlist)
+biquad_12k50   87,650
+biquad_13k33   85,312
+sum_sh         82,923      two OTAs in parallel, 26 switches and a dummy switch on vg,
+                           one common-centroid array of Cf, Cd and the six Cs with
+                           dummies
+=============  ==========  ===========================================================
+
+The seven drawn cells come to 583,981 um2. phase_gen and bias_ref are not drawn yet; we estimate
+them at 5,000 um2 together, so the whole filter is about 0.59 mm2 before top-level wiring.
+
+.. image:: plots/cells.png
 
 Open items
 ----------
 
-Nothing of the specification is open. The release is held back by one item of our own on
-``signoff/pending``: the capacitor units miss the rounding targets of the plan (pole angle 0.051%,
-radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%). The rows they serve are met, with
-a least delay of 263.36 us in the model over every corner and sample, but the error budget with
-every part taken against us gives 259.74 us, so the targets stay listed. ``signoff run
---release`` was therefore not run.
+Two rows of the specification are open, both on ``signoff/pending`` after three recorded
+attempts: the OTA settling of the 9.17 kHz section (415.2 ns at ss_cold and 409.0 ns at ss_hot)
+and of the 12.5 kHz section (408.5 ns at ss_cold and 401.6 ns at ss_hot), against 400 ns. In
+phi2 each of these negative sections holds its output against sum_sh's virtual ground through its
+Cs, and follows that node's recovery. A third sum_sh OTA brings both under 400 ns but the power
+at tt to 1.434 mW, over the 1.4 mW row.
+
+One item of our own stays listed: the capacitor units miss the rounding targets of the plan
+(pole angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%). The rows they
+serve are met, with a least delay of 263.47 us in the model over every corner and sample, but the
+error budget with every part taken against us gives 259.74 us. phase_gen and bias_ref are not
+drawn yet; power-down and a stated clock range are not built yet.

@@ -317,7 +317,8 @@ The unit count read back is each capacitance over the corner's unit, rounded. Th
 corners move every MIM by about 14% (114.48 fF a unit at ss_hot and ss_cold, 86.60 fF at ff_cold),
 so the unit is the median over all 44 capacitors of value over netlist count, and the unit itself
 is held to 99 to 101 fF at tt. The response is then taken from the measured capacitances and the
-measured gain (same gain for all 13 OTAs, no settling error).
+measured gain (same gain for all 14 OTAs, sum_sh's two in parallel acting as one amplifier, no
+settling error).
 
 The figures below are the bench's, and the model of the next stage takes its parameters from
 them:
@@ -466,7 +467,7 @@ taken against the netlists' units with ideal OTAs:
 
 - mismatch: 1000 draws from seed 1 in Python, every unit drawn on its own at 0.0665%, taken as the
   mean shift plus three sigma on the worse side;
-- OTA gain: the least ``sections.ota_gain_db`` of the run, for all 13 OTAs;
+- OTA gain: the least ``sections.ota_gain_db`` of the run, for all 14 OTAs;
 - settling: the fraction of each transfer left at the end of its phase, for OTA1, OTA2 and the
   sum_sh OTA (``settle.residue_ota1_ppm``, ``residue_ota2_ppm``, ``residue_sum_ppm``);
 - parasitics: the drawn section's capacitances (``sections.cap_7k50_*_ff`` on the extracted
@@ -792,6 +793,10 @@ that commit. With full met4 top plates on the units and loads and the earlier ar
 (commit 787755e), the same sign-off run passed at 399.6 ns at ss_cold. The planted fault
 ``layout_couple_to_freq`` moves one c_couple unit onto the c_freq lines, and lvs fails on it.
 
+With all seven cells drawn, sum_sh on two OTAs and the 96/1.2 um pmos cascodes, the release
+sign-off of be367e5 read 276.7, 367.2, 380.7 and 205.2 ns for this section (tt, ss_hot, ss_cold,
+ff_cold) and an area of 80,929 um2. The datasheet gives all six sections.
+
 The section's phi1b and phi2b have no device inside. They are drawn as short labelled met4
 stubs, and LVS accepts them as ports with nothing on them.
 
@@ -933,7 +938,14 @@ The sparse run is the bench's deck with ``klu`` taken out of its options, and it
 from the same fit as the bench's. Both ran beside about ten other runs. The same bench with
 ``-D merged=``, which simulates Magic's netlist of every drawn cell (1,259 transistors in the
 seven cells against 320 merged), had not finished after 30 minutes, the time-out that the bench
-had then. ALONE_TEXT
+had then.
+
+Alone, with nothing else on the machine, the whole filter at ff_cold took 803.7 s of ngspice and
+14 min 31 s (868 s of CPU) for the whole ``signoff sim signoff/haclin.toml filter --corner
+ff_cold --samples 0`` on be367e5, whose netlists are those of fd8a1ae. It read -0.9585 dB at
+10 kHz with the model within 0.0101 dB. Under CI's load that is 1.5 to 2 times as long, about 22
+to 29 minutes, and the bench's time-out (``minutes`` in ``signoff/haclin.toml``) is set at twice
+the longer of those.
 
 Drawn cells
 ~~~~~~~~~~~
@@ -956,17 +968,18 @@ the same bench on the schematic.
 ============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
 Cell          Area (um2)  vg1, vg (fF)  vg2 (fF)    out (fF)   v2, cd_top (fF)  Angle (deg)  Angle shift (%)  Radius      Radius shift
 ============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
-biquad_6k67   70,562      258 / 31.4    250 / 31.2  345 / 147  415 / 189        4.403856     -0.0007          0.99043988  +3.8e-07
-biquad_7k50   79,998      343 / -       301 / -     466 / -    530 / -          4.955862     +0.0009          0.99036059  -4.0e-08
-biquad_9k17   87,013      327 / 35.2    315 / 33.6  443 / 183  528 / 215        6.055884     +0.0037          0.99046489  -1.2e-06
-biquad_10k83  87,013      323 / 34.2    284 / 29.6  443 / 185  446 / 163        7.153622     -0.0050          0.99045710  -4.0e-07
-biquad_12k50  87,650      325 / 34.4    308 / 32.4  450 / 185  499 / 193        8.257224     -0.0043          0.99041251  -6.5e-07
-biquad_13k33  85,312      332 / 36.2    304 / 32    469 / 201  489 / 191        8.804726     -0.0027          0.99041127  -6.8e-07
-sum_sh        71,957      140 / 37      -           158 / 105  133 / 8.8        -            -                -           -
+biquad_6k67   71,997      258 / 31.4    250 / 31.2  347 / 147  418 / 189        4.403974     -0.0008          0.99044110  +3.7e-07
+biquad_7k50   80,929      343 / -       301 / -     469 / -    533 / -          4.955992     +0.0009          0.99036207  -5.0e-08
+biquad_9k17   87,585      327 / 35.2    315 / 33.6  446 / 183  531 / 215        6.056039     +0.0037          0.99046681  -1.2e-06
+biquad_10k83  87,585      323 / 34.2    284 / 29.6  446 / 185  449 / 163        7.153800     -0.0050          0.99045928  -4.3e-07
+biquad_12k50  87,650      325 / 34.4    308 / 32.4  453 / 185  501 / 193        8.257430     -0.0043          0.99041515  -6.7e-07
+biquad_13k33  85,312      332 / 36.2    304 / 32    472 / 201  492 / 191        8.804945     -0.0027          0.99041409  -7.1e-07
+sum_sh        82,923      170 / 37      -           209 / 105  155 / 8.8        -            -                -           -
 ============  ==========  ============  ==========  =========  ===============  ===========  ===============  ==========  ============
 
-The figures come from ``make cell-records`` on commit dfcd482, which redrew and extracted every
-cell and then ran
+The figures come from ``make cell-records`` in a fresh clone of be367e5, whose cells are those of
+fd8a1ae (sum_sh with its two OTAs, the OTA with 96/1.2 um pmos cascodes). It redrew and
+extracted every cell and then ran
 
 ::
 
@@ -974,18 +987,20 @@ cell and then ran
    signoff sim signoff/haclin.toml sections --corner tt --samples 0 --out build/records/sections_extracted
    python -m haclin.cell_records build/records/sections_schematic build/records/sections_extracted --plot doc/plots/cells.png
 
-The extracted run simulates the merged netlists. The same two runs on commit a89fee2, before
-the module was added, left identical logs.
+The extracted run simulates the merged netlists.
 
 A section's virtual grounds carry eight to ten times their estimate, and its out and v2 two to
-three times. In biquad_6k67, biquad_13k33 and sum_sh, between half and three quarters of each
-figure is to vss. sum_sh's cd_top is furthest off, at 133 fF against 8.8 fF. Note that a section's
+three times. In the sections 69 to 77% of each figure is to vss, and in sum_sh 48 to 56% (a sum
+over the C elements of Magic's netlists of the same clone). sum_sh's vg carries 4.6 times its
+estimate and its cd_top is furthest off, at 155 fF against 8.8 fF. Note that a section's
 out figure ends at the cell's edge, while its estimate held 40 fF of wire to sum_sh, which
 ``spice/haclin.spice`` now carries (``Cw_s6k67`` and the like).
 
 The poles hardly move, because the wiring between the plate nets adds about the same share to
 every capacitor. In the same two runs every capacitor of the sections and of sum_sh reads 0.23 to
-0.34% above its schematic value. The largest angle shift is 0.0050% (biquad_10k83), a quarter of
+0.34% above its schematic value, apart from the switched capacitance of Cd's top plate
+(``cap_sum_cd_switched``), which reads 2052 fF against 1913 fF, 7.3% above, through the wiring of the
+toggled plate (Summing sample-and-hold, above). The largest angle shift is 0.0050% (biquad_10k83), a quarter of
 the 0.02% budget on any angle, and no radius moves by more than 1.2e-6.
 
 Crossings

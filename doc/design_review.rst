@@ -266,9 +266,10 @@ The last landing's review also asked for these repairs, made with the cells abov
      - Result
      - Run
    * - CI back within its time-outs
-     - KLU in the filter deck and merged fingers. The whole filter's time is in the README and
-       the design notes (Run time).
-     - ``filter`` at ff_cold
+     - KLU in the filter deck and merged fingers. Alone, the whole filter at ff_cold took
+       14 min 31 s on be367e5 (803.7 s of ngspice), and its time-out is 60 minutes. The CI time
+       is in the README.
+     - ``filter`` at ff_cold, alone
    * - statespace and units imported each other
      - ``Section``, ``Summer``, ``Design`` and ``pole_of`` live in ``haclin.statespace``, which
        imports nothing of units.
@@ -281,3 +282,9 @@ The last landing's review also asked for these repairs, made with the cells abov
      - Every target that simulates builds the layout and the merged extractions first. Both
        passed in a fresh clone of 171bdc4 with an empty HOME (7 min 57 s and 1 min 40 s).
      - ``make filter``, ``make model``
+   * - Release
+     - ``signoff run --release`` on be367e5: ``haclin.toml`` and ``haclin_sum_sh.toml`` ended
+       SIGNOFF PASS, with every planted fault caught. ``haclin_biquad.toml`` ended SIGNOFF FAIL
+       on the two settling rows that stay pending, with DRC, LVS and extraction clean on all
+       seven cells. The last lines are in the README.
+     - ``signoff run --release`` on the three configurations

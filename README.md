@@ -22,65 +22,88 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 2aa9a03 (exit 0, 29.6 minutes
-with nothing else running, an empty HOME and `../shared` beside the clone so that the lock was
-compared), which ran `signoff run` on both configurations. `signoff/haclin.toml` ended
-`SIGNOFF PASS` (34 of 34 rows, 3 of 3 planted faults caught) and `signoff/haclin_biquad.toml`
-ended `SIGNOFF PASS`. The 7.5 kHz section (`biquad_7k50`) is drawn by `layout/biquad.py` and
-simulated extracted (Magic, C only) in every bench that uses it, the model's block runs included.
-The other five sections, sum_sh, phase_gen and bias_ref are schematics with junction areas and
-estimated wire and plate loads. signoff labels the rows of `haclin.toml` "on the schematic", as
-that file is of kind models, but its runs netlist the drawn section extracted. After that run
-only the docs, the plots and the number format and blank cells of the datasheet's table
-generator (`python/haclin/datasheet.py`) changed, and then the model's noise periodogram and the
-kT/C density were each made one function for all their users. `.ci/run` in a fresh clone of
-c4bc8d0 (exit 0, 30.3 minutes, with no `../shared` beside the clone, so `signoff lock` was run in
-the working tree instead) ended `SIGNOFF PASS` on both configurations with the same values in
-every row. CI sits at its 30-minute aim, with the whole filter at ff_cold (about 20 minutes)
-as its longest path.
+All six sections and sum_sh, the cells that carry the signal, are drawn (`layout/biquad.py`,
+`layout/sum_sh.py`) and simulated extracted (Magic, C only, each device's parallel fingers
+merged) in every bench that uses them, the model's block runs included. phase_gen and bias_ref
+are still schematics. signoff labels the rows of `haclin.toml` "on the schematic", as that file
+is of kind models, but its runs netlist the drawn cells extracted.
+
+Every figure below comes from the release sign-off of be367e5: `signoff run signoff/NAME.toml
+--release` on the three configurations at once (`-j 5`, `2` and `1` on 8 cores) in a fresh clone
+with `../shared` beside it, so that the lock was compared. Its last lines were:
+
+```
+SIGNOFF PASS haclin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL haclin_biquad (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals
+SIGNOFF PASS haclin_sum_sh: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+`haclin.toml` met 34 of 34 rows and caught 3 of 3 planted faults in 49.5 minutes. In
+`haclin_biquad.toml` DRC, LVS and extraction pass on all seven drawn cells and the layout fault
+is caught; its spec check fails only on the two settling rows of `signoff/pending`, which a
+release may not leave open. `haclin_sum_sh.toml` passed every check. After be367e5 only the
+docs, the plots, the `filter` bench's time-out (45 to 60 minutes) and the share of cores that
+`make test` gives each configuration changed.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
-| Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.432 | -0.422 | -0.388 | -0.459 | transistors, drawn section extracted, `filter` |
-| Model against transistors at 10 kHz (dB) | 0.5 or less | 0.213 | 0.201 | 0.170 | 0.241 | `filter`, the model from the same presets |
-| Passband ripple, worst of 8 samples (dB) | 2 or less | 1.185 | 1.185 | 1.187 | 1.185 | model, `model` |
-| Least group delay, worst of 8 samples (us) | 260 or more | 263.39 | 263.43 | 263.41 | 263.36 | model, `model` |
-| Greatest group delay, worst of 8 samples (us) | 340 or less | 335.29 | 335.29 | 335.33 | 335.29 | model, `model` |
-| Stopband, worst of 8 samples (dB) | 36 or more (stretch 40) | 49.74 | 49.76 | 49.77 | 49.71 | model, `model` |
-| Supply power (mW) | 1.4 or less at tt | 1.209 | | | | transistors, `filter` |
-| Output offset, untrimmed (mV) | reported | -12.055 | -8.74 | -6.59 | -21.99 | transistors, `filter` |
-| OTA settling to 0.05% from the phi1 edge (ns) | 400 or less | 285.9 | 378.0 | 380.8 | 209.0 | extracted section, `settle` (both configurations) |
-| OTA phase margin, worst of 26 loops (deg) | 55 or more | 68.2 | 70.4 | 66.0 | 65.6 | real netlists, drawn section extracted, `ota_loop` |
-| Bias start-up (us) | 50 or less | 4.16 | 4.68 | 6.31 | 3.89 | schematic, `bias_start` |
-| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot (stretch 150) | 273.0 | 280.3 | | | estimate from `.noise` and kT/C on the schematic, `noise` |
-| Drawn section DRC, LVS, area | zero errors, matched | pass, pass, 79,998 um2 | | | | `signoff/haclin_biquad.toml` |
+| Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.874 | -0.799 | -0.765 | -0.959 | transistors, drawn cells extracted, `filter` |
+| Model against transistors at 10 kHz (dB) | 0.5 or less | 0.0091 | 0.0040 | 0.0234 | 0.0101 | `filter`, the model from the same presets |
+| Passband ripple, worst of 8 samples (dB) | 2 or less | 1.194 | 1.192 | 1.194 | 1.195 | model, `model` |
+| Least group delay, worst of 8 samples (us) | 260 or more | 263.49 | 263.51 | 263.49 | 263.47 | model, `model` |
+| Greatest group delay, worst of 8 samples (us) | 340 or less | 335.37 | 335.37 | 335.40 | 335.37 | model, `model` |
+| Stopband, worst of 8 samples (dB) | 36 or more (stretch 40) | 50.10 | 50.10 | 50.11 | 50.10 | model, `model` |
+| Supply power (mW) | 1.4 or less at tt | 1.3425 | | | | transistors, `filter` |
+| Output offset, untrimmed (mV) | reported | -12.386 | -9.04 | -7.013 | -19.094 | transistors, `filter` |
+| OTA settling to 0.05%, 7.5 kHz section (ns) | 400 or less | 276.7 | 367.2 | 380.7 | 205.2 | extracted section into the drawn sum_sh, `settle` |
+| OTA settling, slowest of the six sections (ns) | 400 or less | 335.4 | 409.0 | 415.2 | 266.3 | 9.17 kHz section, `settle_9k17` (pending) |
+| OTA phase margin, worst loop (deg) | 55 or more | 66.64 | 68.71 | 65.77 | 64.54 | drawn cells extracted, `ota_loop` |
+| sum_sh loop phase margin, both phases (deg) | 55 or more | 68.53 | 68.95 | 67.26 | 68.77 | extracted sum_sh, `sum_loop` |
+| Bias start-up (us) | 50 or less | 4.33 | 4.95 | 6.38 | 4.04 | schematic, `bias_start` |
+| Output noise 6.67 to 13.33 kHz (uV rms) | 300 or less at tt and ss_hot (stretch 150) | 279.43 | 286.28 | | | estimate from `.noise` and kT/C, `noise` |
+| Drawn cells: DRC, LVS, area (um2) | zero errors, matched; 90,000 a section, 100,000 for sum_sh | pass, pass; sections 71,997 to 87,650, sum_sh 82,923 | | | | `haclin_biquad.toml`, `haclin_sum_sh.toml` |
 
-Every row of the specification is met at every corner it names. Of the stretch rows the 40 dB
-stopband is met and the 150 uV noise is missed. The planted faults are the start-up kick gate
-(caught by `bias_startup`), the high corrector summed on the wrong phase (caught once by
-`sum_tap_delay` and once, through the model, by `group_delay_min`: 221.05 us at ff_cold), and in
-the drawn section one c_couple unit wired to c_freq (caught by LVS). There is no synthesised logic in Haclin, so
-there is no logic bench and no logic fault. The datasheet (`doc/datasheet.rst`) holds every row
-at every corner with its margin, its table written by `make datasheet` from the same run.
+The settling of each section at every corner is in the datasheet. The 9.17 and 12.5 kHz
+sections miss 400 ns at ss_hot and ss_cold (415.2 and 408.5 ns at ss_cold): in phi2 their output
+is tied through Cs to sum_sh's virtual ground and follows its recovery. A third sum_sh OTA
+brought them under 400 ns but the power at tt to 1.434 mW, over its row. Both rows stay on
+`signoff/pending` after three recorded attempts (`doc/failures.rst`).
 
-Records that CI does not run are recorded in `doc/design.rst`: the model at 8 mismatch samples a
-corner (`make model-mismatch`), its state peaks at full scale and 1 dB over it (at most 0.390 V
-and 0.438 V against the OTA's 0.45 V swing, `make model-records`), and the whole filter brought
-up from a supply ramp on transistors (within 1 mV of its final offset after 1.003 ms at tt and
-1.008 ms at ss_cold, `make bringup`).
+Every other row of the specification is met at every corner it names. Of the stretch rows the
+40 dB stopband is met (50.07 dB) and the 150 uV noise is missed (286.28 uV). The planted faults
+and what caught them: the start-up kick gate (`bias_startup`, 1000 us), the high corrector summed
+on the wrong phase in the drawn sum_sh (`sum_tap_delay`, 10 samples late, and through the model
+`group_delay_min`, 218.15 us at ff_cold), one c_couple unit of a section wired to c_freq (LVS)
+and one unit of sum_sh's 9.17 kHz Cs wired to the 10.83 kHz plate (LVS). There is no
+synthesised logic in Haclin, so there is no logic bench and no logic fault. The datasheet
+(`doc/datasheet.rst`) holds every row at every corner with its margin, its table written by
+`make datasheet` from the same run.
 
-The release is held back by the one item on `signoff/pending`, which is our own: the capacitor
-units miss the plan's rounding targets, and the error budget with every part taken against us
-gives a least delay of 259.74 us, under the 260 us limit, although the model over every corner
-and sample gives 263.36 us. `signoff run --release` was therefore not run.
+`signoff/pending` holds, besides the two settling rows, our own capacitor rounding target
+(`units:rounding`: the error budget with every part taken against us gives a least delay of
+259.74 us, although the model over every corner and sample gives 263.47 us) and the two cells
+not drawn yet, bias_ref and phase_gen.
+
+Run time. The whole filter at ff_cold is the longest bench. Alone, with nothing else on the
+machine, `signoff sim signoff/haclin.toml filter --corner ff_cold --samples 0` took 14 min 31 s
+on be367e5 (803.7 s of ngspice). In the release sign-off above its ngspice run took 1082 s at
+ff_cold and 424 to 436 s at the other corners. The bench's time-out is 60 minutes. CI_TEXT
+
+Records that CI does not run are in `doc/design.rst`, each with the commit it ran on: the drawn
+cells' areas, extracted net loads and pole shifts (`make cell-records`, on be367e5), and, from
+before the other cells were drawn, the model at 8 mismatch samples a corner (`make
+model-mismatch`), its state peaks at full scale and 1 dB over it (`make model-records`), the
+whole filter brought up from a supply ramp (`make bringup`) and the crossings of the ranges
+(`make crossings`). `make filter` and `make model` were each run once in a fresh clone of 171bdc4
+with an empty HOME, as a new user would (design review, repairs).
 
 ![model response with mismatch](doc/plots/response_mismatch.png)
 
-![the drawn 7.5 kHz section](doc/plots/layout.png)
+![the seven drawn cells](doc/plots/cells.png)
 
 The first plot is the model's amplitude and group delay over the passband at the 8 mismatch
-samples of every corner, from the CI run above, and the second is the drawn section as
-`make layout-plot` renders it.
+samples of every corner, from the release sign-off above (`make datasheet-plots`). The second
+holds the six sections and sum_sh side by side to scale, as `make cell-records` draws it.
 
 ## Ports
 
