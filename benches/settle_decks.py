@@ -83,21 +83,7 @@ meas tran edge2 when v(phi2)=half rise=1 from=$phase_end
 let edge_ns = edge*1e9
 set edge_at = "$&edge"
 set edge2_at = "$&edge2"
-meas tran final1 find v(out) at=$phase_end
-meas tran start1 find v(out) at=$edge_at
-meas tran final2 find v(xsection.v2) at=$phase_end
-meas tran start2 find v(xsection.v2) at=$edge_at
-meas tran final3 find v(out) at=$phi2_end
-meas tran level3 find v(vcm) at=$phi2_end
-let band1 = 5e-4*abs(final1-start1)
-let band2 = 5e-4*abs(final2-start2)
-let band3 = 5e-4*abs(final3-level3)
-let error1 = abs(v(out)-final1)*(time lt $phase_end)
-let error2 = abs(v(xsection.v2)-final2)*(time lt $phase_end)
-let error3 = abs(v(out)-final3)*(time gt $edge2_at)*(time lt $phi2_end)
-meas tran last1 when error1=band1 cross=last
-meas tran last2 when error2=band2 cross=last
-meas tran last3 when error3=band3 cross=last
+@WINDOWS@
 let settle_ota1_ns = (last1-$edge_at)*1e9
 let settle_ota2_ns = (last2-$edge_at)*1e9
 let settle_phi2_ns = (last3-$edge2_at)*1e9
@@ -124,21 +110,7 @@ print settle_rc_ns settle_rc_error_ns
 * the same run at a tenfold tighter tolerance
 option reltol=1e-7
 tran 0.1n 2.76u 0 0.5n
-meas tran final1t find v(out) at=$phase_end
-meas tran start1t find v(out) at=$edge_at
-meas tran final2t find v(xsection.v2) at=$phase_end
-meas tran start2t find v(xsection.v2) at=$edge_at
-meas tran final3t find v(out) at=$phi2_end
-meas tran level3t find v(vcm) at=$phi2_end
-let band1t = 5e-4*abs(final1t-start1t)
-let band2t = 5e-4*abs(final2t-start2t)
-let band3t = 5e-4*abs(final3t-level3t)
-let error1t = abs(v(out)-final1t)*(time lt $phase_end)
-let error2t = abs(v(xsection.v2)-final2t)*(time lt $phase_end)
-let error3t = abs(v(out)-final3t)*(time gt $edge2_at)*(time lt $phi2_end)
-meas tran last1t when error1t=band1t cross=last
-meas tran last2t when error2t=band2t cross=last
-meas tran last3t when error3t=band3t cross=last
+@WINDOWS_TIGHT@
 let settle_tight_ns = (last1t-$edge_at)*1e9
 if (last2t-$edge_at)*1e9 > settle_tight_ns
   let settle_tight_ns = (last2t-$edge_at)*1e9
@@ -174,10 +146,32 @@ print residue_ota1_ppm residue_ota2_ppm residue_sum_ppm step_sum_v
 """
 
 
+# The three settling windows: each output's start and final level, its 0.05% band and the last
+# time it leaves that band. The tight run repeats them with "t" after every name, so that both
+# runs judge the same windows.
+WINDOWS = """\
+meas tran final1{s} find v(out) at=$phase_end
+meas tran start1{s} find v(out) at=$edge_at
+meas tran final2{s} find v(xsection.v2) at=$phase_end
+meas tran start2{s} find v(xsection.v2) at=$edge_at
+meas tran final3{s} find v(out) at=$phi2_end
+meas tran level3{s} find v(vcm) at=$phi2_end
+let band1{s} = 5e-4*abs(final1{s}-start1{s})
+let band2{s} = 5e-4*abs(final2{s}-start2{s})
+let band3{s} = 5e-4*abs(final3{s}-level3{s})
+let error1{s} = abs(v(out)-final1{s})*(time lt $phase_end)
+let error2{s} = abs(v(xsection.v2)-final2{s})*(time lt $phase_end)
+let error3{s} = abs(v(out)-final3{s})*(time gt $edge2_at)*(time lt $phi2_end)
+meas tran last1{s} when error1{s}=band1{s} cross=last
+meas tran last2{s} when error2{s}=band2{s} cross=last
+meas tran last3{s} when error3{s}=band3{s} cross=last"""
+
+
 def deck(k):
     name = NAMES[k]
     inputs = ["out" if other == name else "vcm" for other in NAMES]
     text = TEMPLATE.replace("@NAME@", name).replace("@FREQ@", f"{CENTRES[k] / 1e3:.3g}")
+    text = text.replace("@WINDOWS@", WINDOWS.format(s="")).replace("@WINDOWS_TIGHT@", WINDOWS.format(s="t"))
     text = text.replace("@SUM_INPUTS@", " ".join(inputs))
     if SIGNS[k] > 0:
         return text.replace("@SIGN@", "positive").replace("@SUMMED@", "phi1, whose transfers load its output most")

@@ -41,8 +41,8 @@ def parse_device(tokens, where):
     return tokens[0], tokens[1:split - 1], tokens[split - 1], params
 
 
-def parse_finger(tokens, where):
-    name, nets, model, params = parse_device(tokens, where)
+def parse_finger(name, nets, model, params, where):
+    """A transistor finger from the parts of its X line."""
     if len(nets) != 4:
         raise NetlistError(f"{where}: transistor {name} has {len(nets)} nets, not 4")
     if sorted(params) != sorted(FINGER_PARAMETERS):
@@ -132,7 +132,7 @@ def merge_netlist(text):
         elif head.startswith("x"):
             name, nets, model, params = parse_device(tokens, where)
             if MOS.match(model):
-                finger = parse_finger(tokens, where)
+                finger = parse_finger(name, nets, model, params, where)
                 transistors += 1
                 # Every junction and the channel of a shorted dummy sit at zero volts, so it
                 # carries no current and no charge, and only costs device evaluations.
