@@ -268,7 +268,8 @@ The last landing's review also asked for these repairs, made with the cells abov
    * - CI back within its time-outs
      - KLU in the filter deck and merged fingers. Alone, the whole filter at ff_cold took
        14 min 31 s on be367e5 (803.7 s of ngspice), and its time-out is 60 minutes. ``.ci/run`` in
-       a fresh clone of dc5e08e passed in 36 min 52 s on 8 cores (README).
+       a fresh clone of 84f2cb3 passed in 39 min 59.8 s on 8 cores, and on dc5e08e in
+       36 min 52 s (README).
      - ``filter`` at ff_cold, alone
    * - statespace and units imported each other
      - ``Section``, ``Summer``, ``Design`` and ``pole_of`` live in ``haclin.statespace``, which

@@ -89,13 +89,15 @@ machine, `signoff sim signoff/haclin.toml filter --corner ff_cold --samples 0` t
 on be367e5 (803.7 s of ngspice). In the release sign-off above its ngspice run took 1082 s at
 ff_cold and 424 to 436 s at the other corners. The bench's time-out is 60 minutes.
 
-CI. `.ci/run` in a fresh clone of dc5e08e, with an empty HOME and `../shared` beside it, passed
-(exit 0) in 36 min 52 s on 8 cores. It printed 217 min 21 s of user and 2 min 41 s of system CPU
+CI. `.ci/run` in a fresh clone of 84f2cb3, with an empty HOME and `../shared` beside it, passed
+(exit 0) in 39 min 59.8 s on 8 cores. It printed 217 min 17 s of user and 2 min 43 s of system CPU
 time for its children. Its sign-offs ended `SIGNOFF PASS` for `haclin.toml` and
 `haclin_sum_sh.toml` and `SIGNOFF OPEN` for `haclin_biquad.toml` (the two pending settling
 rows), and every figure of the three reports equals the release sign-off's. In that run the
-whole filter's ngspice took 1280 s at ff_cold and 485 to 542 s at the other corners, and
-`haclin.toml`'s planted faults took 10 minutes. After dc5e08e only this README and the design review's table of repairs changed.
+whole filter's ngspice took 1185 s at ff_cold and 445 to 460 s at the other corners, and
+`haclin.toml`'s planted faults took 10 minutes. The same CI on dc5e08e, with the same CPU time,
+took 36 min 52 s, so the 40-minute aim is met with almost no margin. After 84f2cb3 only this
+README and the design review's table of repairs changed.
 
 Records that CI does not run are in `doc/design.rst`, each with the commit it ran on: the drawn
 cells' areas, extracted net loads and pole shifts (`make cell-records`, on be367e5), and, from
