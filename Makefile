@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup tone-sweep rejection model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
 
 all: tables design
 
@@ -138,6 +138,24 @@ cell-records: setup layout
 	signoff sim $(CONFIG) sections --corner tt --samples 0 --out build/records/sections_extracted \
 	    > build/records/sections_extracted.txt 2>&1
 	$(PYTHON) -m haclin.cell_records $(CELL_RUNS) --plot doc/plots/cells.png
+
+# the whole filter at five tones from 7.5 to 12.5 kHz on transistors and in the model, at tt,
+# outside CI; five ngspice runs side by side, about 10 minutes
+tone-sweep: setup tables layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) tone_sweep --corner tt --samples 0 --out build/records/tone_sweep \
+	    > build/records/tone_sweep.txt 2>&1
+
+# gain from tones on vdd and on vcm to vout, 2 ms of the whole filter at tt each, outside CI; the
+# rejection_vdd_* runs put the tones on one group of cells alone, to find the coupling path.
+# `make -j5 rejection` runs all five at once, about 40 minutes.
+REJECTION_PATHS := vdd vcm vdd_clock vdd_bias vdd_signal
+rejection: $(addprefix rejection-,$(REJECTION_PATHS))
+
+rejection-%: setup tables layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) rejection_$* --corner tt --samples 0 --out build/records/rejection_$* \
+	    > build/records/rejection_$*.txt 2>&1
 
 # short benches at the crossings of the supply, temperature and process ranges, outside CI;
 # the whole filter only at the two crossings nearest its headroom limits

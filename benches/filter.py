@@ -20,13 +20,13 @@ BLOCKS = ["switches", "cap_units", "biquad_core"]
 BLOCKS += [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh", "haclin"]
 
 
-def preset_states(design):
+def preset_states(design, frequency=FREQUENCY):
     """States around vcm held after period -1, from the design's state-space model.
 
     The clock is low for the first half period, so the run opens in phi2 and the first input
     sample is taken when phi2 falls, just after the first rising clock edge.
     """
-    return statespace.steady_state(design, AMPLITUDE, FREQUENCY, t0=bench.FIRST_SAMPLE, index=-1)
+    return statespace.steady_state(design, AMPLITUDE, frequency, t0=bench.FIRST_SAMPLE, index=-1)
 
 
 def initial_conditions(states, vcm):
@@ -39,19 +39,19 @@ def initial_conditions(states, vcm):
     return "\n".join(lines)
 
 
-def deck(corner, design):
-    return f"""* whole filter, 10 kHz tone
+def deck(corner, design, frequency=FREQUENCY, name="filter"):
+    return f"""* whole filter, {frequency / 1e3:g} kHz tone
 {bench.includes(corner, BLOCKS)}
 
 {bench.supplies(corner)}
-Vin vin_source 0 SIN({corner.vcm} {AMPLITUDE} {FREQUENCY} 0 0 0)
+Vin vin_source 0 SIN({corner.vcm} {AMPLITUDE} {frequency} 0 0 0)
 Rin vin_source vin 1k
 {bench.clock_source(corner)}
 
 Xdut vin vout vcm clk vdd 0 haclin
 Cload vout 0 5p
 
-{initial_conditions(preset_states(design), corner.vcm)}
+{initial_conditions(preset_states(design, frequency), corner.vcm)}
 {bench.phase_nodeset(corner, prefix='xdut.')}
 
 * rshunt gives the virtual grounds a DC path, without which the operating point under the
@@ -67,7 +67,7 @@ Cload vout 0 5p
 set num_threads=1
 save v(vin) v(vout) v(vcm) i(vdd)
 run
-wrdata filter.dat v(vin) v(vout) v(vcm) i(vdd)
+wrdata {name}.dat v(vin) v(vout) v(vcm) i(vdd)
 .endc
 .end
 """

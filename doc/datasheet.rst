@@ -121,6 +121,48 @@ the netlists' units beside it.
 
 .. image:: plots/noise_spectrum.png
 
+Model agreement across the band
+-------------------------------
+
+The real-number model (``model/haclin.sv``) takes its capacitors, OTA gain, settling and section
+timing from block runs at the same corner with the drawn cells extracted. Against the whole filter
+on transistors at tt, with a 200 mV tone at each frequency and both fitted on the held samples in
+the same way (``make tone-sweep``, on the tree of b9d274e with that bench added):
+
+=========  ============  ============  ===============  ================
+Tone       Transistors   Model         Model less       Model less
+(kHz)      (dB)          (dB)          transistors      transistors
+                                       (dB)             (deg)
+=========  ============  ============  ===============  ================
+7.5        -0.9714       -0.9439       0.0275           0.036
+8.75       -0.0685       -0.0510       0.0176           0.105
+10         -0.8742       -0.8651       0.0091           0.072
+11.25      -0.2271       -0.2109       0.0162           0.075
+12.5       -0.8974       -0.8878       0.0096           0.142
+=========  ============  ============  ===============  ================
+
+At 10 kHz the model stood within 0.004 to 0.023 dB of the transistors at every corner in the run
+named under Results, against our own 0.05 dB row (``model_agreement_close``).
+
+Supply and vcm rejection
+------------------------
+
+Gain from a 20 mV tone to vout, read against the vcm source, for the whole filter on transistors
+at tt with the signal-path cells extracted and vin still (``make rejection``, on the tree of
+b9d274e with that bench added). For vcm, vin follows the vcm source, as it does when the stage
+before the filter shares the chip's reference.
+
+=========  ==========  ==========  ==========
+Tone on    1 kHz (dB)  9 kHz (dB)  50 kHz (dB)
+=========  ==========  ==========  ==========
+vdd        -35.9       -27.9       -24.9
+vcm        -42.3       -10.4       -16.6
+=========  ==========  ==========  ==========
+
+Both fall short of our own 40 dB target in band, so the supply and the reference must be kept
+quiet in the passband. Supply noise reaches the output through the phase lines, whose high level
+is vdd (design notes). The vcm path is not found yet.
+
 Area
 ----
 
@@ -158,5 +200,7 @@ at tt to 1.434 mW, over the 1.4 mW row.
 One item of our own stays listed: the capacitor units miss the rounding targets of the plan
 (pole angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%). The rows they
 serve are met, with a least delay of 263.47 us in the model over every corner and sample, but the
-error budget with every part taken against us gives 259.74 us. phase_gen and bias_ref are not
-drawn yet; power-down and a stated clock range are not built yet.
+error budget with every part taken against us gives 259.74 us. The in-band rejection of vdd
+(27.9 dB) and of vcm (10.4 dB) misses our own 40 dB target, and both stay listed until their
+mends are built. phase_gen and bias_ref are not drawn yet; power-down and a stated clock range
+are not built yet.

@@ -456,6 +456,58 @@ The final offsets are those of the filter bench without mismatch at the same cor
 
 .. image:: plots/bringup.png
 
+Supply and vcm rejection
+------------------------
+
+``make rejection`` puts three tones of 20 mV peak (1, 9 and 50 kHz) on vdd or on vcm, with vin
+still, and runs the whole filter for 2 ms at tt with every signal-path cell drawn and extracted.
+In the vcm run vin follows the vcm source through its 1 kohm, as it will when the stage before the
+filter shares the chip's reference. vout is read against the vcm source, and each tone is fitted
+on the held samples from 1 to 2 ms beside an offset and the filter's own modes, which take up
+what is left of its start from vcm. No tone is put at 3 and 20 kHz, and the fit there gives the
+run's own floor (``signoff sim benches/records.toml rejection_PATH --corner tt --samples 0`` for
+each path on the tree of b9d274e with this bench added; five runs side by side, 2204 to 2381 s
+of ngspice each):
+
+============================  =========  =========  =========  ==================
+Tones on                      1 kHz      9 kHz      50 kHz     Floor, 3 and 20
+                              (dB)       (dB)       (dB)       kHz (dB)
+============================  =========  =========  =========  ==================
+vdd                           -35.88     -27.92     -24.89     -85.97, -84.94
+vcm, vin following            -42.29     -10.43     -16.61     -77.04, -80.99
+vdd of phase_gen alone        -35.18     -30.71     -25.45     -84.87, -86.16
+============================  =========  =========  =========  ==================
+
+The figures are gains, so the rejection in band is 27.9 dB from vdd and 10.4 dB from vcm, both
+short of 40 dB. A fit of the same records from 0.5 to 1.5 ms moved every figure by 0.1 dB at most.
+
+The vdd path is the clock. With the tones on phase_gen's supply alone the filter gives -30.7 dB
+in band, and the rest of the cells together, taken as the whole less that run, give -38.0 dB.
+The high level of every phase line is vdd, so the channel charge that each top-plate switch
+leaves on its capacitor and on the virtual ground moves with vdd. At vg1 the four top-plate
+switches of c_in and c_freq have 1 and 3 um2 of channel each, about 8.4 fF of gate a um2, so with
+half of each channel's charge on either side they change what they leave by about 34 fF a volt.
+Against c_in's 1.1 pF that is an input of 3% of the supply tone, or -30 dB, close to the run. The mend in the signal path is a
+half-size dummy on the complementary phase beside each switch on a virtual ground and on the
+top plates, as sum_sh already has on vg. It costs no power and a few um2 a switch, and it only
+cancels the part of the charge that splits evenly. A phase_gen run from a quiet rail would cut the
+path whole. It needs a regulator of some tens of uA in bias_ref and phase_gen, and so belongs to
+the power-down work that draws those cells. Neither mend is built yet.
+
+The runs with the tones on bias_ref alone and on the sections and sum_sh alone do not cut a path.
+They part the OTAs' supply from the bias lines that are referenced to it, so each reads a large
+response (-6.7 and -10.9 dB in band) with a floor of -25 to -35 dB, and the two cancel in the
+whole. Only the clock run and the whole are used above.
+
+The vcm path is not found yet. With the sections' outputs replaced by the vcm source, sum_sh alone
+gave -30.1 dB at 9 kHz and -15.3 dB at 50 kHz extracted, and -35.5 and -20.6 dB on its schematic
+(hand-written decks of sum_sh, phase_gen and bias_ref for 0.25 ms at tt, outside the repository).
+The 50 kHz figure of the whole filter is therefore sum_sh's own, and it grows with frequency as a
+charge taken from the difference of vcm between the two phases does. The -10.4 dB in band must
+come mostly through the sections, where an error at a virtual ground is lifted by the poles. In
+an ideal circuit every charge is taken between two plates that both follow vcm, so the path lies
+in an effect of the OTAs or of the parasitics, which further runs must isolate.
+
 Error budget
 ------------
 
@@ -602,10 +654,39 @@ file, a parameter left out and a tap on a phase other than 1 or 2 each fail with
 noise agrees with the state-space estimate within 15%.
 
 The ``filter`` bench runs the model from the same presets for 190 periods and fits its 10 kHz
-gain on the held samples exactly as it fits the transistors. At tt the transistors read -0.4324
-dB and the model -0.2198 dB, so ``model_error_db`` is 0.2125 dB against the 0.5 dB of the
-specification (``signoff sim signoff/haclin.toml filter --corner tt --samples 0`` on the tree of
-bd0b11e). The phases differ by 0.22 deg.
+gain on the held samples exactly as it fits the transistors. In the release sign-off of be367e5
+the two differed by 0.0091, 0.0040, 0.0234 and 0.0101 dB at tt, ss_hot, ss_cold and ff_cold.
+The specification allows 0.5 dB. Our own row ``model_agreement_close`` holds the same figure to
+0.05 dB at every corner, so that the model can stand in for the transistors across the band.
+
+Only plates that swing between a driven node and a virtual ground carry signal charge. A bottom
+plate toggled between vin (or a section output) and vcm dumps its wiring's charge into those
+sources, and a top plate toggled between vcm and a virtual ground moves only the OTA's error
+voltage. Cd's top plate is the exception, since it swings from vout to vg, so its wiring counts
+as Cd (Summing sample-and-hold, above). The model therefore takes every capacitor between its
+plates and Cd as ``cap_sum_cd_switched``, all read in place on the extracted cells.
+
+``make tone-sweep`` runs the filter bench's deck at five tones across the passband, each from
+its own presets, with the model beside it from the same block runs (``signoff sim
+benches/records.toml tone_sweep --corner tt --samples 0`` on the tree of b9d274e with this
+bench added, all seven cells drawn and extracted):
+
+======  ===========  ===========  ===========  ===========  ==========  ==========
+Tone    Gain         Phase        Model        Model        Gain        Phase
+(kHz)   (dB)         (deg)        gain (dB)    phase        apart (dB)  apart
+                                               (deg)                    (deg)
+======  ===========  ===========  ===========  ===========  ==========  ==========
+7.5     -0.9714      -0.110       -0.9439      -0.074       0.0275      0.036
+8.75    -0.0685      -129.564     -0.0510      -129.458     0.0176      0.105
+10      -0.8742      91.893       -0.8651      91.966       0.0091      0.072
+11.25   -0.2271      -47.267      -0.2109      -47.192      0.0162      0.075
+12.5    -0.8974      -176.616     -0.8878      -176.474     0.0096      0.142
+======  ===========  ===========  ===========  ===========  ==========  ==========
+
+The model stands 0.01 to 0.03 dB above the transistors at every tone, and its phase leads by 0.04
+to 0.14 deg. That phase difference changes by 0.11 deg across the 5 kHz band, so the group
+delays differ by about 0.06 us. The 10 kHz tone reads the same figures as
+the filter bench in the release sign-off. We did not trace the rest of this small gap.
 
 Planted fault on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

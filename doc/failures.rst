@@ -398,6 +398,18 @@ Magic wrote the perimeter of a wide dummy as ``ps=1.14114k`` in a trial sum_sh w
 and ``haclin.fingers`` stopped on it as no number, so no merged netlist was left. It now reads
 the SPICE scale suffixes.
 
+Supply and vcm rejection under 40 dB
+------------------------------------
+
+The first rejection records on the drawn signal path read 27.9 dB from vdd and 10.4 dB from vcm
+at 9 kHz, against our own 40 dB target (design notes, Supply and vcm rejection). The vdd path is
+the phase lines, whose high level is vdd, so the channel charge that the top-plate switches
+leave on the virtual grounds follows the supply. The phase_gen supply alone gives 30.7 dB. The mend
+in the signal path, half-size dummies on the complementary phases at the virtual-ground and
+top-plate switches, and the other, a quiet rail for phase_gen, are both still to be built. The
+vcm path is not found. sum_sh alone gives 30.1 dB at 9 kHz, so most of the in-band figure comes
+through the sections. Both targets stay on ``signoff/pending``.
+
 OTA gain at the top of the swing lost to the fingers
 ----------------------------------------------------
 

@@ -81,8 +81,9 @@ synthesised logic in Haclin, so there is no logic bench and no logic fault. The 
 
 `signoff/pending` holds, besides the two settling rows, our own capacitor rounding target
 (`units:rounding`: the error budget with every part taken against us gives a least delay of
-259.74 us, although the model over every corner and sample gives 263.47 us) and the two cells
-not drawn yet, bias_ref and phase_gen.
+259.74 us, although the model over every corner and sample gives 263.47 us), our own 40 dB
+targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection:vcm_9k`) and
+the two cells not drawn yet, bias_ref and phase_gen.
 
 Run time. The whole filter at ff_cold is the longest bench. Alone, with nothing else on the
 machine, `signoff sim signoff/haclin.toml filter --corner ff_cold --samples 0` took 14 min 31 s
@@ -98,6 +99,21 @@ whole filter's ngspice took 1185 s at ff_cold and 445 to 460 s at the other corn
 `haclin.toml`'s planted faults took 10 minutes. The same CI on dc5e08e, with the same CPU time,
 took 36 min 52 s, so the 40-minute aim is met with almost no margin. After 84f2cb3 only this
 README and the design review's table of repairs changed.
+
+Supply and vcm rejection at tt (`make rejection`, gain from a 20 mV tone to vout read against the
+vcm source, vin still or following vcm, every signal-path cell extracted) and the model against
+the transistors across the band (`make tone-sweep`) were run on b9d274e with those benches added:
+
+| Record | 1 kHz | 7.5 kHz | 8.75 kHz | 9 kHz | 10 kHz | 11.25 kHz | 12.5 kHz | 50 kHz |
+|---|---|---|---|---|---|---|---|---|
+| vdd to vout (dB) | -35.9 | | | -27.9 | | | | -24.9 |
+| vcm to vout - vcm, vin following (dB) | -42.3 | | | -10.4 | | | | -16.6 |
+| model less transistors (dB) | | 0.0275 | 0.0176 | | 0.0091 | 0.0162 | 0.0096 | |
+
+Both rejections miss our own 40 dB target in band and are listed in `signoff/pending`. The vdd
+path is the phase lines, which swing to vdd, so the switches' channel charge at the virtual
+grounds follows the supply; the vcm path is not found yet (`doc/design.rst`, Supply and vcm
+rejection).
 
 Records that CI does not run are in `doc/design.rst`, each with the commit it ran on: the drawn
 cells' areas, extracted net loads and pole shifts (`make cell-records`, on be367e5), and, from
@@ -138,6 +154,8 @@ make model-mismatch  # the model at 8 mismatch samples at each corner (records, 
 make model-records   # state peaks at full scale and 1 dB over it (records, outside CI)
 make cell-records    # area, extracted net loads and pole shift of the seven drawn cells, and doc/plots/cells.png
 make bringup         # the whole filter from a supply ramp at tt and ss_cold (about an hour a corner)
+make tone-sweep      # five tones from 7.5 to 12.5 kHz on transistors against the model at tt (about 10 minutes)
+make -j5 rejection   # tones on vdd and on vcm to vout, 2 ms of the whole filter at tt (about 40 minutes)
 make datasheet-plots # the datasheet's plots from the last signoff run
 ```
 
