@@ -132,7 +132,7 @@ def modes(design):
 
 
 def tone_fit(samples, centres, index, frequencies, natural):
-    """Amplitude of each frequency in held samples, beside an offset and the filter's own modes.
+    """Phasor of each frequency in held samples, beside an offset and the filter's own modes.
 
     The modes take up the filter's transient from its start at vcm (the settling of the OTA
     offsets and the onset of the tones), which rings at the section poles.
@@ -147,7 +147,7 @@ def tone_fit(samples, centres, index, frequencies, natural):
         columns += [power.real] + ([power.imag] if value.imag > 0 else [])
     basis = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return {f: float(np.hypot(solution[1 + 2 * k], solution[2 + 2 * k])) for k, f in enumerate(frequencies)}
+    return {f: complex(solution[1 + 2 * k], solution[2 + 2 * k]) for k, f in enumerate(frequencies)}
 
 
 def main():
@@ -168,10 +168,12 @@ def main():
     centres = bench.FIRST_SAMPLE + (index[chosen] + 1) * bench.PERIOD
     found = tone_fit(samples[chosen], centres, index[chosen], TONES + EMPTY, modes(design))
 
+    # the phase is of the sine part, so that two runs' phasors can be taken apart
     for f in TONES:
-        print(f"gain_{f / 1e3:g}k_db = {20 * np.log10(found[f] / AMPLITUDE):.2f}")
+        print(f"gain_{f / 1e3:g}k_db = {20 * np.log10(abs(found[f]) / AMPLITUDE):.2f}")
+        print(f"phase_{f / 1e3:g}k_deg = {np.degrees(np.angle(found[f])):.1f}")
     for f in EMPTY:
-        print(f"floor_{f / 1e3:g}k_db = {20 * np.log10(max(found[f], 1e-12) / AMPLITUDE):.2f}")
+        print(f"floor_{f / 1e3:g}k_db = {20 * np.log10(max(abs(found[f]), 1e-12) / AMPLITUDE):.2f}")
     print(f"wall_s = {wall:.1f}")
 
 

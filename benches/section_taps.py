@@ -3,6 +3,7 @@
 delay of each section path, against the state-space model of the same units."""
 import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,12 +45,20 @@ Cload_{name} out_{name} 0 5p
 .ic v(out_{name})={vcm} v(xsum_{name}.vg)={vcm}"""
 
 
-def deck(corner):
-    paths = "\n".join(path(k, name, corner) for k, name in enumerate(lerner.NAMES))
-    outputs = [f"v(out_{name})" for name in lerner.NAMES]
+def deck(corner, k):
+    name = lerner.NAMES[k]
     # At the default reltol the taps at tt scattered by a few mV from one period to the next.
     options = "method=gear maxord=2 reltol=1e-4"
-    return bench.clocked_deck(corner, "section taps", BLOCKS, paths, outputs, PERIODS, options)
+    return bench.clocked_deck(corner, f"section taps {name}", BLOCKS, path(k, name, corner), [f"v(out_{name})"],
+                              PERIODS, options)
+
+
+def measured_path(corner, k):
+    """Held vout of one section path, from its own run."""
+    name = lerner.NAMES[k]
+    bench.run_ngspice(corner, f"section_taps_{name}", deck(corner, k))
+    _, data = measure.read_wrdata(corner.folder / f"section_taps_{name}.dat")
+    return bench.held_samples(data[:, 0], data[:, 1], PERIODS, STEP_PERIOD - 1)
 
 
 def model_path(design, k):
@@ -86,13 +95,15 @@ def fit(measured, model):
 def main():
     corner = bench.corner_from_environment()
     design = netlist.design_from_netlists(bench.ROOT, rho=None)
-    bench.run_ngspice(corner, "section_taps", deck(corner))
-    _, data = measure.read_wrdata(corner.folder / "section_taps.dat")
+    # one run a path, side by side, so that the bench's time is that of one section and sum_sh
+    bench.spice_init(corner.folder)
+    with ThreadPoolExecutor(len(lerner.NAMES)) as pool:
+        runs = [pool.submit(measured_path, corner, k) for k in range(len(lerner.NAMES))]
+        paths = [run.result() for run in runs]
 
     delays, sign_errors = [], 0
     for k, name in enumerate(lerner.NAMES):
-        measured = bench.held_samples(data[:, 0], data[:, 2 * k + 1], PERIODS, STEP_PERIOD - 1)
-        shift, gain, residual = fit(measured, model_path(design, k))
+        shift, gain, residual = fit(paths[k], model_path(design, k))
         delays.append(abs(shift))
         sign_errors += gain < 0
         print(f"delay_{name} = {shift}")

@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from haclin import bench, lerner, measure, netlist  # noqa: E402
+from haclin import bench, lerner, netlist  # noqa: E402
 from haclin.taps import STEP, THRESHOLD  # noqa: E402
-from haclin.taps import deck as taps_deck  # noqa: E402
+from haclin.taps import run_each  # noqa: E402
 
 STEP_PERIOD = 4
 PERIODS = 10
@@ -22,14 +22,11 @@ RELTOL = 1e-5
 def taps(corner, reltol):
     """Sign, weight and sample delay of each section's tap at one tolerance."""
     options = f"method=gear maxord=2 reltol={reltol:g}"
-    text = taps_deck(corner, f"sum taps {reltol:g}", PERIODS, STEP_PERIOD, options)
-    bench.run_ngspice(corner, f"sum_taps_{reltol:g}", text)
-    _, data = measure.read_wrdata(corner.folder / f"sum_taps_{reltol:g}.dat")
-    time_axis = data[:, 0]
+    runs = run_each(corner, f"sum taps {reltol:g}", PERIODS, STEP_PERIOD, options)
 
     result = {}
-    for k, name in enumerate(lerner.NAMES):
-        vout = data[:, 2 * k + 1]
+    for name in lerner.NAMES:
+        time_axis, vout = runs[name]
         response = bench.held_samples(time_axis, vout, PERIODS, STEP_PERIOD - 1)
         moved = np.flatnonzero(np.abs(response) > THRESHOLD * STEP)
         # A tap that never shows is reported as late by the whole run, with no sign.
@@ -43,8 +40,7 @@ def taps(corner, reltol):
 def main():
     corner = bench.corner_from_environment()
     _, summer = netlist.read_design_units(bench.ROOT)
-    # both tolerances at once, one core each
-    bench.spice_init(corner.folder)
+    # both tolerances at once, each a run a section side by side
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(taps, corner, reltol) for reltol in (RELTOL, RELTOL / 10)]
         found, tight = (run.result() for run in runs)

@@ -127,7 +127,7 @@ Model agreement across the band
 The real-number model (``model/haclin.sv``) takes its capacitors, OTA gain, settling and section
 timing from block runs at the same corner with the drawn cells extracted. Against the whole filter
 on transistors at tt, with a 200 mV tone at each frequency and both fitted on the held samples in
-the same way (``make tone-sweep``, on the tree of b9d274e with that bench added):
+the same way (``make tone-sweep``, on the tree of ae17cc5):
 
 =========  ============  ============  ===============  ================
 Tone       Transistors   Model         Model less       Model less
@@ -147,10 +147,10 @@ named under Results, against our own 0.05 dB row (``model_agreement_close``).
 Supply and vcm rejection
 ------------------------
 
-Gain from a 20 mV tone to vout, read against the vcm source, for the whole filter on transistors
-at tt with the signal-path cells extracted and vin still (``make rejection``, on the tree of
-b9d274e with that bench added). For vcm, vin follows the vcm source, as it does when the stage
-before the filter shares the chip's reference.
+Gain from a 20 mV tone to vout, read against the vcm source, for the whole filter on transistors at
+tt with the signal-path cells extracted and vin still (``make rejection``, on the tree of ae17cc5).
+For vcm, vin follows the vcm source, as it does when the stage before the filter shares the chip's
+reference.
 
 =========  ==========  ==========  ==========
 Tone on    1 kHz (dB)  9 kHz (dB)  50 kHz (dB)

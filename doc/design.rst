@@ -460,14 +460,13 @@ Supply and vcm rejection
 ------------------------
 
 ``make rejection`` puts three tones of 20 mV peak (1, 9 and 50 kHz) on vdd or on vcm, with vin
-still, and runs the whole filter for 2 ms at tt with every signal-path cell drawn and extracted.
-In the vcm run vin follows the vcm source through its 1 kohm, as it will when the stage before the
-filter shares the chip's reference. vout is read against the vcm source, and each tone is fitted
-on the held samples from 1 to 2 ms beside an offset and the filter's own modes, which take up
-what is left of its start from vcm. No tone is put at 3 and 20 kHz, and the fit there gives the
-run's own floor (``signoff sim benches/records.toml rejection_PATH --corner tt --samples 0`` for
-each path on the tree of b9d274e with this bench added; five runs side by side, 2204 to 2381 s
-of ngspice each):
+still, and runs the whole filter for 2 ms at tt with every signal-path cell drawn and extracted. In
+the vcm run vin follows the vcm source through its 1 kohm, as it will when the stage before the
+filter shares the chip's reference. vout is read against the vcm source, and each tone is fitted on
+the held samples from 1 to 2 ms beside an offset and the filter's own modes, which take up what is
+left of its start from vcm. No tone is put at 3 and 20 kHz, and the fit there gives the run's own
+floor (``signoff sim benches/records.toml rejection_PATH --corner tt --samples 0`` for each path on
+the tree of ae17cc5; five runs side by side, 2204 to 2381 s of ngspice each):
 
 ============================  =========  =========  =========  ==================
 Tones on                      1 kHz      9 kHz      50 kHz     Floor, 3 and 20
@@ -481,18 +480,16 @@ vdd of phase_gen alone        -35.18     -30.71     -25.45     -84.87, -86.16
 The figures are gains, so the rejection in band is 27.9 dB from vdd and 10.4 dB from vcm, both
 short of 40 dB. A fit of the same records from 0.5 to 1.5 ms moved every figure by 0.1 dB at most.
 
-The vdd path is the clock. With the tones on phase_gen's supply alone the filter gives -30.7 dB
-in band, and the rest of the cells together, taken as the whole less that run, give -38.0 dB.
-The high level of every phase line is vdd, so the channel charge that each top-plate switch
-leaves on its capacitor and on the virtual ground moves with vdd. At vg1 the four top-plate
-switches of c_in and c_freq have 1 and 3 um2 of channel each, about 8.4 fF of gate a um2, so with
-half of each channel's charge on either side they change what they leave by about 34 fF a volt.
-Against c_in's 1.1 pF that is an input of 3% of the supply tone, or -30 dB, close to the run. The mend in the signal path is a
-half-size dummy on the complementary phase beside each switch on a virtual ground and on the
-top plates, as sum_sh already has on vg. It costs no power and a few um2 a switch, and it only
-cancels the part of the charge that splits evenly. A phase_gen run from a quiet rail would cut the
-path whole. It needs a regulator of some tens of uA in bias_ref and phase_gen, and so belongs to
-the power-down work that draws those cells. Neither mend is built yet.
+The vdd path is the clock. With the tones on phase_gen's supply alone the filter gives -30.7 dB in
+band, and the rest of the cells together give -38.0 dB, taken as the difference of the two runs'
+fitted phasors. The high level of every phase line is vdd, so the channel and overlap charge that
+each switch leaves on a top plate or a virtual ground moves with vdd, and the sections take it as
+an input. The mend in the signal path is a half-size dummy on the complementary phase beside each
+switch on a virtual ground and on the top plates, as sum_sh already has on vg. It costs no power
+and a few um2 a switch, and it only cancels the part of the charge that splits evenly. A phase_gen
+run from a quiet rail would cut the path whole. It needs a regulator of some tens of uA in bias_ref
+and phase_gen, and so belongs to the power-down work that draws those cells. Neither mend is built
+yet.
 
 The runs with the tones on bias_ref alone and on the sections and sum_sh alone do not cut a path.
 They part the OTAs' supply from the bias lines that are referenced to it, so each reads a large
@@ -609,8 +606,9 @@ capacitors, OTA gain   every capacitor of the six sections and sum_sh read in pl
 residues               one clocked run of the drawn 7.5 kHz section and sum_sh from the largest
                        transfers, with phi1 held a period longer, so that what each OTA has left
                        at the normal phase end is read against where it comes to rest
-tap sign, phase,       sum_sh alone, every input stepped by 0.1 V in the middle of phi1 of
-delay                  period 2, read at every phase end for two periods (reltol 1e-3)
+tap sign, phase,       sum_sh alone, each input stepped by 0.1 V in the middle of phi1 of
+delay                  period 2 in a run of its own, read at every phase end for two periods
+                       (reltol 1e-3)
 noise                  ``.noise`` of each OTA in the loops of every section and sum_sh, at 10
                        points a decade, folded to the sampled density of the noise bench
 =====================  ========================================================================
@@ -642,6 +640,14 @@ out the noise deck and the noise run, and prints that it did. A nominal and two 
 at ss_hot then took 100 s of CPU together, about 26 s for each sample (``signoff sim
 signoff/haclin.toml model --corner ss_hot --samples 2`` on the tree of 4ac0fc2 with that change).
 
+The three block runs are apart, so the bench runs them side by side, and the tap run is six runs
+of one sum_sh each, also side by side. The ``sum_taps`` and ``section_taps`` benches run one path
+a run in the same way. A nominal model run at tt then took 100 s, ``section_taps`` 156 s and
+``sum_taps`` 149 s, against about 11 minutes and 9 minutes for the last two in the CI run on
+84f2cb3, where each held all six paths in one deck (``signoff sim signoff/haclin.toml BENCH
+--corner tt --samples 0`` for the three at once, while the CI run on ae17cc5 was in its planted
+faults). Their rows read the same, and their other figures moved in the fourth digit.
+
 Checks of the model
 ~~~~~~~~~~~~~~~~~~~
 
@@ -666,10 +672,9 @@ voltage. Cd's top plate is the exception, since it swings from vout to vg, so it
 as Cd (Summing sample-and-hold, above). The model therefore takes every capacitor between its
 plates and Cd as ``cap_sum_cd_switched``, all read in place on the extracted cells.
 
-``make tone-sweep`` runs the filter bench's deck at five tones across the passband, each from
-its own presets, with the model beside it from the same block runs (``signoff sim
-benches/records.toml tone_sweep --corner tt --samples 0`` on the tree of b9d274e with this
-bench added, all seven cells drawn and extracted):
+``make tone-sweep`` runs the filter bench's deck at five tones across the passband, each from its
+own presets, with the model beside it from the same block runs (``signoff sim benches/records.toml
+tone_sweep --corner tt --samples 0`` on the tree of ae17cc5, all seven cells drawn and extracted):
 
 ======  ===========  ===========  ===========  ===========  ==========  ==========
 Tone    Gain         Phase        Model        Model        Gain        Phase

@@ -45,9 +45,10 @@ def test_fit_finds_tones_under_the_filter_transient():
     found = rejection.tone_fit(samples[chosen], centres[chosen], index[chosen], rejection.TONES + rejection.EMPTY,
                                rejection.modes(DESIGN))
     for f, a in amplitudes.items():
-        assert found[f] == pytest.approx(a, rel=0.01)
+        assert abs(found[f]) == pytest.approx(a, rel=0.01)
+        assert np.angle(found[f]) == pytest.approx(0.3, abs=0.01)
     for f in rejection.EMPTY:
-        assert found[f] < 1e-7
+        assert abs(found[f]) < 1e-7
 
 
 def test_modes_are_the_section_poles_and_the_hold():

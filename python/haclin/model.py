@@ -2,6 +2,7 @@
 run, its runs, and the response figures read from its held output."""
 
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -94,9 +95,13 @@ def sampled_variances(densities):
 
 def block_parameters(corner, presets=None, log=print, noise=True):
     """Runs the block simulations that the model takes its values from, the noise one only if asked."""
-    measured, gain_db = capacitance.measure_in_place(corner, "model_caps")
-    residues = settling.measure_residues(corner)
-    tap_table = taps.arrivals(corner)
+    # the three block runs are apart, so they run side by side
+    bench.spice_init(corner.folder)
+    with ThreadPoolExecutor(3) as pool:
+        capacitors = pool.submit(capacitance.measure_in_place, corner, "model_caps")
+        settled = pool.submit(settling.measure_residues, corner)
+        arrived = pool.submit(taps.arrivals, corner)
+        (measured, gain_db), residues, tap_table = capacitors.result(), settled.result(), arrived.result()
 
     densities = {}
     if noise:

@@ -1,5 +1,7 @@
 """sum_sh driven one section input at a time by a step, as the sum_taps bench and the model take it."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from haclin import bench, lerner, measure
@@ -26,11 +28,26 @@ def sum_instance(name, vcm):
     )
 
 
-def deck(corner, title, periods, step_period, options, step="5n"):
-    sources = "\n".join(step_source(name, corner, step_period) for name in lerner.NAMES)
-    instances = "\n".join(sum_instance(name, corner.vcm) for name in lerner.NAMES)
-    outputs = [f"v(out_{name})" for name in lerner.NAMES]
+def deck(corner, title, periods, step_period, options, step="5n", names=lerner.NAMES):
+    sources = "\n".join(step_source(name, corner, step_period) for name in names)
+    instances = "\n".join(sum_instance(name, corner.vcm) for name in names)
+    outputs = [f"v(out_{name})" for name in names]
     return bench.clocked_deck(corner, title, BLOCKS, f"{sources}\n{instances}", outputs, periods, options, step)
+
+
+def run_each(corner, title, periods, step_period, options, step="5n"):
+    """One run a section input, side by side; the time axis and held vout of each, by name."""
+    def one(name):
+        label = f"{title} {name}"
+        bench.run_ngspice(corner, label.replace(" ", "_"),
+                          deck(corner, label, periods, step_period, options, step, names=(name,)))
+        _, data = measure.read_wrdata(corner.folder / f"{label.replace(' ', '_')}.dat")
+        return data[:, 0], data[:, 1]
+
+    bench.spice_init(corner.folder)
+    with ThreadPoolExecutor(len(lerner.NAMES)) as pool:
+        runs = {name: pool.submit(one, name) for name in lerner.NAMES}
+        return {name: run.result() for name, run in runs.items()}
 
 
 # The model's own short run: the step in period 2 and two periods after it. Signs and the phase
@@ -59,14 +76,13 @@ def first_arrival(ends, step_period):
 
 def arrivals(corner):
     """Sign, phase (1 or 2) and delay in periods of every section's tap through sum_sh alone."""
-    text = deck(corner, "tap arrivals", ARRIVAL_PERIODS, ARRIVAL_STEP_PERIOD, "reltol=1e-3", "10n")
-    bench.run_ngspice(corner, "tap_arrivals", text)
-    _, data = measure.read_wrdata(corner.folder / "tap_arrivals.dat")
+    runs = run_each(corner, "tap arrivals", ARRIVAL_PERIODS, ARRIVAL_STEP_PERIOD, "reltol=1e-3", "10n")
     instants = bench.phase_end_instants(ARRIVAL_PERIODS)
 
     found = {}
-    for k, name in enumerate(lerner.NAMES):
-        ends = measure.values_at(data[:, 0], data[:, 2 * k + 1], instants)
+    for name in lerner.NAMES:
+        time_axis, vout = runs[name]
+        ends = measure.values_at(time_axis, vout, instants)
         arrival, sign = first_arrival(ends, ARRIVAL_STEP_PERIOD)
         if not arrival:
             raise bench.BenchError(f"the {name} tap never reaches vout within {ARRIVAL_PERIODS} periods")

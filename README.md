@@ -102,7 +102,7 @@ README and the design review's table of repairs changed.
 
 Supply and vcm rejection at tt (`make rejection`, gain from a 20 mV tone to vout read against the
 vcm source, vin still or following vcm, every signal-path cell extracted) and the model against
-the transistors across the band (`make tone-sweep`) were run on b9d274e with those benches added:
+the transistors across the band (`make tone-sweep`) were run on the tree of ae17cc5:
 
 | Record | 1 kHz | 7.5 kHz | 8.75 kHz | 9 kHz | 10 kHz | 11.25 kHz | 12.5 kHz | 50 kHz |
 |---|---|---|---|---|---|---|---|---|
