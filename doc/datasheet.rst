@@ -161,7 +161,7 @@ vcm        -42.3       -10.4       -16.6
 
 Both fall short of our own 40 dB target in band, so the supply and the reference must be kept
 quiet in the passband. Supply noise reaches the output through the phase lines, whose high level
-is vdd (design notes). The vcm path is not found yet.
+is vdd, and vcm reaches it mostly through the OTAs (design notes).
 
 Area
 ----

@@ -496,14 +496,17 @@ They part the OTAs' supply from the bias lines that are referenced to it, so eac
 response (-6.7 and -10.9 dB in band) with a floor of -25 to -35 dB, and the two cancel in the
 whole. Only the clock run and the whole are used above.
 
-The vcm path is not found yet. With the sections' outputs replaced by the vcm source, sum_sh alone
-gave -30.1 dB at 9 kHz and -15.3 dB at 50 kHz extracted, and -35.5 and -20.6 dB on its schematic
-(hand-written decks of sum_sh, phase_gen and bias_ref for 0.25 ms at tt, outside the repository).
-The 50 kHz figure of the whole filter is therefore sum_sh's own, and it grows with frequency as a
-charge taken from the difference of vcm between the two phases does. The -10.4 dB in band must
-come mostly through the sections, where an error at a virtual ground is lifted by the poles. In
-an ideal circuit every charge is taken between two plates that both follow vcm, so the path lies
-in an effect of the OTAs or of the parasitics, which further runs must isolate.
+The vcm path lies mostly in the OTAs. With the sections' outputs replaced by the vcm source, sum_sh
+alone gave -30.1 dB at 9 kHz and -15.3 dB at 50 kHz extracted, and -35.5 and -20.6 dB on its
+schematic, so the whole filter's 50 kHz figure is sum_sh's own, and it grows with frequency. The
+-10.4 dB in band comes through the sections, where an error at a virtual ground is lifted by the
+poles. The 9.17 kHz section alone on its schematic, vin following vcm and a 9 kHz tone on vcm, gave
+-18.1 dB at its output. With every switch made an ideal one without charge it gave -20.1 dB, with
+both OTAs made an ideal gain of 3000 it gave -32.6 dB, and with both -49.7 dB. The OTA's own offset
+moves by only 0.9 uV for 10 mV of common mode at DC in unity feedback, so it is the OTA's behaviour
+in the clocked loop that must be found next, before a mend can be chosen. These runs were
+hand-written decks of 0.25 ms (sum_sh) and 1.2 ms (the section) at tt with phase_gen and bias_ref, run
+once and kept outside the repository.
 
 Error budget
 ------------
@@ -642,7 +645,9 @@ signoff/haclin.toml model --corner ss_hot --samples 2`` on the tree of 4ac0fc2 w
 
 The three block runs are apart, so the bench runs them side by side, and the tap run is six runs
 of one sum_sh each, also side by side. The ``sum_taps`` and ``section_taps`` benches run one path
-a run in the same way. A nominal model run at tt then took 100 s, ``section_taps`` 156 s and
+a run in the same way. Runs started side by side run at nice 10, because in a CI run on 851b736
+without it the whole filter at tt, ss_hot and ss_cold took 23 minutes instead of 8, shared among
+some forty of them, and the filter at ff_cold sets the length of CI. A nominal model run at tt then took 100 s, ``section_taps`` 156 s and
 ``sum_taps`` 149 s, against about 11 minutes and 9 minutes for the last two in the CI run on
 84f2cb3, where each held all six paths in one deck (``signoff sim signoff/haclin.toml BENCH
 --corner tt --samples 0`` for the three at once, while the CI run on ae17cc5 was in its planted

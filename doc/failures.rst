@@ -407,8 +407,9 @@ the phase lines, whose high level is vdd, so the channel charge that the top-pla
 leave on the virtual grounds follows the supply. The phase_gen supply alone gives 30.7 dB. The mend
 in the signal path, half-size dummies on the complementary phases at the virtual-ground and
 top-plate switches, and the other, a quiet rail for phase_gen, are both still to be built. The
-vcm path is not found. sum_sh alone gives 30.1 dB at 9 kHz, so most of the in-band figure comes
-through the sections. Both targets stay on ``signoff/pending``.
+vcm path lies mostly in the OTAs: the 9.17 kHz section alone went from -18.1 to -32.6 dB with
+ideal OTAs and only to -20.1 dB with ideal switches, but which effect of the OTA it is has not
+been found. Both targets stay on ``signoff/pending``.
 
 OTA gain at the top of the swing lost to the fingers
 ----------------------------------------------------

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,7 @@ from haclin import lerner, measure
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = lerner.T
 EDGE = 5e-9
+SIDE_BY_SIDE_NICE = 10
 
 
 class BenchError(RuntimeError):
@@ -208,7 +210,12 @@ def run_ngspice(corner, name, text):
     spice_init(folder)
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    # Runs that a bench starts side by side from worker threads give way to single runs, so that
+    # under a loaded machine the whole filter, the longest single run, keeps its core.
+    command = ["ngspice", "-b", f"{name}.sp"]
+    if threading.current_thread() is not threading.main_thread():
+        command = ["nice", "-n", str(SIDE_BY_SIDE_NICE)] + command
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     wall = time.monotonic() - start
     log = folder / f"{name}.log"
     log.write_text(run.stdout + run.stderr)

@@ -112,8 +112,8 @@ the transistors across the band (`make tone-sweep`) were run on the tree of ae17
 
 Both rejections miss our own 40 dB target in band and are listed in `signoff/pending`. The vdd
 path is the phase lines, which swing to vdd, so the switches' channel charge at the virtual
-grounds follows the supply; the vcm path is not found yet (`doc/design.rst`, Supply and vcm
-rejection).
+grounds follows the supply. vcm reaches the output mostly through the OTAs, by an effect not
+found yet (`doc/design.rst`, Supply and vcm rejection).
 
 Records that CI does not run are in `doc/design.rst`, each with the commit it ran on: the drawn
 cells' areas, extracted net loads and pole shifts (`make cell-records`, on be367e5), and, from
