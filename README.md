@@ -48,7 +48,7 @@ docs, the plots, the `filter` bench's time-out (45 to 60 minutes) and the share 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|
 | Gain at 10 kHz, whole filter, held samples (dB) | -0.5 +-1 at tt, +-1.5 at every corner | -0.874 | -0.799 | -0.765 | -0.959 | transistors, drawn cells extracted, `filter` |
-| Model against transistors at 10 kHz (dB) | 0.5 or less | 0.0091 | 0.0040 | 0.0234 | 0.0101 | `filter`, the model from the same presets |
+| Model against transistors at 10 kHz (dB) | 0.5 or less (our own row 0.05) | 0.0091 | 0.0040 | 0.0234 | 0.0101 | `filter`, the model from the same presets |
 | Passband ripple, worst of 8 samples (dB) | 2 or less | 1.194 | 1.192 | 1.194 | 1.195 | model, `model` |
 | Least group delay, worst of 8 samples (us) | 260 or more | 263.49 | 263.51 | 263.49 | 263.47 | model, `model` |
 | Greatest group delay, worst of 8 samples (us) | 340 or less | 335.37 | 335.37 | 335.40 | 335.37 | model, `model` |
@@ -90,15 +90,17 @@ machine, `signoff sim signoff/haclin.toml filter --corner ff_cold --samples 0` t
 on be367e5 (803.7 s of ngspice). In the release sign-off above its ngspice run took 1082 s at
 ff_cold and 424 to 436 s at the other corners. The bench's time-out is 60 minutes.
 
-CI. `.ci/run` in a fresh clone of 84f2cb3, with an empty HOME and `../shared` beside it, passed
-(exit 0) in 39 min 59.8 s on 8 cores. It printed 217 min 17 s of user and 2 min 43 s of system CPU
-time for its children. Its sign-offs ended `SIGNOFF PASS` for `haclin.toml` and
-`haclin_sum_sh.toml` and `SIGNOFF OPEN` for `haclin_biquad.toml` (the two pending settling
-rows), and every figure of the three reports equals the release sign-off's. In that run the
-whole filter's ngspice took 1185 s at ff_cold and 445 to 460 s at the other corners, and
-`haclin.toml`'s planted faults took 10 minutes. The same CI on dc5e08e, with the same CPU time,
-took 36 min 52 s, so the 40-minute aim is met with almost no margin. After 84f2cb3 only this
-README and the design review's table of repairs changed.
+CI. `.ci/run` in a fresh clone of 228cc7d, with an empty HOME and `../shared` beside it, passed
+(exit 0) in 38 min 55 s on 8 cores, with 293 min 32 s of user and 4 min 11 s of system CPU time
+for its children. `haclin.toml` met 35 of 35 rows (the new `model_agreement_close` read 0.0091,
+0.0040, 0.0234 and 0.0101 dB) and caught 3 of 3 planted faults, `haclin_sum_sh.toml` passed and
+`haclin_biquad.toml` ended `SIGNOFF OPEN` on the two pending settling rows. Every other figure of
+the three reports equals the release sign-off's, but `sum_tap_tolerance` (0.0008% against
+0.0009%), since `sum_taps` now runs each section on its own. In that run the whole filter's
+ngspice took 1181 s at ff_cold, and the planted faults 11 minutes. The side-by-side runs of
+`section_taps`, `sum_taps` and the model's block runs took the run from about 42 minutes (the CI
+run on ae17cc5, stopped in its faults) under 40, but raised the CPU time from 217 minutes, so
+the margin is one minute. After 228cc7d only this README changed.
 
 Supply and vcm rejection at tt (`make rejection`, gain from a 20 mV tone to vout read against the
 vcm source, vin still or following vcm, every signal-path cell extracted) and the model against
