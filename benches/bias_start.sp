@@ -12,7 +12,7 @@ vcm_source_slow vcm_drive_slow 0 pwl(0 0 1u 0 1.001m {vdd/2})
 rcm_slow vcm_drive_slow vcm_slow 100
 ccm_slow vcm_slow 0 100p
 vsense_slow vdd_slow vdd_ref_slow 0
-xbias_slow vbn_slow vbp_slow vcn_slow vcp_slow vdd_ref_slow 0 bias_ref
+xbias_slow vbn_slow vbp_slow vcn_slow vcp_slow 0 vdd_ref_slow 0 bias_ref
 xota_slow1 vcm_slow out_slow1 out_slow1 vbn_slow vbp_slow vcn_slow vcp_slow vdd_slow 0 ota
 cload_out_slow1 out_slow1 0 2p
 xota_slow2 vcm_slow out_slow2 out_slow2 vbn_slow vbp_slow vcn_slow vcp_slow vdd_slow 0 ota
@@ -46,7 +46,7 @@ vcm_source_fast vcm_drive_fast 0 pwl(0 0 1u 0 2u {vdd/2})
 rcm_fast vcm_drive_fast vcm_fast 100
 ccm_fast vcm_fast 0 100p
 vsense_fast vdd_fast vdd_ref_fast 0
-xbias_fast vbn_fast vbp_fast vcn_fast vcp_fast vdd_ref_fast 0 bias_ref
+xbias_fast vbn_fast vbp_fast vcn_fast vcp_fast 0 vdd_ref_fast 0 bias_ref
 xota_fast1 vcm_fast out_fast1 out_fast1 vbn_fast vbp_fast vcn_fast vcp_fast vdd_fast 0 ota
 cload_out_fast1 out_fast1 0 2p
 xota_fast2 vcm_fast out_fast2 out_fast2 vbn_fast vbp_fast vcn_fast vcp_fast vdd_fast 0 ota

@@ -64,7 +64,7 @@ Rin vcm_source vin 1k
 * clock from t = 0
 {clock()}
 
-Xdut vin vout vcm clk vdd 0 haclin
+Xdut vin vout vcm clk 0 vdd 0 haclin
 Cload vout 0 5p
 
 * Every node starts discharged (uic), with no operating point and no presets, so the run

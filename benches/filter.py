@@ -48,7 +48,7 @@ Vin vin_source 0 SIN({corner.vcm} {AMPLITUDE} {frequency} 0 0 0)
 Rin vin_source vin 1k
 {bench.clock_source(corner)}
 
-Xdut vin vout vcm clk vdd 0 haclin
+Xdut vin vout vcm clk 0 vdd 0 haclin
 Cload vout 0 5p
 
 {initial_conditions(preset_states(design, frequency), corner.vcm)}

@@ -239,7 +239,7 @@ def local(loop, phase, injection):
         f"Vcm_{key} cms_{key} 0 VCM",
         f"Rcm_{key} cms_{key} vcm_{key} 100",
         f"Ccm_{key} vcm_{key} 0 100p",
-        f"Xbias_{key} vbn_{key} vbp_{key} vcn_{key} vcp_{key} vdd 0 bias_ref",
+        f"Xbias_{key} vbn_{key} vbp_{key} vcn_{key} vcp_{key} 0 vdd 0 bias_ref",
         f"Rin_{key} vcm_{key} in_{key} 1k",
         f"Cload_{key} out_{key} 0 5p",
     ]

@@ -2,7 +2,7 @@ OTA DC gain at the ends of the output swing, vcm -0.45 V and +0.45 V
 * A DC source in the inductive feedback shifts the output, while inn still sits at vcm.
 vsupply vdd 0 {vdd}
 vcm_source vcm 0 {vdd/2}
-xbias vbn vbp vcn vcp vdd 0 bias_ref
+xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 * output at vcm - 0.45 V
 xota_low vcm gate_low out_low vbn vbp vcn vcp vdd 0 ota
 vinj_low gate_low ret_low dc 0 ac 1

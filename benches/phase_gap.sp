@@ -6,7 +6,7 @@ vss vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 50n 5n 5n {period/2-5n} {period})
 rclk clk_source clk 50
 
-xphase clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss phase_gen
+xphase clk vss phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss phase_gen
 
 * Estimated switch gate and wiring loads
 cphi1 phi1 0 3p

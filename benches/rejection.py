@@ -87,7 +87,7 @@ Rvcm vcm_source vcm 100
 Cvcm vcm 0 100p
 Vin vin_source 0 {vcm}
 Rin vin_source vin 1k"""
-    dut = "Xdut vin vout vcm clk vdd 0 haclin" if cut is None else "Xdut vin vout vcm clk vdd 0 vdd_tone haclin_split"
+    dut = "Xdut vin vout vcm clk 0 vdd 0 haclin" if cut is None else "Xdut vin vout vcm clk 0 vdd 0 vdd_tone haclin_split"
     top = "" if cut is None else split_top(cut)
     states = dict.fromkeys(statespace.state_names(), 0.0)
     return f"""* whole filter, tones on {path}

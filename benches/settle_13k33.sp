@@ -31,8 +31,8 @@ Vclk clk_source 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period
 Rclk clk_source clk 50
 
 * blocks
-Xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen
-Xbias vbn vbp vcn vcp vdd 0 bias_ref
+Xclock clk 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen
+Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 Xsection vin out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd 0 biquad_13k33
 * the section output on its own sum_sh input, through the estimated wire
 Cwire out 0 40f

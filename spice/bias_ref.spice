@@ -1,6 +1,6 @@
-* Constant-gm bias reference with start-up, bias voltages for the OTAs
+* Constant-gm bias reference with start-up and power-down, bias voltages for the OTAs
 
-.subckt bias_ref vbn vbp vcn vcp vdd vss
+.subckt bias_ref vbn vbp vcn vcp pd vdd vss
 
 * beta multiplier core, 5 uA a branch
 xcore_a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ also the tail's diode, 3.5:23
@@ -26,11 +26,24 @@ xsink_bp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=
 * start-up, pulls pgate down while vbn is low
 * Four long devices in series keep the pull-up at 0.15 to 0.56 uA over the corners, where a
 * single one drew 2.1 uA at ff_cold.
-xstart_up1 up_1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_cut up_0 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up in power-down; on, it adds 1/20 of one long device
+xstart_up1 up_1 vss up_0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_up2 up_2 vss up_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_up3 up_3 vss up_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_up4 kick vss up_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_kick pgate kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_off kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the kick off in power-down, where pgate and vbn are clamped apart
+
+* power-down, pd high: every bias line to the rail that turns its devices off, so the core, the
+* OTAs and the start-up carry no current. The clamps are longer than minimum so that they leak
+* little into the bias lines in operation; the power-down bench times how fast they act.
+xpd_inv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_inv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_bn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_cn vcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pgate pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_bp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_cp vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias_ref

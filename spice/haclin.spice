@@ -1,10 +1,10 @@
 * Haclin: z-plane Lerner switched-capacitor bandpass filter, 545 kHz clock
 
-.subckt haclin vin vout vcm clk vdd vss
+.subckt haclin vin vout vcm clk pd vdd vss
 
 * clocks and bias
-Xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss phase_gen
-Xbias vbn vbp vcn vcp vdd vss bias_ref
+Xclock clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss phase_gen
+Xbias vbn vbp vcn vcp pd vdd vss bias_ref
 
 * six sections, in order of centre frequency
 Xs6k67 vin s6k67 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcn vcp vdd vss biquad_6k67
@@ -17,6 +17,11 @@ Xs13k33 vin s13k33 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp v
 * summing sample-and-hold
 Xsum s6k67 s7k50 s9k17 s10k83 s12k50 s13k33 vout vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vbn vbp vcn vcp vdd vss sum_sh
+
+* power-down
+* vout is held at vcm while every OTA is off. lvt, so that the switch still has 0.7 V of
+* overdrive at ss with vcm at 0.81 V.
+Xpd_out vout pd vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 * clock lines cross all seven sections, about 1.5 mm of met2 each

@@ -14,6 +14,43 @@ XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_gen_nand2
 
+* Two-input NOR
+.subckt phase_gen_nor2 a b out vdd vss wn=1 wp=5
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends phase_gen_nor2
+
+* Transmission gate, on while en is high
+.subckt phase_gen_tg a b en enb vdd vss
+XMN a en b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends phase_gen_tg
+
+* Power-down release: a master-slave flip-flop with d = pd, clocked by the rising edge of clk
+* and set by pd. stop is high at once when pd rises, and falls just after the first rising clk edge
+* that finds pd low, so the first phase after power-down is phi1 from that edge and full length.
+* Its devices are near minimum: its clock load is what toggles in power-down.
+.subckt phase_gen_release clk pd stop_out vdd vss
+xck clk ckb vdd vss phase_gen_inv wn=0.5 wp=1
+xckt ckb ck vdd vss phase_gen_inv wn=0.5 wp=1
+xpd pd pdb vdd vss phase_gen_inv wn=0.5 wp=1
+* master, open while clk is low; pd forces it to the stop state
+xmaster_in pd ma ckb ck vdd vss phase_gen_tg
+xmaster_nor ma pd mab vdd vss phase_gen_nor2 wn=0.5 wp=1
+xmaster_inv mab mfb vdd vss phase_gen_inv wn=0.5 wp=1
+xmaster_hold mfb ma ck ckb vdd vss phase_gen_tg
+* slave, open while clk is high; pd forces stop high
+xslave_in mab sa ck ckb vdd vss phase_gen_tg
+xslave_nand sa pdb stop_int vdd vss phase_gen_nand2 wn=0.5 wp=1
+xslave_inv stop_int sfb vdd vss phase_gen_inv wn=0.5 wp=1
+xslave_hold sfb sa ckb ck vdd vss phase_gen_tg
+* fan-out 4 buffer: stop drives both input NORs
+xstop_a stop_int stop_a vdd vss phase_gen_inv wn=0.5 wp=1.25
+xstop_b stop_a stop_out vdd vss phase_gen_inv wn=2 wp=5
+.ends phase_gen_release
+
 * Output driver pair
 * inb is low while the phase is asserted. out goes through three stages and outb through two,
 * and the shorter path starts from a smaller stage so that both cross within 0.5 ns.
@@ -38,13 +75,18 @@ x3 d2 d3 vdd vss phase_gen_inv wn=0.5 wp=1.25 l={l}
 x4 d3 out vdd vss phase_gen_inv wn=0.5 wp=1.25 l={l}
 .ends phase_gen_delay
 
-.subckt phase_gen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+.subckt phase_gen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
-* Clock input
-* small first stage, so the 5 ns bench edge costs little crowbar current
-xin clk clkb vdd vss phase_gen_inv wn=1 wp=2.5
+* Power-down: stop is set by pd at once and released by the first rising clk edge after pd falls
+xrelease clk pd stop vdd vss phase_gen_release
+
+* Clock input, gated by stop: in power-down clkb and clkt both stay low, so both NANDs hold their
+* phases off and nothing behind the input toggles
+* small first stage, so the 5 ns bench edge costs little crowbar current; the NOR's series pfets
+* are twice the inverter's
+xin clk stop clkb vdd vss phase_gen_nor2 wn=1 wp=5
 * drives one NAND input
-xbuf clkb clkt vdd vss phase_gen_inv wn=2 wp=5
+xbuf clkb stop clkt vdd vss phase_gen_nor2 wn=2 wp=10
 
 * Cross-coupled gating
 * Each phase waits for the other side's delayed phase to fall, read at its loaded complement

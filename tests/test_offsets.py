@@ -92,7 +92,7 @@ def test_summary_needs_common_points(tmp_path):
 
 
 FILTER_DECK = """* whole filter
-Xdut vin vout vcm clk vdd 0 haclin
+Xdut vin vout vcm clk 0 vdd 0 haclin
 .tran 1e-08 0.00035 0 1e-08
 
 .control
@@ -104,7 +104,7 @@ run
 
 def test_twin_deck_keeps_the_netlist():
     text = filter_offsets.deck(None, FILTER_DECK)
-    assert text.startswith("* whole filter\nXdut vin vout vcm clk vdd 0 haclin\n.tran 1e-08 2e-08 0 1e-08\n")
+    assert text.startswith("* whole filter\nXdut vin vout vcm clk 0 vdd 0 haclin\n.tran 1e-08 2e-08 0 1e-08\n")
     assert text.count("Rloop_") == 2 * len(offsets.OTAS)
     assert "Rloop_sum vout xdut.xsum.vg 1e+15" in text
     assert "alter Rloop_ota2_7k50 = 0.001" in text

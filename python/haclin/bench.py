@@ -113,8 +113,8 @@ def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=
 
 {supplies(corner)}
 {clock_source(corner)}
-Xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen
-Xbias vbn vbp vcn vcp vdd 0 bias_ref
+Xclock clk 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen
+Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 {phase_nodeset(corner)}
 {body}
 

@@ -116,7 +116,7 @@ Vdd vdd 0 {corner.vdd}
 Vvcm vcm 0 {vcm}
 Vin in 0 {vcm}
 {phases}
-Xbias vbn vbp vcn vcp vdd 0 bias_ref
+Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 
 * sections and sum_sh with every switch open and every plate net held at vcm
 {sections}

@@ -103,7 +103,7 @@ def noise_deck(corner, configs, per_decade=20):
 {bench.supplies(corner)}
 Vprobe probe 0 0 ac 1
 Rprobe probe vcm 1e9 noisy=0
-Xbias vbn vbp vcn vcp vdd 0 bias_ref
+Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 {chr(10).join(blocks)}
 
 * the corner's unit capacitor, from 64 units in one array

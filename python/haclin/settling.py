@@ -27,8 +27,8 @@ Rin vin_source vin 1k
 Vclk clk_source 0 PULSE(0 {vdd} {bench.PERIOD / 2} {bench.EDGE} {bench.EDGE} {high} 10u)
 Rclk clk_source clk 50
 
-Xclock clk {PHASES} vdd 0 phase_gen
-Xbias vbn vbp vcn vcp vdd 0 bias_ref
+Xclock clk 0 {PHASES} vdd 0 phase_gen
+Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
 Xsection vin out vcm {PHASES} vbn vbp vcn vcp vdd 0 biquad_7k50
 Xsum vcm out vcm vcm vcm vcm sum_out vcm {PHASES} vbn vbp vcn vcp vdd 0 sum_sh
 Csum_load sum_out 0 5p
