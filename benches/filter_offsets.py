@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Input offset of each of the 13 OTAs in the whole-filter deck, under the filter bench's own
 mismatch draw."""
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -17,10 +16,7 @@ OPEN = 1e15
 
 
 def filter_bench():
-    spec = importlib.util.spec_from_file_location("filter_bench", Path(__file__).with_name("filter.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench.load_bench("filter")
 
 
 def otas():

@@ -2,7 +2,6 @@
 """Whole filter on transistors with small tones on vdd or vcm and vin still: the gain from each
 tone to vout, read against the reference that drives vcm."""
 import argparse
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -90,8 +89,9 @@ Rin vin_source vin 1k"""
     dut = "Xdut vin vout vcm clk 0 vdd 0 haclin" if cut is None else "Xdut vin vout vcm clk 0 vdd 0 vdd_tone haclin_split"
     top = "" if cut is None else split_top(cut)
     states = dict.fromkeys(statespace.state_names(), 0.0)
+    whole = filter_bench()
     return f"""* whole filter, tones on {path}
-{bench.includes(corner, filter_bench().BLOCKS)}
+{bench.includes(corner, whole.BLOCKS)}
 {top}
 
 {sources}
@@ -100,7 +100,7 @@ Rin vin_source vin 1k"""
 {dut}
 Cload vout 0 5p
 
-{filter_bench().initial_conditions(states, vcm)}
+{whole.initial_conditions(states, vcm)}
 {bench.phase_nodeset(corner, prefix='xdut.')}
 
 * as in the filter bench
@@ -118,10 +118,7 @@ wrdata rejection_{path}.dat v(vout) v(vcm_source)
 
 
 def filter_bench():
-    spec = importlib.util.spec_from_file_location("filter_bench", Path(__file__).with_name("filter.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench.load_bench("filter")
 
 
 def modes(design):
@@ -161,9 +158,9 @@ def main():
     _, data = measure.read_wrdata(corner.folder / f"rejection_{path}.dat")
     time_axis, vout, reference = data[:, 0], data[:, 1], data[:, 3]
     periods = bench.held_periods(STOP)
-    samples = measure.values_at(time_axis, vout - reference, bench.held_instants(periods))
-    index = np.arange(periods)
     instants = bench.held_instants(periods)
+    samples = measure.values_at(time_axis, vout - reference, instants)
+    index = np.arange(periods)
     chosen = (instants >= FIT_WINDOW[0]) & (instants <= FIT_WINDOW[1])
     centres = bench.FIRST_SAMPLE + (index[chosen] + 1) * bench.PERIOD
     found = tone_fit(samples[chosen], centres, index[chosen], TONES + EMPTY, modes(design))

@@ -40,7 +40,9 @@ def taps(corner, reltol):
 def main():
     corner = bench.corner_from_environment()
     _, summer = netlist.read_design_units(bench.ROOT)
-    # both tolerances at once, each a run a section side by side
+    # both tolerances at once, each a run a section side by side; the folder's .spiceinit is
+    # written first, because signoff's own differs and two threads would otherwise both rewrite it
+    bench.spice_init(corner.folder)
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(taps, corner, reltol) for reltol in (RELTOL, RELTOL / 10)]
         found, tight = (run.result() for run in runs)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole filter on transistors at five tones across the passband, one run a tone side by side,
 and the real-number model at the same tones, fitted as the filter bench fits its 10 kHz tone."""
-import importlib.util
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,10 +13,7 @@ FREQUENCIES = (7.5e3, 8.75e3, 10e3, 11.25e3, 12.5e3)
 
 
 def filter_bench():
-    spec = importlib.util.spec_from_file_location("filter_bench", Path(__file__).with_name("filter.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench.load_bench("filter")
 
 
 def label(f):

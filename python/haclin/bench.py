@@ -1,4 +1,5 @@
 """Helpers for the command testbenches that signoff runs: environment, deck header and ngspice."""
+import importlib.util
 import os
 import re
 import subprocess
@@ -227,3 +228,14 @@ def run_ngspice(corner, name, text):
     if "source stepping failed" in text:
         raise BenchError(f"no operating point for {name}.sp, see {log}")
     return wall
+
+
+def load_bench(name):
+    """Another bench script of benches/, as a module, for the decks and presets that it defines."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    if spec is None:
+        raise BenchError(f"no bench {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
