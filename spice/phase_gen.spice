@@ -1,9 +1,9 @@
 * Two-phase non-overlapping clock generator with delayed phases and complements
 
-* Inverter, sized by its caller
+* Inverter, sized by its caller, in fingers of 5 um at most
 .subckt phase_gen_inv in out vdd vss wn=1 wp=2.5 l=0.15
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} nf={ceil(wn/5)} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} nf={ceil(wp/5)} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_gen_inv
 
 * Two-input NAND
@@ -14,12 +14,12 @@ XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_gen_nand2
 
-* Two-input NOR
+* Two-input NOR, its pfets in fingers of 5 um at most
 .subckt phase_gen_nor2 a b out vdd vss wn=1 wp=5
 XMNA out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={ceil(wp/5)} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={ceil(wp/5)} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_gen_nor2
 
 * Transmission gate, on while en is high
