@@ -4,7 +4,7 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
-CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml
+CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml signoff/haclin_phase_gen.toml
 SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad_13k33
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -72,13 +72,14 @@ datasheet: setup
 # leaves no merged netlist, and the lvs check rather than the build gives the verdict.
 layout: setup layout-sum-sh
 	for section in $(SECTIONS); do $(PYTHON) layout/biquad.py $$section --out build/gds/$$section.gds || exit 1; done
+	$(PYTHON) layout/phase_gen.py --out build/gds/phase_gen.gds
 	$(MAKE) --no-print-directory extracted || echo "layout: extraction failed, no merged netlist is left for sign-off"
 
 # Magic's netlist of each drawn cell, and the same with its parallel fingers merged for
 # extracted = "..." in the configurations. -D merged= clears that key, because signoff extract
 # would otherwise write the merged netlist back instead of Magic's. Each cell is extracted on its
 # own, so that one that fails LVS leaves the others' netlists.
-DRAWN := $(SECTIONS) sum_sh
+DRAWN := $(SECTIONS) sum_sh phase_gen
 extracted: setup
 	rm -f $(foreach cell,$(DRAWN),build/extracted/magic/$(cell).spice build/extracted/merged/$(cell).spice)
 	status=0; \
@@ -86,6 +87,7 @@ extracted: setup
 	    signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/$$cell signoff/haclin_biquad.toml $$cell || status=1; \
 	done; \
 	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/sum_sh signoff/haclin_sum_sh.toml sum_sh || status=1; \
+	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/phase_gen signoff/haclin_phase_gen.toml phase_gen || status=1; \
 	for cell in $(DRAWN); do \
 	    test -f build/extracted/magic/$$cell.spice || continue; \
 	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || status=1; \
@@ -116,6 +118,7 @@ pending:
 SIGNOFF_JOBS_haclin := 8
 SIGNOFF_JOBS_haclin_biquad := 2
 SIGNOFF_JOBS_haclin_sum_sh := 1
+SIGNOFF_JOBS_haclin_phase_gen := 2
 test:
 	$(MAKE) --no-print-directory -j2 pytest layout
 	status=0; $(MAKE) --no-print-directory -k -j3 --output-sync=target \

@@ -91,9 +91,9 @@ xbuf clkb stop clkt vdd vss phase_gen_nor2 wn=2 wp=10
 * Cross-coupled gating
 * Each phase waits for the other side's delayed phase to fall, read at its loaded complement
 * output so that a heavier wiring load only widens the gap. The hold line adds the margin.
-* l=2.6 for a gap of 7.7 ns at ff_cold and 17 ns at ss_hot
-xhold1 phi2db release1 vdd vss phase_gen_delay l=2.6
-xhold2 phi1db release2 vdd vss phase_gen_delay l=2.6
+* l=2.1 for a gap of 7.6 ns at ff_cold and 17.4 ns at ss_hot, drawn and extracted
+xhold1 phi2db release1 vdd vss phase_gen_delay l=2.1
+xhold2 phi1db release2 vdd vss phase_gen_delay l=2.1
 * wn=2 for the two nfets in series
 xgate1 clkt release1 q1b vdd vss phase_gen_nand2 wn=2 wp=2.5
 xgate2 clkb release2 q2b vdd vss phase_gen_nand2 wn=2 wp=2.5
@@ -105,9 +105,10 @@ xdrive2 q2b phi2 phi2b vdd vss phase_gen_drive wo=16 wob=10
 
 * Delayed phases
 * Both edges are delayed, so phid also rises after phi.
-* l=2.3 for 5.8 ns at ff_cold and 13.6 ns at ss_hot, inside 5 to 15 ns
-xdelay1 q1b q1db vdd vss phase_gen_delay l=2.3
-xdelay2 q2b q2db vdd vss phase_gen_delay l=2.3
+* l=1.8 for 5.7 ns at ff_cold and 13.5 ns at ss_hot drawn and extracted, inside 5 to 15 ns; the
+* wiring of the drawn cell slows the long-gate stages by half again against the schematic
+xdelay1 q1b q1db vdd vss phase_gen_delay l=1.8
+xdelay2 q2b q2db vdd vss phase_gen_delay l=1.8
 * wo=wob=10 for 2 pF each
 xdrived1 q1db phi1d phi1db vdd vss phase_gen_drive wo=10 wob=10
 xdrived2 q2db phi2d phi2db vdd vss phase_gen_drive wo=10 wob=10
