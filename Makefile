@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup tone-sweep rejection model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean
+.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup tone-sweep rejection model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean clock-range
 
 all: tables design
 
@@ -199,3 +199,34 @@ model-records: setup tables layout
 	    signoff sim $(MODEL_RECORDS) model_records --corner $$corner --samples 0 \
 	        --out build/records/model_records_$$corner > build/records/model_records_$$corner.txt 2>&1 || exit 1; \
 	done
+
+# the clock range, outside CI: settling of every section at ss_cold at 1.09 MHz (and 1.12 MHz for
+# the 9.17 kHz section, past the upper end), the phase lengths there, the droop bench at ss_hot
+# and at ff with 1.98 V and 85 C, the 7.5 kHz residues at 272 kHz, the model at both ends and the
+# whole filter at 272 kHz at ss_hot; about 25 minutes on two cores, the whole filter the longest
+CLOCK_SECTIONS := 6k67 9k17 10k83 12k50 13k33
+CLOCK_HIGH := 1.09e6
+CLOCK_LOW := 272e3
+clock-range: setup tables layout
+	mkdir -p build/records
+	for section in $(CLOCK_SECTIONS); do \
+	    signoff sim signoff/haclin_biquad.toml settle_$$section --corner ss_cold --samples 0 --at fclk=$(CLOCK_HIGH) \
+	        --out build/records/settle_$${section}_high_ss_cold > build/records/settle_$${section}_high_ss_cold.txt 2>&1; \
+	done
+	signoff sim signoff/haclin_biquad.toml settle --corner ss_cold --samples 0 --at fclk=$(CLOCK_HIGH) \
+	    --out build/records/settle_7k50_high_ss_cold > build/records/settle_7k50_high_ss_cold.txt 2>&1
+	signoff sim signoff/haclin_biquad.toml settle_9k17 --corner ss_cold --samples 0 --at fclk=1.12e6 \
+	    --out build/records/settle_9k17_past_ss_cold > build/records/settle_9k17_past_ss_cold.txt 2>&1
+	signoff sim $(CONFIG) phase_gap --corner ss_cold --samples 0 --at fclk=$(CLOCK_HIGH) \
+	    --out build/records/phase_gap_high_ss_cold > build/records/phase_gap_high_ss_cold.txt 2>&1
+	signoff sim $(CONFIG) settle --corner ss_hot --samples 0 --at fclk=$(CLOCK_LOW) \
+	    --out build/records/settle_7k50_low_ss_hot > build/records/settle_7k50_low_ss_hot.txt 2>&1
+	signoff sim $(CONFIG) droop --corner ff_cold --samples 0 --at fclk=$(CLOCK_LOW) --at temp=85 \
+	    --out build/records/droop_low_ff_hot > build/records/droop_low_ff_hot.txt 2>&1
+	for run in "tt $(CLOCK_HIGH) high" "ss_cold $(CLOCK_HIGH) high" "tt $(CLOCK_LOW) low" "ss_hot $(CLOCK_LOW) low"; do \
+	    set -- $$run; \
+	    HACLIN_SPICE_RUNS=2 signoff sim $(CONFIG) model --corner $$1 --samples 0 --at fclk=$$2 \
+	        --out build/records/model_$$3_$$1 > build/records/model_$$3_$$1.txt 2>&1 || exit 1; \
+	done
+	timeout 90m signoff sim $(CONFIG) filter --corner ss_hot --samples 0 --at fclk=$(CLOCK_LOW) \
+	    --out build/records/filter_low_ss_hot > build/records/filter_low_ss_hot.txt 2>&1

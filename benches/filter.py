@@ -10,10 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from haclin import bench, lerner, measure, model, netlist, statespace  # noqa: E402
 
-FREQUENCY = 10e3
+# tone, run and fit window scale with the clock, so that every clock sees the same periods
+FREQUENCY = 10e3 * bench.SCALE
 AMPLITUDE = 0.2
-STOP = 0.35e-3
-FIT_WINDOW = 0.2e-3
+STOP = 0.35e-3 / bench.SCALE
+FIT_WINDOW = 0.2e-3 / bench.SCALE
 TMAX = 10e-9
 
 BLOCKS = ["switches", "cap_units", "biquad_core"]
@@ -26,7 +27,9 @@ def preset_states(design, frequency=FREQUENCY):
     The clock is low for the first half period, so the run opens in phi2 and the first input
     sample is taken when phi2 falls, just after the first rising clock edge.
     """
-    return statespace.steady_state(design, AMPLITUDE, frequency, t0=bench.FIRST_SAMPLE, index=-1)
+    # statespace counts time in periods of 545 kHz, so the tone and t0 are referred to that clock
+    return statespace.steady_state(design, AMPLITUDE, frequency / bench.SCALE, t0=bench.FIRST_SAMPLE * bench.SCALE,
+                                   index=-1)
 
 
 def initial_conditions(states, vcm):
@@ -93,6 +96,7 @@ def main():
     print(f"power_mw = {current * corner.vdd * 1e3:.4f}")
     print(f"offset_mv = {fit['offset'] * 1e3:.3f}")
     print(f"wall_s = {wall:.1f}")
+    print(f"tone_hz = {FREQUENCY:.1f}")
 
     # the model at this corner, from the same presets, fitted the same way
     values = model.block_parameters(corner, presets=preset_states(design), noise=False)

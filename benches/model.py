@@ -31,6 +31,13 @@ def main():
     print(f"stopband_db = {found['stopband_db']:.3f}")
     print(f"edge_low_hz = {found['edge_low']:.1f}")
     print(f"edge_high_hz = {found['edge_high']:.1f}")
+    # The figures above are referred to the 545 kHz clock, where the rows' limits stand, so that
+    # the specification scaled by fclk / 545 kHz is judged by the same rows. These are at the clock.
+    print(f"fclk_hz = {bench.FCLK:.1f}")
+    print(f"delay_min_at_clock_us = {found['delay_min'] / bench.SCALE * 1e6:.3f}")
+    print(f"delay_max_at_clock_us = {found['delay_max'] / bench.SCALE * 1e6:.3f}")
+    print(f"edge_low_at_clock_hz = {found['edge_low'] * bench.SCALE:.1f}")
+    print(f"edge_high_at_clock_hz = {found['edge_high'] * bench.SCALE:.1f}")
     if nominal:
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         record = model.run(

@@ -1,5 +1,6 @@
 Haclin phase generator timing and supply
-.param period={1/545e3}
+.param fclk=545e3
+.param period={1/fclk}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -20,13 +21,15 @@ cphi2db phi2db 0 2p
 
 .control
 save clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd i(vdd)
-tran 0.1n 4.2u 0 0.5n
+let clock_pulse = @vclk[pulse]
+let per = clock_pulse[6]
+let run_stop = 4.2e-6*545e3*per
+tran 0.1n $&run_stop 0 0.5n
 
 * Second period, from just before its rising clock edge
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
-let per = 1 / 545e3
 let start = per
 let stop = 2 * per + 50e-9
 
@@ -56,6 +59,7 @@ meas tran t_phi2b_r when v(phi2b)=$&half rise=1 td=$&start
 meas tran t_phi2d_r when v(phi2d)=$&half rise=1 td=$&start
 meas tran t_phi2db_f when v(phi2db)=$&half fall=1 td=$&start
 meas tran t_phi2d_f when v(phi2d)=$&half fall=1 td=$&start
+meas tran t_phi2_f2 when v(phi2)=$&half fall=2 td=$&start
 meas tran t_phi2db_r when v(phi2db)=$&half rise=1 td=$&start
 
 * Edges, 10 to 90 percent
@@ -85,5 +89,14 @@ let rise_max_ns = vecmax(rises) * 1e9
 let fall_max_ns = vecmax(falls) * 1e9
 let supply_ua = -supply_avg * 1e6
 print gap_min_ns gap_max_ns delay_min_ns delay_max_ns lead_min_ns skew_max_ns rise_max_ns fall_max_ns supply_ua
+
+* Phase lengths, each early phase from its rise to its fall
+let phi1_ns = (t_phi1_f - t_phi1_r) * 1e9
+let phi2_ns = (t_phi2_f2 - t_phi2_r) * 1e9
+let phase_min_ns = phi1_ns
+if phi2_ns < phase_min_ns
+  let phase_min_ns = phi2_ns
+end
+print phi1_ns phi2_ns phase_min_ns
 .endc
 .end

@@ -8,7 +8,8 @@ Written by benches/settle_decks.py: OTA settling in the clocked 9.17 kHz biquad,
 .include spice/phase_gen.spice
 .include spice/bias_ref.spice
 
-.param period={1/545k} edge=5n
+.param fclk=545e3
+.param period={1/fclk} edge=5n
 .param vcm={vdd/2}
 
 * Both states start at the low end of the swing and vin at the top of the full-scale sine, so
@@ -52,20 +53,37 @@ Cref rc 0 3p
 
 * rshunt gives the floating virtual grounds a DC path for the operating point under the presets
 .options method=gear maxord=2 reltol=1e-6 vntol=1e-8 abstol=1e-14 rshunt=1e12
-.tran 0.1n 2.76u 0 0.5n
+.tran 0.1n {2.76u*545e3*period} 0 0.5n
 
 .control
 set num_threads=1
 save v(out) v(xsection.v2) v(sum_out) v(phi1) v(phi2) v(vcm) v(rc)
 let vdd_level = @vdd[dc]
+* the clock's own period; a probe source of its own would move the operating point
+let clock_pulse = @vclk[pulse]
+let period = clock_pulse[6]
 
 * main run, phi2, phi1 and the next phi2 to its end
 * phase ends: phi1 where clk starts to fall, the next phi2 where clk rises, and the same phi1
 * held one period longer
-set phase_end = 1.834862e-6
-set phi2_end = 2.752294e-6
-set long_end = 3.669725e-6
-tran 0.1n 2.76u 0 0.5n
+let phase_end_at = period
+let phi2_end_at = 1.5*period
+let long_end_at = 2*period
+let sum_end_at = 2.5*period
+let sum_held_at = 4*period-20e-9
+let main_stop = 2.76e-6*545e3*period
+let long_stop = 7.35e-6*545e3*period
+let half_period = period/2
+let long_period = 10e-6*545e3*period
+let short_high = period/2-5e-9
+let ref1_at = period/2+0.5/545e3
+let ref2_at = period+0.5/545e3
+let phi2_stop = ref2_at+10e-9
+let half_level = vdd_level/2
+set phase_end = "$&phase_end_at"
+set phi2_end = "$&phi2_end_at"
+set long_end = "$&long_end_at"
+tran 0.1n $&main_stop 0 0.5n
 let half = vdd_level/2
 meas tran edge when v(phi1)=half rise=1
 meas tran edge2 when v(phi2)=half rise=1 from=$phase_end
@@ -112,7 +130,7 @@ print settle_rc_ns settle_rc_error_ns
 
 * the same run at a tenfold tighter tolerance
 option reltol=1e-7
-tran 0.1n 2.76u 0 0.5n
+tran 0.1n $&main_stop 0 0.5n
 meas tran final1t find v(out) at=$phase_end
 meas tran start1t find v(out) at=$edge_at
 meas tran final2t find v(xsection.v2) at=$phase_end
@@ -142,9 +160,9 @@ option reltol=1e-6
 * What is left at the end of each phase, against the same phase held for a whole extra period:
 * phi1 runs to 2 periods, and the following phi2, in which sum_sh takes the section, to 4.
 * The trajectory up to the normal end of each phase is that of the main run.
-let long_high = 1.5/545e3-5e-9
-alter @vclk[pulse] = [ 0 $&vdd_level 0.9174312u 5n 5n $&long_high 10u ]
-tran 0.1n 7.35u 0 1n
+let long_high = 1.5*period-5e-9
+alter @vclk[pulse] = [ 0 $&vdd_level $&half_period 5n 5n $&long_high $&long_period ]
+tran 0.1n $&long_stop 0 1n
 meas tran held1 find v(out) at=$long_end
 meas tran held2 find v(xsection.v2) at=$long_end
 meas tran end1 find v(out) at=$phase_end
@@ -153,10 +171,55 @@ let residue_ota1_ppm = 1e6*abs(end1-held1)/abs(held1-$start1_at)
 let residue_ota2_ppm = 1e6*abs(end2-held2)/abs(held2-$start2_at)
 * sum_sh takes the section in the phi2 after the long phi1
 meas tran sum_start find v(sum_out) at=$long_end
-meas tran sum_end find v(sum_out) at=4.587156e-6
-meas tran sum_held find v(sum_out) at=7.319450e-6
+meas tran sum_end find v(sum_out) at=$&sum_end_at
+meas tran sum_held find v(sum_out) at=$&sum_held_at
 let residue_sum_ppm = 1e6*abs(sum_end-sum_held)/abs(sum_held-sum_start)
 let step_sum_v = sum_held-sum_start
 print residue_ota1_ppm residue_ota2_ppm residue_sum_ppm step_sum_v
+
+* Settling in phases as long as at 545 kHz, to the level that such a phase reaches, as the
+* ota_settling rows judge it. The main run's level at its own phase end is unsettled at a faster
+* clock, so that settle_ns would always fit its phase. Here phi1 of the run above is the long one.
+meas tran ref1 find v(out) at=$&ref1_at
+meas tran ref2 find v(xsection.v2) at=$&ref1_at
+let band1f = 5e-4*abs(ref1-$start1_at)
+let band2f = 5e-4*abs(ref2-$start2_at)
+let error1f = abs(v(out)-ref1)*(time lt ref1_at)
+let error2f = abs(v(xsection.v2)-ref2)*(time lt ref1_at)
+meas tran last1f when error1f=band1f cross=last
+meas tran last2f when error2f=band2f cross=last
+let settle_full_ota1_ns = (last1f-$edge_at)*1e9
+let settle_full_ota2_ns = (last2f-$edge_at)*1e9
+set full_ota1 = "$&settle_full_ota1_ns"
+set full_ota2 = "$&settle_full_ota2_ns"
+
+* the next phi2 held long, for OTA1 settling back from the kick
+alter @vclk[pulse] = [ 0 $&vdd_level $&half_period 5n 5n $&short_high $&long_period ]
+tran 0.1n $&phi2_stop 0 0.5n
+meas tran edge2f when v(phi2)=half_level rise=1 from=$phase_end
+meas tran ref3 find v(out) at=$&ref2_at
+meas tran level3f find v(vcm) at=$&ref2_at
+let band3f = 5e-4*abs(ref3-level3f)
+let error3f = abs(v(out)-ref3)*(time gt edge2f)*(time lt ref2_at)
+meas tran last3f when error3f=band3f cross=last
+let settle_full_phi2_ns = (last3f-edge2f)*1e9
+
+* slack: the shorter of the two phase windows less what settles in it
+let phase1_ns = (phase_end_at - $edge_at)*1e9
+let phase2_ns = (phi2_end_at - $edge2_at)*1e9
+let settle_full_ota1_ns = $full_ota1
+let settle_full_ota2_ns = $full_ota2
+let settle_full_ns = settle_full_ota1_ns
+if settle_full_ota2_ns > settle_full_ns
+  let settle_full_ns = settle_full_ota2_ns
+end
+let settle_slack_ns = phase1_ns-settle_full_ns
+if phase2_ns-settle_full_phi2_ns < settle_slack_ns
+  let settle_slack_ns = phase2_ns-settle_full_phi2_ns
+end
+if settle_full_phi2_ns > settle_full_ns
+  let settle_full_ns = settle_full_phi2_ns
+end
+print settle_full_ota1_ns settle_full_ota2_ns settle_full_phi2_ns settle_full_ns phase1_ns phase2_ns settle_slack_ns
 .endc
 .end

@@ -4,9 +4,11 @@
 module haclin_tb;
   import haclin_parameters::*;
 
-  localparam real PERIOD = 1.0e9 / 545.0e3;
+  // clock period in ns, 545 kHz unless +fclk=HZ is given
+  real period = 1.0e9 / 545.0e3;
+  real fclk;
   // the transistor benches' clock rises through half its 5 ns edge here
-  localparam real FIRST_SAMPLE = PERIOD / 2.0 + 2.5;
+  real first_sample;
 
   logic clk = 1'b0;
   logic noise = 1'b0;
@@ -24,7 +26,7 @@ module haclin_tb;
   // the continuous input at the sample instant of period n
   function automatic real input_at(input integer n);
     real t, w;
-    t = (FIRST_SAMPLE + n * PERIOD) * 1.0e-9;
+    t = (first_sample + n * period) * 1.0e-9;
     w = TWO_PI * frequency * t + phase_deg * TWO_PI / 360.0;
     if (stimulus == "impulse") return n == 0 ? amplitude : 0.0;
     if (stimulus == "step") return n >= 0 ? amplitude : 0.0;
@@ -45,6 +47,8 @@ module haclin_tb;
     if (!$value$plusargs("vcm=%f", vcm)) vcm = 0.9;
     if ($value$plusargs("noise=%d", flag)) noise = flag != 0;
     if ($value$plusargs("seed=%d", flag)) seed = flag;
+    if ($value$plusargs("fclk=%f", fclk)) period = 1.0e9 / fclk;
+    first_sample = period / 2.0 + 2.5;
 
     file = $fopen(out_path, "w");
     if (file == 0) $fatal(1, "model: cannot write %s", out_path);
@@ -55,7 +59,7 @@ module haclin_tb;
     // vin is set half a period ahead to its value at the next sample instant, which is what
     // the sampling switch takes from a continuous input
     vin = vcm + input_at(0);
-    #(FIRST_SAMPLE);
+    #(first_sample);
     for (index = 0; index <= periods; index = index + 1) begin
       clk = 1'b1;
       // vout of the period before, just after sum_sh's phi2 transfer
@@ -66,9 +70,9 @@ module haclin_tb;
         $fwrite(file, "\n");
       end
       sample = vin - vcm;
-      #(PERIOD / 2.0 - 0.01) clk = 1'b0;
+      #(period / 2.0 - 0.01) clk = 1'b0;
       vin = vcm + input_at(index + 1);
-      #(PERIOD / 2.0);
+      #(period / 2.0);
     end
     $fclose(file);
     $finish;

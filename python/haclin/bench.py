@@ -12,13 +12,42 @@ import numpy as np
 from haclin import lerner, measure
 
 ROOT = Path(__file__).resolve().parents[2]
-PERIOD = lerner.T
 EDGE = 5e-9
 SIDE_BY_SIDE_NICE = 10
 
 
+def clock_from_environment():
+    """The clock in Hz that a row or --at fclk=... gives the bench, 545 kHz unless told."""
+    given = os.environ.get("SIGNOFF_FCLK", "")
+    try:
+        fclk = float(given) if given else lerner.FS
+    except ValueError:
+        raise BenchError(f"SIGNOFF_FCLK={given!r} is not a frequency in Hz") from None
+    if not 1e3 <= fclk <= 100e6:
+        raise BenchError(f"SIGNOFF_FCLK={given} Hz is outside 1 kHz to 100 MHz")
+    return fclk
+
+
+def spice_runs_from_environment():
+    """Most ngspice runs that one bench may have going at once, from HACLIN_SPICE_RUNS; 0 for no limit."""
+    given = os.environ.get("HACLIN_SPICE_RUNS", "")
+    try:
+        return max(int(given), 0) if given else 0
+    except ValueError:
+        raise BenchError(f"HACLIN_SPICE_RUNS={given!r} is not a count") from None
+
+
 class BenchError(RuntimeError):
     pass
+
+
+# The clock, a period, and the scale of every frequency and time of the filter against 545 kHz.
+# A bench reads them at import, so each signoff run takes the clock that its row gives.
+FCLK = clock_from_environment()
+PERIOD = 1 / FCLK
+SCALE = FCLK / lerner.FS
+SPICE_RUNS = spice_runs_from_environment()
+_running = threading.BoundedSemaphore(SPICE_RUNS) if SPICE_RUNS else None
 
 
 @dataclass
@@ -85,7 +114,8 @@ def includes(corner, blocks):
 
 
 def clock_source(corner, first_high=False):
-    """545 kHz clock through 50 ohm with 5 ns edges; low for the first half period unless first_high."""
+    """The clock (545 kHz unless fclk is given) through 50 ohm with 5 ns edges; low for the first
+    half period unless first_high."""
     low, high = (corner.vdd, 0) if first_high else (0, corner.vdd)
     return (
         f"Vclk clk_source 0 PULSE({low} {high} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
@@ -209,14 +239,20 @@ def run_ngspice(corner, name, text):
     folder = corner.folder
     spice_init(folder)
     (folder / f"{name}.sp").write_text(text)
-    start = time.monotonic()
     # Runs that a bench starts side by side from worker threads give way to single runs, so that
     # under a loaded machine the whole filter, the longest single run, keeps its core.
     command = ["ngspice", "-b", f"{name}.sp"]
     if threading.current_thread() is not threading.main_thread():
         command = ["nice", "-n", str(SIDE_BY_SIDE_NICE)] + command
-    run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    wall = time.monotonic() - start
+    if _running:
+        _running.acquire()
+    try:
+        start = time.monotonic()
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        wall = time.monotonic() - start
+    finally:
+        if _running:
+            _running.release()
     log = folder / f"{name}.log"
     log.write_text(run.stdout + run.stderr)
     text = (run.stdout + run.stderr).lower()

@@ -88,7 +88,7 @@ def write_parameters(path, values):
 
 def sampled_variances(densities):
     """Per-sample variance of each OTA error: a white sequence has a one-sided density 2 sigma^2 T."""
-    return {name: float(np.mean(density)) / (2 * lerner.T) for name, density in densities.items()}
+    return {name: float(np.mean(density)) / (2 * bench.PERIOD) for name, density in densities.items()}
 
 
 # Block simulations at the run's corner and mismatch sample
@@ -109,7 +109,7 @@ def block_parameters(corner, presets=None, log=print, noise=True):
         configs = ota_noise.loop_configs(design)
         bench.run_ngspice(corner, "model_noise", ota_noise.noise_deck(corner, configs, per_decade=10))
         densities = {
-            name: ota_noise.sampled_density(corner.folder / f"noise_{name}.dat", statespace.NOISE_BAND)
+            name: ota_noise.sampled_density(corner.folder / f"noise_{name}.dat", noise_band())
             for name in configs
         }
 
@@ -151,7 +151,7 @@ def run(folder, values, name, stimulus="impulse", amplitude=IMPULSE_AMPLITUDE, f
     args = [
         "vvp", "-n", str(binary), f"+params={params}", f"+out={out}", f"+stimulus={stimulus}",
         f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+periods={periods}",
-        f"+noise={int(noise)}", f"+seed={seed}", f"+vcm={vcm:.12g}",
+        f"+noise={int(noise)}", f"+seed={seed}", f"+vcm={vcm:.12g}", f"+fclk={bench.FCLK:.12g}",
     ]
     result = subprocess.run(args, capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -206,12 +206,19 @@ def held_density(held, segment=NOISE_SEGMENT):
     window = np.hanning(segment)
     starts = range(0, len(held) - segment + 1, segment // 2)
     spectra = [np.abs(np.fft.rfft(window * (held[s:s + segment] - held[s:s + segment].mean()))) ** 2 for s in starts]
-    density = 2 * np.mean(spectra, axis=0) * lerner.T / np.sum(window ** 2)
-    return np.fft.rfftfreq(segment, lerner.T), density
+    density = 2 * np.mean(spectra, axis=0) * bench.PERIOD / np.sum(window ** 2)
+    return np.fft.rfftfreq(segment, bench.PERIOD), density
 
 
-def noise_rms(held, band=statespace.NOISE_BAND, segment=NOISE_SEGMENT):
-    """In-band rms of a held noise record, from its averaged periodogram."""
+def noise_band():
+    """The noise band at the bench's clock."""
+    return tuple(edge * bench.SCALE for edge in statespace.NOISE_BAND)
+
+
+def noise_rms(held, band=None, segment=NOISE_SEGMENT):
+    """In-band rms of a held noise record, from its averaged periodogram, in the band at the
+    bench's clock unless one is given."""
+    band = band or noise_band()
     if len(held) < 2 * segment:
         raise ModelError(f"a noise record of {len(held)} periods is shorter than two segments")
     f, density = held_density(held, segment)

@@ -134,8 +134,8 @@ def sampled_density(path, band):
     """One-sided density of the virtual-ground error sampled once a period, in the band."""
     _, data = measure.read_wrdata(path)
     f, density = data[:, 0], data[:, 1] ** 2
-    nyquist = lerner.FS / 2
+    nyquist = bench.FCLK / 2
     above = f >= nyquist
     aliased = np.trapezoid(density[above], f[above])
     in_band = np.interp(np.linspace(*band, 201), f, density)
-    return in_band + 2 * aliased * lerner.T
+    return in_band + 2 * aliased * bench.PERIOD

@@ -11,7 +11,7 @@ PHASE_END = bench.PERIOD
 LONG_END = 2 * bench.PERIOD
 SUM_END = LONG_END + bench.PERIOD / 2
 SUM_HELD = 4 * bench.PERIOD - 20e-9
-STOP = 7.35e-6
+STOP = 7.35e-6 / bench.SCALE
 
 
 def deck(corner):
@@ -24,7 +24,7 @@ def deck(corner):
 {bench.supplies(corner)}
 Vin vin_source 0 {vcm + 0.25}
 Rin vin_source vin 1k
-Vclk clk_source 0 PULSE(0 {vdd} {bench.PERIOD / 2} {bench.EDGE} {bench.EDGE} {high} 10u)
+Vclk clk_source 0 PULSE(0 {vdd} {bench.PERIOD / 2} {bench.EDGE} {bench.EDGE} {high} {10e-6 / bench.SCALE})
 Rclk clk_source clk 50
 
 Xclock clk 0 {PHASES} vdd 0 phase_gen
