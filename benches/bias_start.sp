@@ -5,6 +5,10 @@ Bias reference start-up under slow and fast supply ramps
 * within 1% of their final values.
 * Every OTA output carries 2 pF: without a load its unity-feedback loop runs at GHz and
 * the 1 ms ramp creeps along at 60 ns steps.
+* Gear integration, because the trapezoidal rule keeps the current of a capacitor across the
+* ideal supply (the extracted vdd to vss wiring) ringing after the fast ramp's corner, 3% of the
+* supply current at ss_cold, which the 1% band would read as a reference that never settles.
+.option method=gear
 
 * slow ramp
 vsupply_slow vdd_slow 0 pwl(0 0 1u 0 1.001m {vdd})

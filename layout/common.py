@@ -533,3 +533,76 @@ class Layout:
         if cell.name not in self.cells:
             self.cells.add(cell.name)
             self.library.add(cell)
+
+
+# Resistors and shared-source rows of the bias reference
+
+RESISTORS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+RESISTOR_PITCH = 2.4    # rows of a resistor bank; keeps the guard rings' taps and the rpm apart
+
+
+def generate_resistors(specs, folder):
+    """Run Magic's res_high_po generator once for every distinct (w, l); returns {spec: cell}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = []
+    for index, (w, l) in enumerate(specs):
+        if w not in RESISTORS:
+            raise SystemExit(f"res_high_po w = {w:g} um is none of the kit's widths {sorted(RESISTORS)}")
+        script += [f"load res{index} -silent", "box 0 0 0 0",
+                   f"magic::gencell sky130::sky130_fd_pr__res_high_po_{RESISTORS[w]} r{index} w {w:g} l {l:g} "
+                   f"nx 1 guard 1",
+                   f"gds write {folder}/res{index}.gds"]
+    script.append("quit -noprompt")
+    (folder / "gen.tcl").write_text("\n".join(script) + "\n")
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with open(folder / "gen.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(folder / "gen.tcl")],
+                       stdout=log, stderr=subprocess.STDOUT, check=True, cwd=folder)
+    found = {}
+    for index, spec in enumerate(specs):
+        cells = [c for c in gdstk.read_gds(str(folder / f"res{index}.gds")).cells if c.name.startswith("sky130_fd_pr__")]
+        if len(cells) != 1:
+            raise SystemExit(f"Magic wrote no resistor for {spec}; see {folder}/gen.log")
+        found[spec] = cells[0]
+    return found
+
+
+class ResistorBank:
+    """Kit resistors laid on their side and stacked, left ends aligned, for a row of place_column.
+
+    Every end is wired up from its met1 contact. Each resistor takes its own x along the contact,
+    so that the stubs from the lower ends pass by the vias of those above.
+    """
+
+    def __init__(self, name, cells):
+        if len(cells) > 3:
+            raise SystemExit(f"{name}: a bank takes three resistors at most, since their vias share one contact")
+        self.cell = gdstk.Cell(name)
+        self.ends = []
+        for k, resistor in enumerate(cells):
+            (rx0, ry0), (rx1, ry1) = resistor.bounding_box()
+            origin = (ry1, -k * RESISTOR_PITCH)
+            self.cell.add(gdstk.Reference(resistor, origin, rotation=math.pi / 2))
+            contacts = sorted((p.bounding_box() for p in resistor.polygons if (p.layer, p.datatype) == M1),
+                              key=lambda r: -r[1][1])
+            for (cx0, cy0), (cx1, cy1) in contacts:
+                low = origin[0] - cy1
+                self.ends.append((snap(low + 0.35 + 0.7 * k), origin[1] + (cx0 + cx1) / 2))
+        self.resistors = cells
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
+        self.well = None
+
+    def pins(self, x, y, strip_nets, gate_nets, ring_net):
+        assert len(strip_nets) == len(self.ends) and not gate_nets, (strip_nets, gate_nets)
+        return [(net, x + ex, y + ey, M1, "up") for (ex, ey), net in zip(self.ends, strip_nets)]
+
+
+def shared_rows(source, members, pattern):
+    """Strips and gates of devices that share their source, two fingers a letter of the pattern
+    on each drain; members maps a letter to (drain, gate). The end fingers are dummies on the source."""
+    strips, gates = [source, source], [source]
+    for letter in pattern:
+        drain, gate = members[letter]
+        strips += [drain, source]
+        gates += [gate, gate]
+    return strips + [source], gates + [source]

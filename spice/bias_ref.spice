@@ -4,23 +4,23 @@
 
 * beta multiplier core, 5 uA a branch
 xcore_a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ also the tail's diode, 3.5:23
-xcore_b pgate vbn degen vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ K = 4
+xcore_b pgate vbn degen vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ K = 4
 xrcore degen vss vss sky130_fd_pr__res_high_po w=0.35 l=13 $ sets 5.4 uA at tt, for OTA settling at ss_cold with margin
-xmirror_a vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmirror_b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirror_a vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirror_b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vcn, one resistor drop above a diode at the OTA cascode's density
-xfeed_cn vcn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdiode_cn vcn vcn drop_cn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the OTA cascode's density, 10 um at 5 uA against 12 um at 5.8 uA
+xfeed_cn vcn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode_cn vcn vcn drop_cn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the OTA cascode's density, 10 um at 5 uA against 12 um at 5.8 uA
 xrdrop_cn drop_cn vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.17 V at tt for the OTA mirror's vds
 
 * vcp, one resistor drop below a diode at the OTA cascode's density
 xrdrop_cp vdd drop_cp vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.16 V at tt for the OTA sources' vsd, the rest of the headroom to the cascode
-xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=83 l=1.2 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ the OTA cascode's density and length, 83 um at 5 uA against 96 um at 5.8 uA
+xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=83 l=1.2 nf=10 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ the OTA cascode's density and length, 83 um at 5 uA against 96 um at 5.8 uA
 xsink_cp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * vbp, diode of the folding sources
-xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1.5 ad=7.83 as=7.83 pd=55.58 ps=55.58 $ 27/136 of the OTA source, whose 0.15 V of vsd costs it 12% against this diode
+xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1.5 nf=3 ad=7.83 as=7.83 pd=55.58 ps=55.58 $ 27/136 of the OTA source, whose 0.15 V of vsd costs it 12% against this diode
 xsink_bp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * start-up, pulls pgate down while vbn is low

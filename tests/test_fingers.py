@@ -51,6 +51,12 @@ def test_every_capacitor_kept(tmp_path):
     assert all(line in lines for line in capacitors)
 
 
+def test_poly_resistor_kept(tmp_path):
+    lines = merged("resistor", tmp_path)
+    assert "X0 a b vss sky130_fd_pr__res_high_po_0p35 l=12" in lines
+    assert list(transistors(lines)) == ["X1"]
+
+
 def test_subcircuit_line_kept(tmp_path):
     lines = merged("pair", tmp_path)
     assert lines[0].startswith("* written by haclin.fingers")

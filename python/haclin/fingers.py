@@ -7,6 +7,7 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
+RESISTOR = re.compile(r"sky130_fd_pr__res_(high|xhigh)_po\w*$")
 FINGER_PARAMETERS = ("w", "l", "ad", "as", "pd", "ps")
 
 
@@ -142,8 +143,10 @@ def merge_netlist(text):
                     fingers.append(finger)
             elif MIM.match(model) and len(nets) == 2 and sorted(params) == ["l", "w"]:
                 kept.append(line)
+            elif RESISTOR.match(model) and len(nets) == 3 and set(params) <= {"l", "w", "m"}:
+                kept.append(line)
             else:
-                raise NetlistError(f"{where}: {name} is neither a transistor nor a MIM capacitor ({model})")
+                raise NetlistError(f"{where}: {name} is neither a transistor, a MIM capacitor nor a poly resistor ({model})")
         elif head.startswith("c"):
             if len(tokens) != 4 or any("=" in token for token in tokens):
                 raise NetlistError(f"{where}: a capacitor needs a name, two nets and a value")
