@@ -4,7 +4,7 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/haclin.toml
-CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml signoff/haclin_phase_gen.toml
+CONFIGS := $(CONFIG) signoff/haclin_biquad.toml signoff/haclin_sum_sh.toml signoff/haclin_phase_gen.toml signoff/haclin_bias_ref.toml
 SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad_13k33
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -73,13 +73,14 @@ datasheet: setup
 layout: setup layout-sum-sh
 	for section in $(SECTIONS); do $(PYTHON) layout/biquad.py $$section --out build/gds/$$section.gds || exit 1; done
 	$(PYTHON) layout/phase_gen.py --out build/gds/phase_gen.gds
+	$(PYTHON) layout/bias_ref.py bias_ref --out build/gds/bias_ref.gds
 	$(MAKE) --no-print-directory extracted || echo "layout: extraction failed, no merged netlist is left for sign-off"
 
 # Magic's netlist of each drawn cell, and the same with its parallel fingers merged for
 # extracted = "..." in the configurations. -D merged= clears that key, because signoff extract
 # would otherwise write the merged netlist back instead of Magic's. Each cell is extracted on its
 # own, so that one that fails LVS leaves the others' netlists.
-DRAWN := $(SECTIONS) sum_sh phase_gen
+DRAWN := $(SECTIONS) sum_sh phase_gen bias_ref
 extracted: setup
 	rm -f $(foreach cell,$(DRAWN),build/extracted/magic/$(cell).spice build/extracted/merged/$(cell).spice)
 	status=0; \
@@ -88,6 +89,7 @@ extracted: setup
 	done; \
 	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/sum_sh signoff/haclin_sum_sh.toml sum_sh || status=1; \
 	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/phase_gen signoff/haclin_phase_gen.toml phase_gen || status=1; \
+	signoff extract -D merged= --to build/extracted/magic --out build/extracted/log/bias_ref signoff/haclin_bias_ref.toml bias_ref || status=1; \
 	for cell in $(DRAWN); do \
 	    test -f build/extracted/magic/$$cell.spice || continue; \
 	    $(PYTHON) -m haclin.fingers build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || status=1; \
@@ -119,6 +121,7 @@ SIGNOFF_JOBS_haclin := 8
 SIGNOFF_JOBS_haclin_biquad := 2
 SIGNOFF_JOBS_haclin_sum_sh := 1
 SIGNOFF_JOBS_haclin_phase_gen := 2
+SIGNOFF_JOBS_haclin_bias_ref := 1
 test:
 	$(MAKE) --no-print-directory -j2 pytest layout
 	status=0; $(MAKE) --no-print-directory -k -j3 --output-sync=target \

@@ -3,6 +3,9 @@ Bias reference waking from power-down
 * high from the start, so the run opens with the core held off, and falls at 5 us. The wake-up
 * time runs from pd's fall until the supply current and every bias line stay within 1% of
 * their values at the end of the run, vbp and vcp taken from vdd.
+* Gear integration, as in the start-up bench: the trapezoidal rule keeps the current of the
+* extracted vdd to vss wiring capacitor ringing by about 1% at ss_hot.
+.option method=gear
 
 vsupply vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)

@@ -5,7 +5,7 @@
 * beta multiplier core, 5 uA a branch
 xcore_a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ also the tail's diode, 3.5:23
 xcore_b pgate vbn degen vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ K = 4
-xrcore degen vss vss sky130_fd_pr__res_high_po w=0.35 l=13 $ sets 5.4 uA at tt, for OTA settling at ss_cold with margin
+xrcore degen vss vss sky130_fd_pr__res_high_po w=0.35 l=12.63 $ sets 5.4 uA at tt with the core and mirrors in fingers as drawn, for OTA settling at ss_cold with margin
 xmirror_a vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmirror_b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
