@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Whole filter leaving a long power-down: time for the held vout to come within 1 mV of its
-final offset, from states at their leakage equilibrium."""
+final offset, from states at their leakage equilibrium (equilibrium) or at vss (rails)."""
 import sys
 from pathlib import Path
 
@@ -17,9 +17,22 @@ BAND = 1e-3
 TMAX = 10e-9
 
 
-def deck(corner):
+def rail_states():
+    lines = []
+    for name in lerner.NAMES:
+        lines.append(f".ic v(xdut.s{name})=0 v(xdut.xs{name}.v2)=0")
+    return "\n".join(lines)
+
+
+def deck(corner, start):
     whole = bench.load_bench("filter")
     states = " ".join(f"v(xdut.s{name})" for name in lerner.NAMES)
+    if start == "rails":
+        presets = "* every section state held at vss, the rail that a long power-down may leave it at\n" + rail_states()
+    else:
+        presets = ("* The operating point with pd high is the states' leakage equilibrium, where a long\n"
+                   "* power-down leaves them; no presets and no rshunt, which would pull the floating states\n"
+                   "* towards ground.")
     return f"""* whole filter leaving power-down, vin at vcm
 {bench.includes(corner, whole.BLOCKS)}
 
@@ -32,8 +45,7 @@ Vpd pd 0 PWL(0 {corner.vdd} {PD_FALL} {corner.vdd} {PD_FALL + bench.EDGE} 0)
 Xdut vin vout vcm clk pd vdd 0 haclin
 Cload vout 0 5p
 
-* The operating point with pd high is the states' leakage equilibrium, where a long power-down
-* leaves them; no presets and no rshunt, which would pull the floating states towards ground.
+{presets}
 .options klu
 .tran {TMAX} {STOP} 0 {TMAX}
 
@@ -50,8 +62,10 @@ wrdata pd_recovery.dat v(vout) v(vcm)
 
 
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("equilibrium", "rails"):
+        raise bench.BenchError("usage: pd_recovery.py equilibrium|rails")
     corner = bench.corner_from_environment()
-    wall = bench.run_ngspice(corner, "pd_recovery", deck(corner))
+    wall = bench.run_ngspice(corner, "pd_recovery", deck(corner, sys.argv[1]))
 
     _, start = measure.read_wrdata(corner.folder / "pd_recovery_op.dat")
     vcm = start[0, 3]

@@ -487,9 +487,13 @@ each switch leaves on a top plate or a virtual ground moves with vdd, and the se
 an input. The mend in the signal path is a half-size dummy on the complementary phase beside each
 switch on a virtual ground and on the top plates, as sum_sh already has on vg. It costs no power
 and a few um2 a switch, and it only cancels the part of the charge that splits evenly. A phase_gen
-run from a quiet rail would cut the path whole. It needs a regulator of some tens of uA in bias_ref
-and phase_gen, and so belongs to the power-down work that draws those cells. Neither mend is built
-yet.
+run from a quiet rail would cut the path whole, but it would not reach 40 dB alone, since the
+other cells give -38.0 dB by themselves. We did not build it with power-down. An RC filter on
+phase_gen's rail must pass its 18 uA of average supply current with little drop, say 18 mV
+through 1 kohm, and to take 12 dB off at 9 kHz its corner must sit near 2.2 kHz, which needs about
+70 nF. A regulator for the rail would take tens of uA of its own and a loop that holds the phase
+edges' current pulses. Neither mend is built, and the rejection has not been recorded again on the
+drawn phase_gen and bias_ref.
 
 The runs with the tones on bias_ref alone and on the sections and sum_sh alone do not cut a path.
 They part the OTAs' supply from the bias lines that are referenced to it, so each reads a large

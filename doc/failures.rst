@@ -424,3 +424,44 @@ the same density, which gives 66.34 dB there and 66.85 dB at the low end of the 
 cascode also settles faster: on the 7.5 kHz section at ss_cold 380.7 ns against 387.3 ns, and
 ota_loop's worst loop at ff_cold reads 64.5 deg (schematic runs of ota_swing, extracted settle
 and ota_loop on the tree of c702841 with this change).
+
+Delayed phases slower on the drawn phase_gen
+--------------------------------------------
+
+The first drawing of phase_gen passed its configuration, but the extracted delay from each phase
+to its delayed phase read 8.4 to 20.1 ns over the corners, against the 5 to 15 ns the delay
+lines are sized for, and the gap 10.4 to 23.9 ns against 7.7 to 17.3 ns on the schematic. The
+long-gate stages of the delay and hold lines are weak, and the drawn wiring on their nodes slows
+them by half again. Shortening the delay lines from l=2.3 to 1.8 and the hold lines from 2.6 to
+2.1 gives 5.7 to 13.5 ns of delay and a gap of 7.5 to 17.4 ns on the drawn cell (``signoff run
+signoff/haclin_phase_gen.toml`` and ``signoff sim ... phase_gap`` at four corners, on the tree of
+9b0fb0f).
+
+Bias current moved by the fingers of bias_ref
+---------------------------------------------
+
+Drawing bias_ref put the core's wide device and the three mirrors into fingers (nf=4), and the
+kit bins its models by finger width. The reference's supply current at tt fell from 25.89 to
+25.10 uA, on the schematic with fingers as on the extraction, so every OTA would have lost 3% of
+its bias and some of its settling margin. The core resistor went from l=13 to l=12.63 um, which
+gives 25.89 uA again (``signoff sim signoff/haclin.toml bias_wake --schematic`` at tt, on the tree
+of cee3da1).
+
+Start-up read as unsettled on the extracted reference
+-----------------------------------------------------
+
+On the extracted bias_ref the start-up bench read 742.8 us at ss_cold, and the power-down wake-up
+bench 145 us at ss_hot. The reference itself had settled (vbn flat to 1e-8 V). The extraction
+puts 0.14 pF of vdd to vss wiring right across the bench's ideal supply, and after a fast edge
+the trapezoidal rule keeps that capacitor's current ringing by 1 to 3% of the supply current,
+which the 1% band reads as never settled. Both benches integrate by Gear now, which reads 6.69 us
+and 5.67 us there.
+
+Power-down release bench too slow in one deck
+---------------------------------------------
+
+The first ``pd_gap`` bench held 58 copies of phase_gen, each released at its own instant, in one
+deck at 0.2 ns steps. At ss_hot it had used 12 minutes of CPU before it was stopped, since every
+copy's edges set the step of all. One run a release instant, 30 instants and 1 ns steps, takes
+about 100 s on two cores a corner. The 1 ns steps read the gap within 0.6 ns of 0.2 ns steps at
+ss_hot.
