@@ -10,7 +10,7 @@ SECTIONS := biquad_6k67 biquad_7k50 biquad_9k17 biquad_10k83 biquad_12k50 biquad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup tone-sweep rejection model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean clock-range
+.PHONY: power-down-records all setup tables design filter model filter-mismatch plots layout extracted layout-sum-sh layout-plot crossings bringup tone-sweep rejection model-records cell-records model-mismatch datasheet-plots datasheet pytest signoff pending test clean clock-range
 
 all: tables design
 
@@ -112,11 +112,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# pytest and the layout side by side, then the three sign-offs at once, each printed whole when
+# pytest and the layout side by side, then the five sign-offs at once, each printed whole when
 # it ends. haclin.toml sets the length of the run: its whole filter at ff_cold, then its planted
 # faults, which took 19 minutes when it had five cores and each fault ran on one (-j 1). It
-# takes all eight cores, which the two cell configurations share with it until they end (7 and
-# 17 minutes in the release sign-off of be367e5).
+# takes all eight cores, which the four cell configurations share with it until they end (7 and
+# 17 minutes for the sections and sum_sh in the release sign-off of be367e5, a few minutes for
+# phase_gen and bias_ref).
 SIGNOFF_JOBS_haclin := 8
 SIGNOFF_JOBS_haclin_biquad := 2
 SIGNOFF_JOBS_haclin_sum_sh := 1
@@ -162,6 +163,18 @@ rejection-%: setup tables layout
 	mkdir -p build/records
 	signoff sim $(RECORDS) rejection_$* --corner tt --samples 0 --out build/records/rejection_$* \
 	    > build/records/rejection_$*.txt 2>&1
+
+# the whole filter leaving a long power-down, from the states' leakage equilibrium and from vss,
+# at tt and ss_cold (2 ms, about 35 minutes each), and the power-down current at ff, 1.98 V and
+# 85 C; outside CI. `make -j5 power-down-records` runs all five at once.
+PD_RECOVERY_RUNS := pd_recovery_tt pd_recovery_ss_cold pd_recovery_rails_tt pd_recovery_rails_ss_cold
+power-down-records: $(addprefix record-,$(PD_RECOVERY_RUNS)) record-power_down_ff_high_hot
+
+record-%: setup tables layout
+	mkdir -p build/records
+	run=$*; bench=$${run%_*}; corner=$${run##*_}; \
+	case $$run in *_ss_cold) bench=$${run%_ss_cold}; corner=ss_cold;; *_ff_high_hot) bench=$${run%_ff_high_hot}; corner=ff_high_hot;; esac; \
+	signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 --out build/records/$$run > build/records/$$run.txt 2>&1
 
 # short benches at the crossings of the supply, temperature and process ranges, outside CI;
 # the whole filter only at the two crossings nearest its headroom limits

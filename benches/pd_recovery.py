@@ -67,11 +67,12 @@ def main():
     corner = bench.corner_from_environment()
     wall = bench.run_ngspice(corner, "pd_recovery", deck(corner, sys.argv[1]))
 
+    # the operating point with pd high, before any preset: the states' leakage equilibrium
     _, start = measure.read_wrdata(corner.folder / "pd_recovery_op.dat")
     vcm = start[0, 3]
-    print(f"start_vout_v = {start[0, 1]:.4f}")
+    print(f"equilibrium_vout_v = {start[0, 1]:.4f}")
     for k, name in enumerate(lerner.NAMES):
-        print(f"start_{name}_v = {start[0, 5 + 2 * k]:.4f}")
+        print(f"equilibrium_{name}_v = {start[0, 5 + 2 * k]:.4f}")
 
     _, data = measure.read_wrdata(corner.folder / "pd_recovery.dat")
     time_axis, vout, reference = data[:, 0], data[:, 1], data[:, 3]

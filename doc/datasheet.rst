@@ -19,7 +19,8 @@ Port     Direction  Description
 vin      input      signal about vcm, sampled at the end of every phi2 (clock rising edge)
 vout     output     held output, valid at the end of phi2, one value a clock period
 vcm      input      analog ground at vdd/2, taken by OTA inputs and capacitor plates
-clk      input      545 kHz clock, 50% duty, vdd levels
+clk      input      545 kHz clock, 50% duty, vdd levels (272 kHz to 1.09 MHz, Clock range)
+pd       input      power-down, high for power-down, vdd levels
 vdd      supply     1.62 to 1.98 V
 vss      supply     ground
 =======  =========  ===========================================================================
@@ -32,7 +33,12 @@ Item                         Requirement
 ===========================  ==================================================================
 supply                       1.62 to 1.98 V, -40 to 85 C
 clock                        545 kHz (T = 1.835 us), 50% duty, edges of 5 ns or less; phi1 is
-                             clk high. phase_gen makes the non-overlapping phases inside.
+                             clk high. phase_gen makes the non-overlapping phases inside. Any
+                             clock from 272 kHz to 1.09 MHz can be used, and every frequency
+                             and delay of the response then scales by fclk/545 kHz.
+power-down                   pd high stops the clock inside and every bias current. vout is
+                             held at vcm and the states float. The first phase starts at the
+                             first rising clk edge after pd falls, so clk must keep running.
 analog ground                vcm = vdd/2 from the chip's reference. The benches feed it through
                              100 ohm with 100 pF of decoupling, and the switched capacitors
                              draw charge from it every phase, so it must be decoupled as well.

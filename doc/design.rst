@@ -512,6 +512,104 @@ in the clocked loop that must be found next, before a mend can be chosen. These 
 hand-written decks of 0.25 ms (sum_sh) and 1.2 ms (the section) at tt with phase_gen and bias_ref, run
 once and kept outside the repository.
 
+Power-down
+----------
+
+pd high puts the whole filter in power-down. bias_ref clamps vbn and vcn to vss and pgate, vbp and
+vcp to vdd, so the core, every OTA and the start-up carry no current. The start-up's pull-up is cut
+by a series pfet and its kick node held low, because the kick device would otherwise conduct from
+the clamped pgate into the clamped vbn (about 92 uA, the planted fault ``pd_startup_kick``).
+phase_gen gates clk at its input with two NORs, so clkb and clkt stay low, every phase line low
+and every complement high, and nothing behind the input toggles. Only the release flip-flop's
+clock buffers follow clk in power-down. An nfet_01v8_lvt of 2 um at the top level holds vout at vcm while
+the sum_sh OTA is off; the states float.
+
+pd is released through that flip-flop, a master-slave pair with d = pd, set at once by pd and
+clocked by the rising edge of clk. The first phase after power-down is therefore phi1 from a clk
+edge, and it runs a whole half period, since phi2 has not run and phi1 need not wait for phi2d.
+Without the flip-flop a release just before a clk edge would start phi2 for a few ns and then phi1
+while phi2d was still high, which shorts vout to sum_sh's summing node (design review, finding 23).
+The ``pd_gap`` bench releases phase_gen at 30 instants of one period, 12 spread evenly and the
+rest within 1.5 ns of the rising edge in 0.25 ns steps and within 2 ns of the falling edge, each
+in its own run, and takes the least gap from a delayed phase falling to the other phase rising.
+On the drawn phase_gen it read 7.18 ns at ff_cold and 17.15 ns at ss_hot against the 5 ns of the
+running gap (``signoff run signoff/haclin_phase_gen.toml`` on the tree of 9b0fb0f). The first
+phase after the release read 915.3 to 916.8 ns, a whole half period, where a running phi1 is 886.6
+to 903.9 ns in the same runs.
+
+On leaving power-down the start-up acts as at power-up. ``bias_wake`` holds bias_ref in
+power-down under the 13 OTA loads of the start-up bench, releases it at 5 us and reads the time
+until the supply current and all four bias lines stay within 1% of their values from 140 to
+150 us: 5.07, 5.67, 7.32 and 4.70 us at tt, ss_hot, ss_cold and ff_cold on the drawn bias_ref
+(``signoff sim`` at each corner on the tree of cee3da1, before the core resistor's change to
+l=12.63).
+
+``power_down`` runs the whole filter with a full-scale 10 kHz tone from the filter bench's
+presets, raises pd at 10 us and lowers it at 30 us. The supply current averaged from 20 to 30 us
+with clk running read 0.104 uA at tt and 0.117 uA at ff_cold, and vout was within 1 uV of vcm
+10 us after pd rose, from 162 mV away (``signoff sim`` at tt and ff_cold on the tree of cee3da1).
+Where leakage is highest, at ff, 1.98 V and 85 C, the same bench read 5.90 uA (``make
+power-down-records``, record ``power_down_ff_high_hot`` on the tree of 0d0e0b8). That corner lies
+outside the four sign-off corners, at which our own row of 1 uA is judged.
+
+The states float in power-down. ``pd_recovery`` starts the whole filter from the operating point
+with pd high, which is where the floating states come to rest, lowers pd at 1 us with vin at vcm
+and reads the time until the held vout stays within 1 mV of its offset over the last 0.2 ms of a
+2 ms run. A second start holds every section state at vss instead, the rail that a long
+power-down may leave it at.
+
+===================================  ==============  ==============
+Start of the states                  tt              ss_cold
+===================================  ==============  ==============
+leakage equilibrium (0.811 V at tt,  1574.2 us       1577.9 us
+0.810 V at ss_cold, vcm 0.9 and
+0.81 V)
+vss                                  990.7 us        1001.7 us
+final offset                         -12.3 mV        -6.9 mV
+===================================  ==============  ==============
+
+(``make -j5 power-down-records``, the four runs side by side on the tree of 0d0e0b8, 2551 to 2772 s
+of ngspice each.) The recovery misses the 1.5 ms aim by 5% from the equilibrium and meets it from
+the rail, and stays on ``signoff/pending``. In both it is the decay of the section poles towards
+the offset that the OTAs set, so a start further from that offset is not always slower: the two
+starts excite the six sections' modes with different signs. ngspice finds every section state at
+its equilibrium 90 mV below vcm at tt and at vcm at ss_cold, not near a rail, because the floating
+nodes rest where the leakage of the off switches and the off OTA outputs balance.
+
+Clock range
+-----------
+
+Every frequency and delay of the filter scales with the clock. The benches and the model take the
+clock as the parameter ``fclk`` (545 kHz unless a row gives another through ``at``), and the
+filter bench scales its tone with it. The range over which the rows of the specification hold,
+scaled by fclk/545 kHz, runs from 272 kHz to 1.09 MHz, the whole target.
+
+The upper end is set by settling within the shorter phase at ss_cold on the extracted sections.
+At 1.09 MHz the slack of the shorter phase over settling to 0.05% read 85.95, 161.1, 11.12, 223.0,
+17.8 and 108.8 ns for the 6.67 to 13.33 kHz sections. The 9.17 kHz section is the tightest,
+settling in phi2 where its output follows sum_sh's summing node, and at 1.12 MHz its slack was
+-1.20 ns, so the range stops near 1.117 MHz by interpolation. The phases at 1.09 MHz and ss_cold
+were 431.2 and 430.4 ns long with gaps of 16 ns. The own row ``clock_high_settle_slack_9k17``
+keeps the 9.17 kHz section's slack at 1.09 MHz and ss_cold in CI.
+
+The lower end is set by leakage on the held nodes. The ``droop`` bench holds the clock in each
+phase and reads the droop over a 272 kHz period: 214 uV on sum_sh's held vout and 1.5 to 2.8 uV on
+the section states at ss_hot, 283 uV and 2.1 to 3.7 uV at ff, 1.98 V and 85 C. The leak does not
+follow the signal, so it costs offset (0.23 mV at ss_hot) and no gain. The own row
+``clock_low_droop_gain`` keeps that gain change under 0.05 dB at 272 kHz and ss_hot in CI.
+
+The model met every response row at both ends: ripple 1.169 and 1.170 dB, delay 264.07 to 334.87
+us and stopband 50.08 dB at 1.09 MHz (tt and ss_cold), ripple 1.167 and 1.206 dB, delay 264.09 to
+336.82 us and stopband 50.08 and 50.10 dB at 272 kHz (tt and ss_hot). The whole filter on
+transistors at 272 kHz and ss_hot, with a 4.99 kHz tone, gave a gain of -0.872 dB and 1.095 mW
+(``make clock-range``'s filter run on the tree of 0d0e0b8). Two of our own rows miss at 272 kHz and
+ss_hot, and both are on ``signoff/pending``. The 7.5 kHz section's OTA2 residue reads 4667 ppm
+against 500, from a step of 1.17 mV, about 5.5 uV a period, which is the order of the leakage
+droop rather than unsettled transfer; it has not been proven. The model takes that residue as a
+settling error and reads 0.1125 dB from the transistors against our 0.05 dB. The settling figures,
+the droop, the 7.5 kHz residue and the model at both ends were run by ``make clock-range``'s
+commands on the clock branch's f0ca950, with bias_ref and phase_gen still schematics.
+
 Error budget
 ------------
 

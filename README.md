@@ -16,6 +16,8 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
              +-> biquad_12k50 --(- Cs)------+
              +-> biquad_13k33 --(+ rho Cs)--+
  clk --> phase_gen --> phi1, phi1d, phi2, phi2d and complements --> every switch
+ pd ---> phase_gen (clk gated, released on a rising clk edge), bias_ref (every bias off),
+         vout held at vcm by a switch
  bias_ref (self-biased, start-up) --> vbn vbp vcn vcp --> 14 OTAs
  vcm (vdd/2 from the chip's reference) --> OTA inputs and capacitor plates
 ```
@@ -140,7 +142,8 @@ holds the six sections and sum_sh side by side to scale, as `make cell-records` 
 | vin | input | signal, around vcm; full scale 0.5 Vpp sine or 0.4 Vpp any waveform |
 | vout | output | held output, valid at the end of phi2; drives 5 pF |
 | vcm | input | analog ground at vdd/2 |
-| clk | input | 545 kHz clock, 50% duty |
+| clk | input | 545 kHz clock, 50% duty; 272 kHz to 1.09 MHz with the response scaled |
+| pd | input | power-down, high for power-down; vout is held at vcm |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Using the project
@@ -150,14 +153,16 @@ These commands do all the set-up on a fresh machine and run the work:
 ```
 make filter          # the whole filter on transistors at tt, with the model beside it
 make model           # the real-number model at tt, its parameters from its own block runs
-make layout          # the six sections and sum_sh in build/gds/, and their merged extractions (needs Magic)
-make test            # pytest and the layout, then signoff run on the three configurations at once, then the pending list
+make layout          # the nine drawn cells in build/gds/, and their merged extractions (needs Magic)
+make test            # pytest and the layout, then signoff run on the five configurations at once, then the pending list
 make model-mismatch  # the model at 8 mismatch samples at each corner (records, outside CI)
 make model-records   # state peaks at full scale and 1 dB over it (records, outside CI)
 make cell-records    # area, extracted net loads and pole shift of the seven drawn cells, and doc/plots/cells.png
 make bringup         # the whole filter from a supply ramp at tt and ss_cold (about an hour a corner)
 make tone-sweep      # five tones from 7.5 to 12.5 kHz on transistors against the model at tt (about 10 minutes)
 make -j5 rejection   # tones on vdd and on vcm to vout, 2 ms of the whole filter at tt (about 40 minutes)
+make clock-range     # settling at 1.09 MHz, droop and the model at 272 kHz and 1.09 MHz, the whole filter at 272 kHz (records)
+make -j5 power-down-records  # recovery from a long power-down at tt and ss_cold, pd current at ff, 1.98 V, 85 C (records)
 make datasheet-plots # the datasheet's plots from the last signoff run
 ```
 
@@ -174,9 +179,9 @@ matplotlib, gdstk, pytest) into `build/venv`.
 |---|---|
 | `spice/` | one block a file: `ota`, `bias_ref`, `phase_gen`, `switches`, `cap_units`, `biquad_core`, six `biquad_*`, `sum_sh`, `haclin` |
 | `benches/` | ngspice decks and command testbenches run by signoff, and the records' configurations (`records.toml`, `model_records.toml`, `crossings.toml`) |
-| `layout/` | `biquad.py`, the gdstk script that draws any section from its netlists, `sum_sh.py`, which draws sum_sh, and `common.py`, the drawing that both share |
+| `layout/` | `biquad.py`, the gdstk script that draws any section from its netlists, `sum_sh.py`, `phase_gen.py` and `bias_ref.py`, which draw those cells, and `common.py`, the drawing that they share |
 | `model/` | the real-number SystemVerilog model (`haclin.sv`) and its testbench, run in Icarus |
 | `python/haclin/` | design scripts: ideal response, capacitor units, state-space model, gm/ID tables, OTA and switch sizing, measurements, bench helpers, the model's parameters and runs, the finger merge of extracted netlists, the drawn cells' records, plots, the datasheet's table |
-| `signoff/` | `haclin.toml`, `haclin_biquad.toml` and `haclin_sum_sh.toml`, the locked limits and `pending` |
+| `signoff/` | `haclin.toml`, `haclin_biquad.toml`, `haclin_sum_sh.toml`, `haclin_phase_gen.toml` and `haclin_bias_ref.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet (`datasheet.rst`), design notes (`design.rst`), design review (`design_review.rst`), design failures (`failures.rst`), plots |
