@@ -570,9 +570,8 @@ final offset                         -12.3 mV        -6.9 mV
 
 (``make -j5 power-down-records``, the four runs side by side on the tree of 0d0e0b8, 2551 to 2772 s
 of ngspice each.) The recovery misses the 1.5 ms aim by 5% from the equilibrium and meets it from
-the rail, and stays on ``signoff/pending``. In both it is the decay of the section poles towards
-the offset that the OTAs set, so a start further from that offset is not always slower: the two
-starts excite the six sections' modes with different signs. ngspice finds every section state at
+the rail, and stays on ``signoff/pending``. Why the start nearer vcm takes longer than the one
+from the rail has not been looked into. ngspice finds every section state at
 its equilibrium 90 mV below vcm at tt and at vcm at ss_cold, not near a rail, because the floating
 nodes rest where the leakage of the off switches and the off OTA outputs balance.
 
