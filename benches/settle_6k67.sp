@@ -42,6 +42,8 @@ Xsum out vcm vcm vcm vcm vcm sum_out vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2
 Csum_load sum_out 0 5p
 
 .nodeset v(phi2)={vdd} v(phi2d)={vdd} v(phi2b)=0 v(phi2db)=0 v(phi1)=0 v(phi1d)=0 v(phi1b)={vdd} v(phi1db)={vdd}
+* the power-down release flip-flop held running at the operating point, or the first phi2 is lost
+.ic v(xclock.release_state)={vdd}
 * sum_out starts 0.2 V down
 .ic v(out)={vcm-0.45} v(xsection.v2)={vcm-0.45} v(xsection.vg1)={vcm} v(xsection.vg2)={vcm}
 .ic v(sum_out)={vcm-0.2} v(xsum.vg)={vcm}

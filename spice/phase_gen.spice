@@ -32,7 +32,7 @@ XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 * and set by pd. stop is high at once when pd rises, and falls just after the first rising clk edge
 * that finds pd low, so the first phase after power-down is phi1 from that edge and full length.
 * Its devices are near minimum: its clock load is what toggles in power-down.
-.subckt phase_gen_release clk pd stop_out vdd vss
+.subckt phase_gen_release clk pd stop_out sa vdd vss
 xck clk ckb vdd vss phase_gen_inv wn=0.5 wp=1
 xckt ckb ck vdd vss phase_gen_inv wn=0.5 wp=1
 xpd pd pdb vdd vss phase_gen_inv wn=0.5 wp=1
@@ -77,8 +77,10 @@ x4 d3 out vdd vss phase_gen_inv wn=0.5 wp=1.25 l={l}
 
 .subckt phase_gen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
-* Power-down: stop is set by pd at once and released by the first rising clk edge after pd falls
-xrelease clk pd stop vdd vss phase_gen_release
+* Power-down: stop is set by pd at once and released by the first rising clk edge after pd falls.
+* release_state is the slave latch's node, high while running. It is a net of this cell so that a
+* bench's nodeset can start the flip-flop running, as a filter that has run for a while would be.
+xrelease clk pd stop release_state vdd vss phase_gen_release
 
 * Clock input, gated by stop: in power-down clkb and clkt both stay low, so both NANDs hold their
 * phases off and nothing behind the input toggles

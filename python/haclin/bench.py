@@ -125,14 +125,17 @@ def clock_source(corner, first_high=False):
 
 
 def phase_nodeset(corner, prefix="", first_high=False):
-    """Guesses for the phase lines at the start of the run.
+    """Guesses for the phase lines and phase_gen's release flip-flop at the start of the run.
 
     Without them the operating point of phase_gen's cross-coupled gates fails at ss_cold.
     """
     high, low = ("phi1", "phi2") if first_high else ("phi2", "phi1")
     levels = {high: corner.vdd, f"{high}d": corner.vdd, f"{high}b": 0, f"{high}db": 0}
     levels.update({low: 0, f"{low}d": 0, f"{low}b": corner.vdd, f"{low}db": corner.vdd})
-    return ".nodeset " + " ".join(f"v({prefix}{name})={value}" for name, value in levels.items())
+    nodeset = ".nodeset " + " ".join(f"v({prefix}{name})={value}" for name, value in levels.items())
+    # The power-down release flip-flop is held running at the operating point. A nodeset is not
+    # enough: its latch settles stopped, and the first phi2 of the run is lost.
+    return f"{nodeset}\n.ic v({prefix}xclock.release_state)={corner.vdd}"
 
 
 def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=gear maxord=2", step="5n"):
