@@ -169,6 +169,58 @@ Both fall short of our own 40 dB target in band, so the supply and the reference
 quiet in the passband. Supply noise reaches the output through the phase lines, whose high level
 is vdd, and vcm reaches it mostly through the OTAs (design notes).
 
+Power-down
+----------
+
+Setting pd high stops the clock at phase_gen's input with every switch open, turns off every bias
+current in bias_ref and so every OTA, and holds vout at vcm through a switch. The integrator
+states float. When pd falls, bias_ref starts as it does at power-up, and phase_gen releases the
+phases on the first rising clk edge, so the first phase is a whole phi1 and no phases overlap.
+clk must keep running for the release. The filter then settles from where its states drifted.
+
+=====================================  ================================================================
+Figure                                 Value
+=====================================  ================================================================
+supply current in power-down           0.104, 0.115, 0.073 and 0.114 uA at tt, ss_hot, ss_cold and ff_cold, clk running
+                                       (row ``pd_current``, 1 uA, the CI run on a9a787f).
+                                       Where leakage is highest, at ff, 1.98 V and 85 C, it is 5.90 uA
+                                       (``make power-down-records`` on the tree of 0d0e0b8).
+vout in power-down                     within 0.002 mV of vcm 10 us after pd rises, from 143 to 164 mV away
+                                       (row ``pd_vout``, 10 mV, the CI run on a9a787f)
+bias wake-up after pd falls            4.92, 5.55, 7.16 and 4.53 us at tt, ss_hot, ss_cold and ff_cold, bias
+                                       lines and current within 1% (row ``pd_bias_wake``, 50 us,
+                                       the CI run on a9a787f)
+least gap after pd falls anywhere      7.18 ns at ff_cold and 17.15 ns at ss_hot, 30 release instants
+                                       (row ``pd_gap_min``, 5 ns, ``signoff/haclin_phase_gen.toml`` in
+                                       the CI run on a9a787f)
+recovery of the whole filter           within 1 mV of its final offset 1574 us (tt) and 1578 us
+                                       (ss_cold) after pd falls, from the states where a long
+                                       power-down leaves them, and 991 and 1002 us from states at
+                                       vss (``make power-down-records`` on the tree of 0d0e0b8)
+=====================================  ================================================================
+
+Clock range
+-----------
+
+Every frequency and delay of the response scales with the clock. The rows of the specification,
+scaled by fclk/545 kHz, hold from 272 kHz to 1.09 MHz.
+
+========  ==============================================================  ==========================
+End       Bound                                                           Figure
+========  ==============================================================  ==========================
+1.09 MHz  settling of the 9.17 kHz section within the shorter phase at    slack 11.80 ns
+          ss_cold, the tightest of the six
+272 kHz   leakage droop of the held nodes over a period at ss_hot         gain change 0.00001 dB
+========  ==============================================================  ==========================
+
+Both figures are our own CI rows (``clock_high_settle_slack_9k17`` at least 0 ns and
+``clock_low_droop_gain`` at most 0.05 dB) in the CI run on a9a787f. The range stops near
+1.117 MHz, where the 9.17 kHz section's slack reaches zero (-1.20 ns at 1.12 MHz). At the low end the droop costs offset, 0.23 mV at ss_hot and 0.30 mV at ff, 1.98 V and
+85 C, and no gain. The model meets every response row at both ends, and the whole filter on
+transistors at 272 kHz and ss_hot, with its tone scaled to 4.99 kHz, has a gain of -0.872 dB
+(design notes, Clock range, with the runs). Those records, other than the two CI rows, ran before
+a9a787f, while the settling decks lost their first phi2, and must be run again.
+
 Area
 ----
 
@@ -188,8 +240,9 @@ sum_sh         82,923      two OTAs in parallel, 26 switches and a dummy switch 
                            dummies
 =============  ==========  ===========================================================
 
-The seven drawn cells come to 583,981 um2. phase_gen and bias_ref are not drawn yet; we estimate
-them at 5,000 um2 together, so the whole filter is about 0.59 mm2 before top-level wiring.
+The seven signal-path cells come to 583,981 um2, phase_gen to 11,172 um2 and bias_ref to
+5,789 um2 (``signoff/haclin_phase_gen.toml`` and ``signoff/haclin_bias_ref.toml`` in the CI run on a9a787f),
+so the whole filter is about 0.60 mm2 before top-level wiring.
 
 .. image:: plots/cells.png
 
@@ -197,16 +250,22 @@ Open items
 ----------
 
 Two rows of the specification are open, both on ``signoff/pending`` after three recorded
-attempts: the OTA settling of the 9.17 kHz section (415.2 ns at ss_cold and 409.0 ns at ss_hot)
-and of the 12.5 kHz section (408.5 ns at ss_cold and 401.6 ns at ss_hot), against 400 ns. In
-phi2 each of these negative sections holds its output against sum_sh's virtual ground through its
-Cs, and follows that node's recovery. A third sum_sh OTA brings both under 400 ns but the power
-at tt to 1.434 mW, over the 1.4 mW row.
+attempts: the OTA settling of the 9.17 kHz section (425.1 ns at ss_cold and 411.6 ns at ss_hot)
+and of the 12.5 kHz section (415.6 ns at ss_cold and 404.8 ns at ss_hot), against 400 ns, in the
+CI run on a9a787f. In phi2 each of these negative sections holds its output against sum_sh's
+virtual ground through its Cs, and follows that node's recovery. A third sum_sh OTA brings both
+under 400 ns but the power at tt to 1.434 mW, over the 1.4 mW row.
 
-One item of our own stays listed: the capacitor units miss the rounding targets of the plan
-(pole angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%). The rows they
-serve are met, with a least delay of 263.47 us in the model over every corner and sample, but the
-error budget with every part taken against us gives 259.74 us. The in-band rejection of vdd
-(27.9 dB) and of vcm (10.4 dB) misses our own 40 dB target, and both stay listed until their
-mends are built. phase_gen and bias_ref are not drawn yet; power-down and a stated clock range
-are not built yet.
+Power-down costs more in operation than our own target allows. Against the CI run on 228cc7d,
+before power-down, the 10 kHz gain at tt moved by 0.008 dB (-0.8661 against -0.874 dB), within
+0.01 dB, but the power at tt by 72.7 uW (1.2698 against 1.3425 mW), against 5 uW, and the
+settling at ss_cold rose by 6 to 10 ns, all in the CI run on a9a787f. The reference's own current
+was set back to 25.89 uA at tt after its devices were put in fingers, but the currents of the
+mirrored bias lines were not checked, and the cause has not been isolated.
+
+Items of our own on the list: the capacitor units miss the rounding targets of the plan (pole
+angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%), although the least
+delay in the model is met over every corner and sample. The in-band rejection of vdd (27.9 dB)
+and of vcm (10.4 dB) misses our own 40 dB target, and was not recorded again after power-down.
+The whole filter's recovery from a long power-down misses its 1.5 ms aim by 5%, and the clock
+range's records at 272 kHz must be run again. CI took longer than its 40 minute aim.

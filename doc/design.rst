@@ -607,7 +607,13 @@ against 500, from a step of 1.17 mV, about 5.5 uV a period, which is the order o
 droop rather than unsettled transfer; it has not been proven. The model takes that residue as a
 settling error and reads 0.1125 dB from the transistors against our 0.05 dB. The settling figures,
 the droop, the 7.5 kHz residue and the model at both ends were run by ``make clock-range``'s
-commands on the clock branch's f0ca950, with bias_ref and phase_gen still schematics.
+commands on the clock branch's f0ca950, with bias_ref and phase_gen still schematics. Those runs
+and the 272 kHz filter run came before a9a787f, while phase_gen's release flip-flop still lost the
+first phi2 of the settling decks and of the model's residue runs (design failures, First phi2 lost
+to the release flip-flop). The 545 kHz settling of the 7.5 kHz section read 726.9 ns at ss_hot
+from the same cause, so the 4667 ppm residue at 272 kHz and the model's 0.1125 dB there are
+suspect and must be run again. In the CI run on a9a787f the 9.17 kHz section's slack at 1.09 MHz
+and ss_cold read 11.80 ns.
 
 Error budget
 ------------

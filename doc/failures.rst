@@ -465,3 +465,29 @@ deck at 0.2 ns steps. At ss_hot it had used 12 minutes of CPU before it was stop
 copy's edges set the step of all. One run a release instant, 30 instants and 1 ns steps, takes
 about 100 s on two cores a corner. The 1 ns steps read the gap within 0.6 ns of 0.2 ns steps at
 ss_hot.
+
+First phi2 lost to the release flip-flop
+----------------------------------------
+
+The first CI run with power-down (on eb02bcc) failed the settling rows of
+the 7.5 and 6.67 kHz sections at ss_hot (726.9 and 518.8 ns against 400). The settling decks
+open in phi2 from preset states, and phase_gen's new release flip-flop settled at the operating
+point with its slave latch stopped, although pd was low. phi2 then never ran in the first half
+period, phi1 started from the first rising clk edge as the release requires, and OTA2 of the
+7.5 kHz section stepped by 1.1 mV only, whose settling to 0.05% is no measure. A nodeset on the
+latch node did not hold it. The latch node is now a net of phase_gen (``release_state``), and
+every clocked bench sets it high with ``.ic``, as a filter that has been running would have it.
+The 7.5 kHz section read 365.0 ns and the 6.67 kHz section 337.0 ns at ss_hot again (``signoff
+sim signoff/haclin_biquad.toml`` on the tree of a9a787f).
+
+CI red on a9a787f
+-----------------
+
+The CI run on a9a787f failed in ``haclin.toml`` on two counts. ``pd_vout`` read 0.002 mV, which
+signoff takes for a figure printed without its unit. The bench now names it as printed, since
+vout does sit within a few uV of vcm in power-down; this was not run again. The model bench
+stopped at ff_cold on mismatch sample 1, where its tap-arrival run of sum_sh alone read the
+7.5 kHz tap with sign -1 in phase 1 instead of +1 in phase 2, and the model refuses a tap delay
+of 0. Ripple, group delay and stopband had no value there, and the planted model fault could not
+be judged. The cause has not been found. Both stay on ``signoff/pending`` under keys of our own,
+which do not open the failing checks.

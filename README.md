@@ -24,11 +24,43 @@ Lerner Switched-Capacitor Filter", IEEE Journal of Solid-State Circuits, 1984.
 
 ## Results
 
-All six sections and sum_sh, the cells that carry the signal, are drawn (`layout/biquad.py`,
-`layout/sum_sh.py`) and simulated extracted (Magic, C only, each device's parallel fingers
-merged) in every bench that uses them, the model's block runs included. phase_gen and bias_ref
-are still schematics. signoff labels the rows of `haclin.toml` "on the schematic", as that file
+Every leaf cell of the filter is drawn: the six sections, sum_sh, phase_gen and bias_ref
+(`layout/biquad.py`, `layout/sum_sh.py`, `layout/phase_gen.py`, `layout/bias_ref.py`). Each is
+simulated extracted (Magic, C only, each device's parallel fingers merged) in every bench that
+uses it, the model's block runs included. The OTA is drawn inside the sections and sum_sh. signoff labels the rows of `haclin.toml` "on the schematic", as that file
 is of kind models, but its runs netlist the drawn cells extracted.
+
+The last CI run, on a9a787f (`.ci/run` in a fresh clone with an empty HOME and `../shared` beside
+it), ended with exit 2 in 62 min 13 s, with 476 min 25 s of user and 5 min 22 s of system CPU time for
+its children, against the aim of 40 minutes, so CI is red. `haclin.toml` ended `SIGNOFF FAIL`: the model bench stopped at ff_cold on mismatch sample 1, whose
+tap-arrival run read the 7.5 kHz tap with the wrong sign and phase, so ripple, group delay and
+stopband had no value there and the model fault could not be judged (cause not found), and
+`pd_vout` read 0.002 mV, which signoff takes for a value without its unit unless the bench names it
+as printed (named after the run, not run again). The three other planted faults were caught,
+`pd_startup_kick` by `pd_current` (50.6 to 177.1 uA). Of the rest, `haclin_biquad.toml` ended `SIGNOFF OPEN` on its two
+pending settling rows, and `haclin_sum_sh.toml`, `haclin_phase_gen.toml` and
+`haclin_bias_ref.toml` passed. Its figures for power-down and the clock range, our own rows:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | From |
+|---|---|---|---|---|---|---|
+| Supply current in power-down, clk running (uA) | 1 or less | 0.104 | 0.115 | 0.073 | 0.114 | whole filter, `power_down` |
+| vout from vcm 10 us after pd rises (mV) | 10 or less | 0.000 | 0.000 | 0.002 | 0.000 | whole filter, `power_down` |
+| Bias within 1% after pd falls (us) | 50 or less | 4.92 | 5.55 | 7.16 | 4.53 | drawn bias_ref, 13 OTAs, `bias_wake` |
+| Least gap after pd falls anywhere in a period (ns) | 5 or more | | 17.15 | | 7.18 | drawn phase_gen, `pd_gap` |
+| Settling slack of the 9.17 kHz section at 1.09 MHz (ns) | 0 or more | | | 11.80 | | extracted section, `settle_9k17` |
+| Gain change from leakage droop at 272 kHz (dB) | 0.05 or less | | 0.00001 | | | `droop` |
+| Drawn phase_gen and bias_ref: DRC, LVS, area (um2) | zero errors, matched; 15,000 and 12,000 | pass, pass; 11,172 and 5,789 | | | | `haclin_phase_gen.toml`, `haclin_bias_ref.toml` |
+
+In the same run the 10 kHz gain read -0.8661, -0.7930, -0.7592 and -0.9346 dB, the model within
+0.0029 to 0.0245 dB of it, and the power at tt 1.2698 mW. Against the run on 228cc7d, before
+power-down, the gain at tt moved by 0.008 dB, but the power by 72.7 uW, over our own 5 uW, and the
+settling at ss_cold rose by 6 to 10 ns (9.17 kHz section 425.1 ns, 12.5 kHz 415.6 ns); the cause
+is not isolated and stays on `signoff/pending`. Records outside CI are in `doc/design.rst`: the
+power-down current at ff, 1.98 V and 85 C (5.90 uA), the recovery from a long power-down (1574 us
+at tt and 1578 us at ss_cold against a 1.5 ms aim), and the clock range, which holds from 272 kHz
+to 1.09 MHz and stops near 1.117 MHz, where the 9.17 kHz section no longer settles within the
+shorter phase at ss_cold. The records at 272 kHz ran while the settling decks still lost their
+first phi2, and must be run again.
 
 Every figure below comes from the release sign-off of be367e5: `signoff run signoff/NAME.toml
 --release` on the three configurations at once (`-j 5`, `2` and `1` on 8 cores) in a fresh clone
@@ -84,8 +116,10 @@ synthesised logic in Haclin, so there is no logic bench and no logic fault. The 
 `signoff/pending` holds, besides the two settling rows, our own capacitor rounding target
 (`units:rounding`: the error budget with every part taken against us gives a least delay of
 259.74 us, although the model over every corner and sample gives 263.47 us), our own 40 dB
-targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection:vcm_9k`) and
-the two cells not drawn yet, bias_ref and phase_gen.
+targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection:vcm_9k`), the
+cost of power-down in operation (`power_down:operation_cost`), the recovery's 1.5 ms aim
+(`power_down:recovery`), our own rows at 272 kHz (`clock_range:own_rows_272k`) and the CI time
+(`ci:time`).
 
 Run time. The whole filter at ff_cold is the longest bench. Alone, with nothing else on the
 machine, `signoff sim signoff/haclin.toml filter --corner ff_cold --samples 0` took 14 min 31 s
