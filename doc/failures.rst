@@ -489,5 +489,5 @@ vout does sit within a few uV of vcm in power-down; this was not run again. The 
 stopped at ff_cold on mismatch sample 1, where its tap-arrival run of sum_sh alone read the
 7.5 kHz tap with sign -1 in phase 1 instead of +1 in phase 2, and the model refuses a tap delay
 of 0. Ripple, group delay and stopband had no value there, and the planted model fault could not
-be judged. The cause has not been found. Both stay on ``signoff/pending`` under keys of our own,
+be judged. In that run vout fell by 12 mV between two phi1 ends before the step, more than the 10 mV that counts as an arrival, so the run had not settled from its presets by the step; no mend was tried. Both stay on ``signoff/pending`` under keys of our own,
 which do not open the failing checks.
