@@ -155,7 +155,13 @@ def generate(specs, folder):
                    f"magic::gencell sky130::{MODELS[kind]} d{index} w {w:g} l {l:g} nf {nf} guard 1 "
                    f"topc 0 botc 1 viagt 100",
                    f"gds write {folder}/dev{index}.gds"]
-    script.append("quit -noprompt")
+    cells = run_generators(folder, script, specs, "dev", "device")
+    return {spec: Device(cell, spec[0]) for spec, cell in cells.items()}
+
+
+def run_generators(folder, script, specs, prefix, what):
+    """Run a Magic script that writes PREFIXn.gds for the n-th spec; returns {spec: kit cell}."""
+    script = script + ["quit -noprompt"]
     (folder / "gen.tcl").write_text("\n".join(script) + "\n")
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     with open(folder / "gen.log", "w") as log:
@@ -163,10 +169,10 @@ def generate(specs, folder):
                        stdout=log, stderr=subprocess.STDOUT, check=True, cwd=folder)
     found = {}
     for index, spec in enumerate(specs):
-        cells = [c for c in gdstk.read_gds(str(folder / f"dev{index}.gds")).cells if c.name.startswith("sky130_fd_pr__")]
+        cells = [c for c in gdstk.read_gds(str(folder / f"{prefix}{index}.gds")).cells if c.name.startswith("sky130_fd_pr__")]
         if len(cells) != 1:
-            raise SystemExit(f"Magic wrote no device for {spec}; see {folder}/gen.log")
-        found[spec] = Device(cells[0], spec[0])
+            raise SystemExit(f"Magic wrote no {what} for {spec}; see {folder}/gen.log")
+        found[spec] = cells[0]
     return found
 
 
@@ -552,19 +558,7 @@ def generate_resistors(specs, folder):
                    f"magic::gencell sky130::sky130_fd_pr__res_high_po_{RESISTORS[w]} r{index} w {w:g} l {l:g} "
                    f"nx 1 guard 1",
                    f"gds write {folder}/res{index}.gds"]
-    script.append("quit -noprompt")
-    (folder / "gen.tcl").write_text("\n".join(script) + "\n")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    with open(folder / "gen.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(folder / "gen.tcl")],
-                       stdout=log, stderr=subprocess.STDOUT, check=True, cwd=folder)
-    found = {}
-    for index, spec in enumerate(specs):
-        cells = [c for c in gdstk.read_gds(str(folder / f"res{index}.gds")).cells if c.name.startswith("sky130_fd_pr__")]
-        if len(cells) != 1:
-            raise SystemExit(f"Magic wrote no resistor for {spec}; see {folder}/gen.log")
-        found[spec] = cells[0]
-    return found
+    return run_generators(folder, script, specs, "res", "resistor")
 
 
 class ResistorBank:
