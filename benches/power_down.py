@@ -17,12 +17,8 @@ STOP = PD_FALL + 5e-6
 TMAX = 10e-9
 
 
-def filter_bench():
-    return bench.load_bench("filter")
-
-
 def deck(corner, design):
-    filter_deck = filter_bench()
+    filter_deck = bench.load_bench("filter")
     return f"""* whole filter into power-down and out of it, 10 kHz tone
 {bench.includes(corner, filter_deck.BLOCKS)}
 
