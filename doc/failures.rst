@@ -485,9 +485,16 @@ CI red on a9a787f
 
 The CI run on a9a787f failed in ``haclin.toml`` on two counts. ``pd_vout`` read 0.002 mV, which
 signoff takes for a figure printed without its unit. The bench now names it as printed, since
-vout does sit within a few uV of vcm in power-down; this was not run again. The model bench
+vout does sit within a few uV of vcm in power-down; the row passed in the CI run on 3c08e94. The model bench
 stopped at ff_cold on mismatch sample 1, where its tap-arrival run of sum_sh alone read the
 7.5 kHz tap with sign -1 in phase 1 instead of +1 in phase 2, and the model refuses a tap delay
 of 0. Ripple, group delay and stopband had no value there, and the planted model fault could not
-be judged. In that run vout fell by 12 mV between two phi1 ends before the step, more than the 10 mV that counts as an arrival, so the run had not settled from its presets by the step; no mend was tried. Both stay on ``signoff/pending`` under keys of our own,
-which do not open the failing checks.
+be judged. In that run vout fell by 11 mV from the phi1 end before the step to the step's own
+phi1 end, more than the 10 mV (a tenth of the step) that then counted as an arrival. It was no
+drift from the presets: the six runs of that sample are the same deck until the step, and their
+vout at the phi1 end before it lay from 0.9808 to 0.9908 V, the wander of the run's reltol 1e-3.
+Mend: a tap arrives where vout has moved by half the run's largest move from the period before,
+and by a tenth of the step at least (``haclin.taps.first_arrival``; the smallest tap moves vout
+by 48 mV or more in that run). Read again from the stored runs of all 36 model points of that CI run, every
+tap lands in phase 2 with its sign, and ``signoff sim signoff/haclin.toml model --corner ff_cold
+--samples 2`` gave 263.796 us of least group delay at sample 1 (limit 260).

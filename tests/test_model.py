@@ -175,6 +175,13 @@ def test_first_arrival_of_a_normal_tap_and_of_one_on_phi1():
     assert taps.first_arrival(offset, 2) == (0, 0)
 
 
+def test_first_arrival_past_wander_before_the_tap():
+    # the 7.5 kHz tap at ff_cold, mismatch sample 1, in the CI run on a9a787f: vout fell 11 mV
+    # from the phi1 end before the step to the step's own phi1 end, then the tap landed in phi2
+    ends = [1.0017, 0.9856, 0.9908, 0.9785, 0.9798, 1.0969, 1.0973, 1.0963]
+    assert taps.first_arrival(ends, 2) == (2, 1)
+
+
 def test_first_arrival_refuses_a_record_that_ends_at_the_step():
     with pytest.raises(ValueError):
         taps.first_arrival(np.zeros(4), 2)

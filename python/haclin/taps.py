@@ -67,10 +67,14 @@ def first_arrival(ends, step_period):
     first = 2 * step_period
     if len(ends) <= first or first < 2:
         raise ValueError(f"{len(ends)} phase ends hold nothing after a step in period {step_period}")
-    for j in range(first, len(ends)):
-        moved = ends[j] - ends[first - 2 + j % 2]
-        if abs(moved) > THRESHOLD * STEP:
-            return j - first + 1, int(np.sign(moved))
+    moved = np.array([ends[j] - ends[first - 2 + j % 2] for j in range(first, len(ends))])
+    # At this run's loose tolerance the held vout wanders by up to 12 mV from one phase end to
+    # the next (ff_cold, mismatch sample 1), more than a tenth of the step. The tap has landed
+    # where vout has moved by half its largest move, which is never less than 20 mV.
+    threshold = max(THRESHOLD * STEP, np.max(np.abs(moved)) / 2)
+    for j, move in enumerate(moved):
+        if abs(move) > threshold:
+            return j + 1, int(np.sign(move))
     return 0, 0
 
 
