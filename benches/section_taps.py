@@ -14,7 +14,9 @@ from haclin import bench, lerner, measure, netlist, statespace  # noqa: E402
 
 STEP = 0.1
 STEP_PERIOD = 4
-PERIODS = 22
+# Eight samples after the reference tell the shifts apart: in the CI run on a9a787f, cut to
+# these twelve periods, the right shift left 3% of the response at most, a wrong one 13% or more.
+PERIODS = 12
 SHIFTS = (-1, 0, 1, 2)
 BLOCKS = ["switches", "cap_units", "biquad_core"] + [f"biquad_{name}" for name in lerner.NAMES] + ["sum_sh"]
 

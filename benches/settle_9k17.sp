@@ -130,34 +130,6 @@ set start2_at = "$&start2"
 print edge_ns settle_ota1_ns settle_ota2_ns settle_phi2_ns settle_ns step_ota1_v step_ota2_v level_phi2_v
 print settle_rc_ns settle_rc_error_ns
 
-* the same run at a tenfold tighter tolerance
-option reltol=1e-7
-tran 0.1n $&main_stop 0 0.5n
-meas tran final1t find v(out) at=$phase_end
-meas tran start1t find v(out) at=$edge_at
-meas tran final2t find v(xsection.v2) at=$phase_end
-meas tran start2t find v(xsection.v2) at=$edge_at
-meas tran final3t find v(out) at=$phi2_end
-meas tran level3t find v(vcm) at=$phi2_end
-let band1t = 5e-4*abs(final1t-start1t)
-let band2t = 5e-4*abs(final2t-start2t)
-let band3t = 5e-4*abs(final3t-level3t)
-let error1t = abs(v(out)-final1t)*(time lt $phase_end)
-let error2t = abs(v(xsection.v2)-final2t)*(time lt $phase_end)
-let error3t = abs(v(out)-final3t)*(time gt $edge2_at)*(time lt $phi2_end)
-meas tran last1t when error1t=band1t cross=last
-meas tran last2t when error2t=band2t cross=last
-meas tran last3t when error3t=band3t cross=last
-let settle_tight_ns = (last1t-$edge_at)*1e9
-if (last2t-$edge_at)*1e9 > settle_tight_ns
-  let settle_tight_ns = (last2t-$edge_at)*1e9
-end
-if (last3t-$edge2_at)*1e9 > settle_tight_ns
-  let settle_tight_ns = (last3t-$edge2_at)*1e9
-end
-let settle_tolerance_ns = abs(settle_tight_ns-$settle_main)
-print settle_tight_ns settle_tolerance_ns
-option reltol=1e-6
 
 * What is left at the end of each phase, against the same phase held for a whole extra period:
 * phi1 runs to 2 periods, and the following phi2, in which sum_sh takes the section, to 4.

@@ -127,21 +127,7 @@ set start2_at = "$&start2"
 print edge_ns settle_ota1_ns settle_ota2_ns settle_phi2_ns settle_ns step_ota1_v step_ota2_v level_phi2_v
 print settle_rc_ns settle_rc_error_ns
 
-* the same run at a tenfold tighter tolerance
-option reltol=1e-7
-tran 0.1n $&main_stop 0 0.5n
-@WINDOWS_TIGHT@
-let settle_tight_ns = (last1t-$edge_at)*1e9
-if (last2t-$edge_at)*1e9 > settle_tight_ns
-  let settle_tight_ns = (last2t-$edge_at)*1e9
-end
-if (last3t-$edge2_at)*1e9 > settle_tight_ns
-  let settle_tight_ns = (last3t-$edge2_at)*1e9
-end
-let settle_tolerance_ns = abs(settle_tight_ns-$settle_main)
-print settle_tight_ns settle_tolerance_ns
-option reltol=1e-6
-
+@TIGHT@
 * What is left at the end of each phase, against the same phase held for a whole extra period:
 * phi1 runs to 2 periods, and the following phi2, in which sum_sh takes the section, to 4.
 * The trajectory up to the normal end of each phase is that of the main run.
@@ -211,6 +197,26 @@ print settle_full_ota1_ns settle_full_ota2_ns settle_full_phi2_ns settle_full_ns
 """
 
 
+# The run at a tenfold tighter tolerance, in the 7.5 kHz deck only: it checks the integration of
+# the OTA and switches that every section shares, and took 35 of the deck's 95 s at tt alone.
+TIGHT = """\
+* the same run at a tenfold tighter tolerance
+option reltol=1e-7
+tran 0.1n $&main_stop 0 0.5n
+@WINDOWS_TIGHT@
+let settle_tight_ns = (last1t-$edge_at)*1e9
+if (last2t-$edge_at)*1e9 > settle_tight_ns
+  let settle_tight_ns = (last2t-$edge_at)*1e9
+end
+if (last3t-$edge2_at)*1e9 > settle_tight_ns
+  let settle_tight_ns = (last3t-$edge2_at)*1e9
+end
+let settle_tolerance_ns = abs(settle_tight_ns-$settle_main)
+print settle_tight_ns settle_tolerance_ns
+option reltol=1e-6
+"""
+
+
 # The three settling windows: each output's start and final level, its 0.05% band and the last
 # time it leaves that band. The tight run repeats them with "t" after every name, so that both
 # runs judge the same windows.
@@ -236,7 +242,8 @@ def deck(k):
     name = NAMES[k]
     inputs = ["out" if other == name else "vcm" for other in NAMES]
     text = TEMPLATE.replace("@NAME@", name).replace("@FREQ@", f"{CENTRES[k] / 1e3:.3g}")
-    text = text.replace("@WINDOWS@", WINDOWS.format(s="")).replace("@WINDOWS_TIGHT@", WINDOWS.format(s="t"))
+    tight = TIGHT.replace("@WINDOWS_TIGHT@", WINDOWS.format(s="t")) if name == "7k50" else ""
+    text = text.replace("@TIGHT@", tight).replace("@WINDOWS@", WINDOWS.format(s=""))
     text = text.replace("@SUM_INPUTS@", " ".join(inputs))
     if SIGNS[k] > 0:
         return text.replace("@SIGN@", "positive").replace("@SUMMED@", "phi1, whose transfers load its output most")

@@ -12,9 +12,11 @@ from haclin import bench, lerner, netlist  # noqa: E402
 from haclin.taps import STEP, THRESHOLD  # noqa: E402
 from haclin.taps import run_each  # noqa: E402
 
-# seven periods hold the step (period 4), its sample and the next one, which the leak needs
-STEP_PERIOD = 4
-PERIODS = 7
+# Four periods hold the reference sample (period 1), the step (period 2), its sample and the
+# next one, which the leak needs. The held vout is within 16 uV of its settled level from
+# period 1 (ff_cold, CI run on a9a787f), against taps of 48 mV or more.
+STEP_PERIOD = 2
+PERIODS = 4
 # At the default reltol the held output drifted by 5 mV a sample at 1.98 V and 85 C, which
 # moved the weights by up to 9%. The run is repeated at a tenfold tighter tolerance.
 RELTOL = 1e-5

@@ -134,8 +134,10 @@ time that each OTA's output leaves 0.05% of its own transfer in that phase. The 
 phi2 with both states at the low end of the swing (vcm - 0.45 V) and vin at the top of the
 full-scale sine, so that phi1 brings the largest transfers that operation can, through the real
 switches and phases: c_couple into vg2, and c_in, c_freq and c_damp into vg1 while OTA2 moves.
-The section's summing capacitor and sum_sh are its load. The same run is repeated at reltol 1e-7,
-and once more with phi1 and the following phi2 held a whole period longer, which gives what is
+The section's summing capacitor and sum_sh are its load. In the 7.5 kHz deck the same run is
+repeated at reltol 1e-7, which checks the integration of the OTA and switches that every section
+shares (the other five decks left it out from the CI run of this change, to save 35 of each
+run's 95 s at tt), and every deck runs once more with phi1 and the following phi2 held a whole period longer, which gives what is
 left of each transfer at the normal end of its phase (``residue_*_ppm``).
 
 We first pushed a charge for a 0.4 V step into each virtual ground within 5 ns of the phi1 edge.
@@ -723,8 +725,11 @@ noise                  ``.noise`` of each OTA in the loops of every section and 
                        points a decade, folded to the sampled density of the noise bench
 =====================  ========================================================================
 
-A tap counts as arrived at the first phase end where vout has moved by a tenth of the step
-from the same phase end of the period before. Taking the same phase matters, because vout stands
+A tap counts as arrived at the first phase end where vout has moved from the same phase end of
+the period before by half the largest such move of the run, and by a tenth of the step at least.
+The run's loose tolerance lets vout wander by up to 12 mV from one phase end to the next: at
+ff_cold, mismatch sample 1, of the CI run on a9a787f, a rule of a tenth of the step alone took
+an 11 mV drop in phi1 for the 7.5 kHz tap, which lands in phi2 (design failures). Taking the same phase matters, because vout stands
 a few mV apart in phi1 and phi2 of its own accord. The ``section_taps`` and ``sum_taps`` benches
 then confirm each section's sign and timing at length with tight tolerances.
 
