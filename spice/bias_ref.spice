@@ -16,11 +16,11 @@ xrdrop_cn drop_cn vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.17 V at tt f
 
 * vcp, one resistor drop below a diode at the OTA cascode's density
 xrdrop_cp vdd drop_cp vss sky130_fd_pr__res_high_po w=0.35 l=33 $ 0.16 V at tt for the OTA sources' vsd, the rest of the headroom to the cascode
-xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=83 l=1.2 nf=10 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ the OTA cascode's density and length, 83 um at 5 uA against 96 um at 5.8 uA
+xdiode_cp vcp vcp drop_cp vdd sky130_fd_pr__pfet_01v8 w=73 l=1.2 nf=10 ad=21.17 as=21.17 pd=146.58 ps=146.58 $ near the OTA cascode's density and length (96 um at 5.8 uA); 73 um in 7.3 um fingers gives the vcp of one 83 um finger, 0.583 V at tt
 xsink_cp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * vbp, diode of the folding sources
-xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1.5 nf=3 ad=7.83 as=7.83 pd=55.58 ps=55.58 $ 27/136 of the OTA source, whose 0.15 V of vsd costs it 12% against this diode
+xdiode_bp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=1.5 nf=3 ad=7.308 as=7.308 pd=50.98 ps=50.98 $ about 27/136 of the OTA source, whose 0.15 V of vsd costs it 12% against this diode; 25.2 um in 8.4 um fingers gives the vbp of one 27 um finger, 0.712 V at tt
 xsink_bp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * start-up, pulls pgate down while vbn is low
