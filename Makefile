@@ -112,13 +112,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# pytest and the layout side by side, then the five sign-offs at once, each printed whole when
-# it ends. haclin.toml sets the length of the run: its whole filter at ff_cold, then its planted
-# faults, which took 19 minutes when it had five cores and each fault ran on one (-j 1). It
-# takes all eight cores, which the four cell configurations share with it until they end (7 and
-# 17 minutes for the sections and sum_sh in the release sign-off of be367e5, a few minutes for
-# phase_gen and bias_ref).
-SIGNOFF_JOBS_haclin := 8
+# pytest and the layout side by side, then the five sign-offs, three at a time, each printed
+# whole when it ends. haclin.toml sets the length of the run: its whole filter at ff_cold, then
+# its planted faults, which signoff runs side by side on -j / 4 cores each. With -j 8 the model
+# fault ran its 36 points two at a time and ended 16 minutes after the faults began (CI run on
+# a9a787f), so haclin.toml takes twelve runs at once, three cores a fault; the four cell
+# configurations share the eight cores with it until they end.
+SIGNOFF_JOBS_haclin := 12
 SIGNOFF_JOBS_haclin_biquad := 2
 SIGNOFF_JOBS_haclin_sum_sh := 1
 SIGNOFF_JOBS_haclin_phase_gen := 2
