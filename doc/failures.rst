@@ -447,6 +447,20 @@ its bias and some of its settling margin. The core resistor went from l=13 to l=
 gives 25.89 uA again (``signoff sim signoff/haclin.toml bias_wake --schematic`` at tt, on the tree
 of cee3da1).
 
+The mirrored lines were not checked then. The vbp diode had gone into three 9 um fingers and the
+vcp diode into ten of 8.3 um, and at tt vbp rose by 4.1 mV and vcp by 6.1 mV against one finger
+each (operating point of bias_ref alone). The OTAs' folding sources, mirrored from vbp, lost about
+6% of their current: the whole filter drew 1.2698 mW at tt in the CI run on a9a787f against
+1.3425 mW on 228cc7d, and the 9.17 and 12.5 kHz sections settled 6 to 10 ns slower at ss_cold.
+Found by swapping cells in 60 us of the whole filter at tt: 228cc7d's bias_ref drew 745.9 uA,
+today's 705.5 uA, and 228cc7d's phase_gen changed nothing (704.7 uA). The diodes are now 25.2 um
+in three fingers and 73 um in ten, which give vbp within 1.5 mV and vcp within 3.6 mV of the
+single fingers at all four corners (vcp read between runs at 72 and 75 um), and the filter at tt 1.3455 mW and -0.8717 dB against 1.3425 mW and
+-0.874 dB on 228cc7d (``signoff sim signoff/haclin.toml filter --corner tt`` on the tree of
+a7b14a9). The bias current costs gain at the top of the swing: ``ota_gain_swing_high_fast_hot``
+reads 66.10 dB against 67.75 dB in the CI run on a9a787f (row 66 dB; ``signoff sim ota_swing`` on
+the tree of a7b14a9); with the vcp diode left at 83 um it read 66.09 dB.
+
 Start-up read as unsettled on the extracted reference
 -----------------------------------------------------
 
@@ -485,16 +499,17 @@ CI red on a9a787f
 
 The CI run on a9a787f failed in ``haclin.toml`` on two counts. ``pd_vout`` read 0.002 mV, which
 signoff takes for a figure printed without its unit. The bench now names it as printed, since
-vout does sit within a few uV of vcm in power-down; the row passed in the CI run on 3c08e94. The model bench
-stopped at ff_cold on mismatch sample 1, where its tap-arrival run of sum_sh alone read the
-7.5 kHz tap with sign -1 in phase 1 instead of +1 in phase 2, and the model refuses a tap delay
-of 0. Ripple, group delay and stopband had no value there, and the planted model fault could not
-be judged. In that run vout fell by 11 mV from the phi1 end before the step to the step's own
-phi1 end, more than the 10 mV (a tenth of the step) that then counted as an arrival. It was no
-drift from the presets: the six runs of that sample are the same deck until the step, and their
-vout at the phi1 end before it lay from 0.9808 to 0.9908 V, the wander of the run's reltol 1e-3.
-Mend: a tap arrives where vout has moved by half the run's largest move from the period before,
-and by a tenth of the step at least (``haclin.taps.first_arrival``; the smallest tap moves vout
-by 48 mV or more in that run). Read again from the stored runs of all 36 model points of that CI run, every
-tap lands in phase 2 with its sign, and ``signoff sim signoff/haclin.toml model --corner ff_cold
---samples 2`` gave 263.796 us of least group delay at sample 1 (limit 260).
+vout does sit within a few uV of vcm in power-down; the row passed in the CI run on 3c08e94. The
+model bench stopped at ff_cold on mismatch sample 1, where its tap-arrival run of sum_sh alone
+read the 7.5 kHz tap with sign -1 in phase 1 instead of +1 in phase 2, and the model refuses a
+tap delay of 0. Ripple, group delay and stopband had no value there, and the planted model fault
+could not be judged. In that run vout fell by 11 mV from the phi1 end before the step to the
+step's own phi1 end, more than the 10 mV (a tenth of the step) that then counted as an arrival.
+It was no drift from the presets: the six runs of that sample are the same deck until the step,
+and their vout at the phi1 end before it lay from 0.9808 to 0.9908 V, the wander of the run's
+reltol 1e-3. Mend: a tap arrives where vout has moved by half the run's largest move from the
+period before, and by a tenth of the step at least (``haclin.taps.first_arrival``; the smallest
+tap moves vout by 48 mV or more in that run). Read again from the stored runs of all 36 model
+points of that CI run, every tap lands in phase 2 with its sign, and ``signoff sim
+signoff/haclin.toml model --corner ff_cold --samples 2`` gave 263.796 us of least group delay at
+sample 1 (limit 260).
