@@ -234,7 +234,7 @@ clock-range: setup tables layout
 	done
 	signoff sim signoff/haclin_biquad.toml settle --corner ss_cold --samples 0 --at fclk=$(CLOCK_HIGH) \
 	    --out build/records/settle_7k50_high_ss_cold > build/records/settle_7k50_high_ss_cold.txt 2>&1
-	signoff sim signoff/haclin_biquad.toml settle_9k17 --corner ss_cold --samples 0 --at fclk=1.12e6 \
+	signoff sim signoff/haclin_biquad.toml settle_9k17 --corner ss_cold --samples 0 --at fclk=1.14e6 \
 	    --out build/records/settle_9k17_past_ss_cold > build/records/settle_9k17_past_ss_cold.txt 2>&1
 	signoff sim $(CONFIG) phase_gap --corner ss_cold --samples 0 --at fclk=$(CLOCK_HIGH) \
 	    --out build/records/phase_gap_high_ss_cold > build/records/phase_gap_high_ss_cold.txt 2>&1

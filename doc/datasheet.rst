@@ -214,12 +214,13 @@ End       Bound                                                           Figure
 ========  ==============================================================  ==========================
 
 Both figures are our own CI rows (``clock_high_settle_slack_9k17`` at least 0 ns and
-``clock_low_droop_gain`` at most 0.05 dB) in the CI run on a9a787f. The range stops near
-1.117 MHz, where the 9.17 kHz section's slack reaches zero (-1.20 ns at 1.12 MHz). At the low end the droop costs offset, 0.23 mV at ss_hot and 0.30 mV at ff, 1.98 V and
+``clock_low_droop_gain`` at most 0.05 dB) in the CI run on @CIRUN@. The range stops near
+1.133 MHz, where the 9.17 kHz section's slack reaches zero (5.18 ns at 1.12 MHz, -2.67 ns at
+1.14 MHz). At the low end the droop costs offset, 0.23 mV at ss_hot and 0.30 mV at ff, 1.98 V and
 85 C, and no gain. The model meets every response row at both ends, and the whole filter on
-transistors at 272 kHz and ss_hot, with its tone scaled to 4.99 kHz, has a gain of -0.872 dB
-(design notes, Clock range, with the runs). Those records, other than the two CI rows, ran before
-a9a787f, while the settling decks lost their first phi2, and must be run again.
+transistors at 272 kHz and ss_hot, with its tone scaled to 4.99 kHz, has a gain of -0.7997 dB with
+the model within 0.0038 dB of it (``make clock-range`` on the tree of 66e7bd8; design notes, Clock
+range).
 
 Area
 ----

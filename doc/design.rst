@@ -587,36 +587,34 @@ filter bench scales its tone with it. The range over which the rows of the speci
 scaled by fclk/545 kHz, runs from 272 kHz to 1.09 MHz, the whole target.
 
 The upper end is set by settling within the shorter phase at ss_cold on the extracted sections.
-At 1.09 MHz the slack of the shorter phase over settling to 0.05% read 85.95, 161.1, 11.12, 223.0,
-17.8 and 108.8 ns for the 6.67 to 13.33 kHz sections. The 9.17 kHz section is the tightest,
-settling in phi2 where its output follows sum_sh's summing node, and at 1.12 MHz its slack was
--1.20 ns, so the range stops near 1.117 MHz by interpolation. The phases at 1.09 MHz and ss_cold
-were 431.2 and 430.4 ns long with gaps of 16 ns. The own row ``clock_high_settle_slack_9k17``
-keeps the 9.17 kHz section's slack at 1.09 MHz and ss_cold in CI.
+At 1.09 MHz the slack of the shorter phase over settling to 0.05% read 93.4, 54.7, 17.5, 80.2,
+24.6 and 62.4 ns for the 6.67 to 13.33 kHz sections. The 9.17 kHz section is the tightest,
+settling in phi2 where its output follows sum_sh's summing node. Its slack was 5.18 ns at
+1.12 MHz and -2.67 ns at 1.14 MHz, so the range stops near 1.133 MHz by interpolation. The phases
+at 1.09 MHz and ss_cold were 437.4 and 436.9 ns long with gaps of 16.4 ns. The own row
+``clock_high_settle_slack_9k17`` keeps the 9.17 kHz section's slack at 1.09 MHz and ss_cold in
+CI.
 
 The lower end is set by leakage on the held nodes. The ``droop`` bench holds the clock in each
 phase and reads the droop over a 272 kHz period: 214 uV on sum_sh's held vout and 1.5 to 2.8 uV on
-the section states at ss_hot, 283 uV and 2.1 to 3.7 uV at ff, 1.98 V and 85 C. The leak does not
-follow the signal, so it costs offset (0.23 mV at ss_hot) and no gain. The own row
-``clock_low_droop_gain`` keeps that gain change under 0.05 dB at 272 kHz and ss_hot in CI.
+the section states at ss_hot (CI run on a9a787f), 283 uV and 2.0 to 3.7 uV at ff, 1.98 V and
+85 C. The leak does not follow the signal, so it costs offset (0.23 mV at ss_hot, 0.30 mV at ff,
+1.98 V and 85 C) and no gain (0.00001 dB). The own row ``clock_low_droop_gain`` keeps that gain
+change under 0.05 dB at 272 kHz and ss_hot in CI. At 272 kHz and ss_hot the 7.5 kHz section
+settles in 375.7 ns, and what OTA2 leaves at the end of its phase is 178.8 ppm of its transfer
+against our 500.
 
-The model met every response row at both ends: ripple 1.169 and 1.170 dB, delay 264.07 to 334.87
-us and stopband 50.08 dB at 1.09 MHz (tt and ss_cold), ripple 1.167 and 1.206 dB, delay 264.09 to
-336.82 us and stopband 50.08 and 50.10 dB at 272 kHz (tt and ss_hot). The whole filter on
-transistors at 272 kHz and ss_hot, with a 4.99 kHz tone, gave a gain of -0.872 dB and 1.095 mW
-(``make clock-range``'s filter run on the tree of 0d0e0b8). Two of our own rows miss at 272 kHz and
-ss_hot, and both are on ``signoff/pending``. The 7.5 kHz section's OTA2 residue reads 4667 ppm
-against 500, from a step of 1.17 mV, about 5.5 uV a period, which is the order of the leakage
-droop rather than unsettled transfer; it has not been proven. The model takes that residue as a
-settling error and reads 0.1125 dB from the transistors against our 0.05 dB. The settling figures,
-the droop, the 7.5 kHz residue and the model at both ends were run by ``make clock-range``'s
-commands on the clock branch's f0ca950, with bias_ref and phase_gen still schematics. Those runs
-and the 272 kHz filter run came before a9a787f, while phase_gen's release flip-flop still lost the
-first phi2 of the settling decks and of the model's residue runs (design failures, First phi2 lost
-to the release flip-flop). The 545 kHz settling of the 7.5 kHz section read 726.9 ns at ss_hot
-from the same cause, so the 4667 ppm residue at 272 kHz and the model's 0.1125 dB there are
-suspect and must be run again. In the CI run on a9a787f the 9.17 kHz section's slack at 1.09 MHz
-and ss_cold read 11.80 ns.
+The model met every response row at both ends: ripple 1.170 and 1.168 dB, delay 264.06 to 334.88
+us and stopband 50.08 dB at 1.09 MHz (tt and ss_cold), ripple 1.169 and 1.167 dB, delay 264.07
+to 334.81 us and stopband 50.08 dB at 272 kHz (tt and ss_hot). The whole filter on transistors
+at 272 kHz and ss_hot, with a 4.99 kHz tone, gave a gain of -0.7997 dB, the model within 0.0038
+dB of it, and 1.1616 mW. All these are ``make clock-range`` on the tree of 66e7bd8; its point
+past the range was then at 1.12 MHz, which still settled, so the target now runs it at 1.14 MHz,
+and that run was made by hand with the target's command. The figures of the earlier records,
+which ran before a9a787f while phase_gen's release flip-flop still lost the first phi2 of the
+settling decks and of the model's residue runs (design failures, First phi2 lost to the release
+flip-flop), are replaced: there the 7.5 kHz residue at 272 kHz read 4667 ppm from a step of OTA2
+of 1.17 mV, and the model 0.1125 dB from the transistors.
 
 Error budget
 ------------
