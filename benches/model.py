@@ -15,13 +15,9 @@ from haclin import bench, model  # noqa: E402
 def main():
     corner = bench.corner_from_environment()
     # Mismatch moves the OTAs' noise little and no row judges the model's noise, so a mismatch
-    # sample leaves out the noise deck and run, a third of the bench's time. Nor can mismatch move
-    # a tap by a phase, since the switches' phases set it: a mismatch sample takes the design's
-    # tap signs, phases and delays, which the nominal run of each corner measures, and leaves
-    # out the six tap-arrival runs, about 76 s of CPU a sample at ff_cold (nominal and two
-    # samples took 331 s of CPU with them and 178 s without).
+    # sample leaves out the noise deck and run, a third of the bench's time.
     nominal = not bench.mismatch_on(corner)
-    values = model.block_parameters(corner, noise=nominal, arrivals=nominal)
+    values = model.block_parameters(corner, noise=nominal)
     binary = model.compile_model(corner.folder)
 
     impulse = model.run(corner.folder, values, "impulse", vcm=corner.vcm, binary=binary)

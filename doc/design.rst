@@ -136,10 +136,9 @@ full-scale sine, so that phi1 brings the largest transfers that operation can, t
 switches and phases: c_couple into vg2, and c_in, c_freq and c_damp into vg1 while OTA2 moves.
 The section's summing capacitor and sum_sh are its load. In the 7.5 kHz deck the same run is
 repeated at reltol 1e-7, which checks the integration of the OTA and switches that every section
-shares; the other five decks leave it out, since it took 35 s of a deck's 95 s (the 9.17 kHz
-deck at tt on the netlists of a9a787f, run alone). Every deck runs once more with phi1 and the
-following phi2 held a whole period longer, which gives what is left of each transfer at the
-normal end of its phase (``residue_*_ppm``).
+shares (the other five decks left it out from the CI run of this change, to save 35 of each
+run's 95 s at tt), and every deck runs once more with phi1 and the following phi2 held a whole period longer, which gives what is
+left of each transfer at the normal end of its phase (``residue_*_ppm``).
 
 We first pushed a charge for a 0.4 V step into each virtual ground within 5 ns of the phi1 edge.
 That kicked vg1 up by 1.4 V, out of the input pair's range, which no transfer does, so the bench
@@ -719,9 +718,9 @@ residues               one clocked run of the drawn 7.5 kHz section and sum_sh f
                        at the normal phase end is read against where it comes to rest
 tap sign, phase,       sum_sh alone, each input stepped by 0.1 V in the middle of phi1 of
 delay                  period 2 in a run of its own, read at every phase end for two periods
-                       (reltol 1e-3); at the nominal run of each corner only, since the
-                       switches' phases set them and mismatch cannot move a tap by a phase: a
-                       mismatch sample takes the design's
+                       (reltol 1e-3), clocked by ideal phases (10 ns gap, delayed phases 8 ns
+                       later), since sum_sh's switches set the phase and sample of a tap;
+                       ``sum_taps`` and ``section_taps`` keep the drawn phase_gen
 noise                  ``.noise`` of each OTA in the loops of every section and sum_sh, at 10
                        points a decade, folded to the sampled density of the noise bench
 =====================  ========================================================================

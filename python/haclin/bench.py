@@ -138,18 +138,51 @@ def phase_nodeset(corner, prefix="", first_high=False):
     return f"{nodeset}\n.ic v({prefix}xclock.release_state)={corner.vdd}"
 
 
-def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=gear maxord=2", step="5n"):
-    """A deck of blocks clocked by phase_gen for a whole number of periods, saving outputs."""
+# Ideal phases: the gap and the delay of the delayed phases near phase_gen's at tt, 2 ns edges
+IDEAL_GAP = 10e-9
+IDEAL_DELAY = 8e-9
+IDEAL_EDGE = 2e-9
+
+
+def ideal_phases(corner):
+    """Sources for the eight phase lines, without phase_gen, as the clock would time them.
+
+    phi1 and phi1d rise a gap after the rising clock edge and phi1 falls with the falling one,
+    phi1d a delay later; phi2 and phi2d likewise about the falling edge. The run opens in phi2.
+    """
+    vdd, t, e = corner.vdd, PERIOD, IDEAL_EDGE
+
+    def pair(name, start, width, first_high):
+        low, high = (vdd, 0) if first_high else (0, vdd)
+        return (f"V{name} {name} 0 PULSE({low} {high} {start} {e} {e} {width} {t})\n"
+                f"V{name}b {name}b 0 PULSE({high} {low} {start} {e} {e} {width} {t})")
+
+    return "\n".join([
+        pair("phi1", t / 2 + IDEAL_GAP, t / 2 - IDEAL_GAP - e, False),
+        pair("phi1d", t / 2 + IDEAL_GAP, t / 2 - IDEAL_GAP + IDEAL_DELAY - e, False),
+        pair("phi2", t / 2, t / 2 + IDEAL_DELAY + IDEAL_GAP - e, True),
+        pair("phi2d", t / 2 + IDEAL_DELAY, t / 2 + IDEAL_GAP - e, True),
+    ])
+
+
+def clocked_deck(corner, title, blocks, body, outputs, periods, options="method=gear maxord=2", step="5n",
+                 ideal=False):
+    """A deck of blocks clocked by phase_gen, or by ideal phases, for a whole number of periods,
+    saving outputs."""
     saved = " ".join(outputs)
     stop = PERIOD / 2 + periods * PERIOD
+    if ideal:
+        clock = ideal_phases(corner)
+    else:
+        clock = (f"{clock_source(corner)}\n"
+                 "Xclock clk 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen\n"
+                 f"{phase_nodeset(corner)}")
     return f"""* {title}
 {includes(corner, blocks)}
 
 {supplies(corner)}
-{clock_source(corner)}
-Xclock clk 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 phase_gen
+{clock}
 Xbias vbn vbp vcn vcp 0 vdd 0 bias_ref
-{phase_nodeset(corner)}
 {body}
 
 .options {options}

@@ -93,19 +93,15 @@ def sampled_variances(densities):
 
 # Block simulations at the run's corner and mismatch sample
 
-def block_parameters(corner, presets=None, log=print, noise=True, arrivals=True):
-    """Runs the block simulations that the model takes its values from, the noise one only if
-    asked, and the tap arrivals unless told to take the design's."""
+def block_parameters(corner, presets=None, log=print, noise=True):
+    """Runs the block simulations that the model takes its values from, the noise one only if asked."""
     # the three block runs are apart, so they run side by side
     bench.spice_init(corner.folder)
     with ThreadPoolExecutor(3) as pool:
         capacitors = pool.submit(capacitance.measure_in_place, corner, "model_caps")
         settled = pool.submit(settling.measure_residues, corner)
-        arrived = pool.submit(taps.arrivals, corner) if arrivals else None
-        (measured, gain_db), residues = capacitors.result(), settled.result()
-        tap_table = arrived.result() if arrivals else ideal_taps()
-    if not arrivals:
-        log("# tap arrivals: not run; the design's signs, phases and delays are taken")
+        arrived = pool.submit(taps.arrivals, corner)
+        (measured, gain_db), residues, tap_table = capacitors.result(), settled.result(), arrived.result()
 
     densities = {}
     if noise:

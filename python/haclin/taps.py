@@ -28,19 +28,20 @@ def sum_instance(name, vcm):
     )
 
 
-def deck(corner, title, periods, step_period, options, step="5n", names=lerner.NAMES):
+def deck(corner, title, periods, step_period, options, step="5n", names=lerner.NAMES, ideal=False):
     sources = "\n".join(step_source(name, corner, step_period) for name in names)
     instances = "\n".join(sum_instance(name, corner.vcm) for name in names)
     outputs = [f"v(out_{name})" for name in names]
-    return bench.clocked_deck(corner, title, BLOCKS, f"{sources}\n{instances}", outputs, periods, options, step)
+    return bench.clocked_deck(corner, title, BLOCKS, f"{sources}\n{instances}", outputs, periods, options, step,
+                              ideal)
 
 
-def run_each(corner, title, periods, step_period, options, step="5n"):
+def run_each(corner, title, periods, step_period, options, step="5n", ideal=False):
     """One run a section input, side by side; the time axis and held vout of each, by name."""
     def one(name):
         label = f"{title} {name}"
         bench.run_ngspice(corner, label.replace(" ", "_"),
-                          deck(corner, label, periods, step_period, options, step, names=(name,)))
+                          deck(corner, label, periods, step_period, options, step, names=(name,), ideal=ideal))
         _, data = measure.read_wrdata(corner.folder / f"{label.replace(' ', '_')}.dat")
         return data[:, 0], data[:, 1]
 
@@ -51,7 +52,10 @@ def run_each(corner, title, periods, step_period, options, step="5n"):
 
 
 # The model's own short run: the step in period 2 and two periods after it. Signs and the phase
-# in which each tap lands need no tight tolerance, since the smallest tap moves vout by 50 mV.
+# in which each tap lands need no tight tolerance, since the smallest tap moves vout by 48 mV.
+# The phase and sample in which a tap lands are set by sum_sh's switches, so the run clocks sum_sh
+# with ideal phases: at ff_cold a run took 2.1 s of CPU against 14.6 s with phase_gen, and read
+# the same arrival (CI run on 5c30db6). sum_taps and section_taps keep the drawn phase_gen.
 ARRIVAL_PERIODS = 4
 ARRIVAL_STEP_PERIOD = 2
 
@@ -80,7 +84,7 @@ def first_arrival(ends, step_period):
 
 def arrivals(corner):
     """Sign, phase (1 or 2) and delay in periods of every section's tap through sum_sh alone."""
-    runs = run_each(corner, "tap arrivals", ARRIVAL_PERIODS, ARRIVAL_STEP_PERIOD, "reltol=1e-3", "10n")
+    runs = run_each(corner, "tap arrivals", ARRIVAL_PERIODS, ARRIVAL_STEP_PERIOD, "reltol=1e-3", "10n", ideal=True)
     instants = bench.phase_end_instants(ARRIVAL_PERIODS)
 
     found = {}
