@@ -78,40 +78,41 @@ response at half weight beside the chosen weight.
 Results
 -------
 
-The figures come from the release sign-off of be367e5: ``signoff run signoff/NAME.toml
---release`` on the three configurations at once, in a fresh clone. ``signoff/haclin.toml`` and
-``signoff/haclin_sum_sh.toml`` ended ``SIGNOFF PASS``. ``signoff/haclin_biquad.toml`` ended
-``SIGNOFF FAIL``, on the settling of the 9.17 and 12.5 kHz sections alone, which stay open on
-``signoff/pending`` (Open items, below).
+The figures come from the CI run on df94c74: ``.ci/run`` in a fresh clone, which runs ``signoff
+run`` on the five configurations. ``signoff/haclin.toml``, ``signoff/haclin_sum_sh.toml``,
+``signoff/haclin_phase_gen.toml`` and ``signoff/haclin_bias_ref.toml`` ended ``SIGNOFF PASS``.
+``signoff/haclin_biquad.toml`` ended ``SIGNOFF OPEN``, on the settling of the 9.17 and 12.5 kHz
+sections alone, which stay open on ``signoff/pending`` (Open items, below).
 
 .. include:: datasheet_rows.rst
 
 The table is written by ``make datasheet`` (``python -m haclin.datasheet``) from the values of
 that run. Every row of the specification is met at every corner it names, but for the settling
 of two sections at the two slow corners, and the stretch stopband of 40 dB too. The stretch
-noise of 150 uV is missed (279.43 uV at tt, 286.28 uV at ss_hot). The six sections and sum_sh
-are drawn and simulated extracted in every bench that holds them; phase_gen and bias_ref are
-schematics. The response rows come from the real-number model, whose capacitors, OTA gain,
-settling and section timing are simulated at the same corner and mismatch sample with the drawn
-cells extracted. Every drawn cell passes DRC and LVS with no errors in the same run.
+noise of 150 uV is missed (279.33 uV at tt, 286.28 uV at ss_hot). Every leaf cell is drawn and
+simulated extracted in every bench that holds it; the OTA, drawn inside the sections and sum_sh,
+is a schematic in the benches of the OTA alone. The response rows come from the real-number
+model, whose capacitors, OTA gain, settling and section timing are simulated at the same corner
+and mismatch sample with the drawn cells extracted. Every drawn cell passes DRC and LVS with no
+errors in the same run.
 
 =====================================  ================================================================
 Figure                                 Value
 =====================================  ================================================================
-supply power                           1.3425 mW at tt, 1.8 V, 27 C (transistors)
-output offset, untrimmed               -12.386 mV at tt, -9.04 mV at ss_hot, -7.013 mV at ss_cold and
-                                       -19.094 mV at ff_cold, without mismatch. With the mismatch seeds
+supply power                           1.3455 mW at tt, 1.8 V, 27 C (transistors)
+output offset, untrimmed               -12.268 mV at tt, -9.006 mV at ss_hot, -6.939 mV at ss_cold and
+                                       -19.127 mV at ff_cold, without mismatch. With the mismatch seeds
                                        1 to 4 at tt it read -2.73 to -13.96 mV, mostly the sum_sh
                                        OTA's input offset times 6.58 (``make filter-mismatch`` on
                                        575c7ef, before the cells were drawn; design notes).
-output noise, 6.67 to 13.33 kHz        279.43 uV rms at tt and 286.28 uV rms at ss_hot, an estimate
-                                       from ``.noise`` and kT/C on the schematic.
-gain at 10 kHz                         -0.765 to -0.959 dB over the corners (transistors), and the
-                                       model within 0.004 to 0.023 dB of it
-group delay                            263.47 to 335.40 us over 7.5 to 12.5 kHz, worst of 8 samples
+output noise, 6.67 to 13.33 kHz        279.33 uV rms at tt and 286.28 uV rms at ss_hot, an estimate
+                                       from ``.noise`` and kT/C with the OTA's schematic.
+gain at 10 kHz                         -0.764 to -0.973 dB over the corners (transistors), and the
+                                       model within 0.004 to 0.026 dB of it
+group delay                            263.34 to 335.20 us over 7.5 to 12.5 kHz, worst of 8 samples
                                        at each corner (model)
-start-up                               bias reference started in 4.0 to 6.4 us from a discharged
-                                       state. The whole filter was within 1 mV of its final offset
+start-up                               bias reference, drawn and extracted, started in 4.1 to 6.5 us
+                                       from a discharged state. The whole filter was within 1 mV of its final offset
                                        1.003 ms after a 10 us supply ramp at tt and 1.008 ms at
                                        ss_cold (``make bringup``, with one section drawn; design
                                        notes).
@@ -181,22 +182,25 @@ clk must keep running for the release. The filter then settles from where its st
 =====================================  ================================================================
 Figure                                 Value
 =====================================  ================================================================
-supply current in power-down           0.104, 0.115, 0.073 and 0.114 uA at tt, ss_hot, ss_cold and ff_cold, clk running
-                                       (row ``pd_current``, 1 uA, the CI run on a9a787f).
+supply current in power-down           0.103, 0.115, 0.073 and 0.114 uA at tt, ss_hot, ss_cold and ff_cold, clk running
+                                       (row ``pd_current``, 1 uA, the CI run on df94c74).
                                        Where leakage is highest, at ff, 1.98 V and 85 C, it is 5.90 uA
                                        (``make power-down-records`` on the tree of 0d0e0b8).
-vout in power-down                     within 0.002 mV of vcm 10 us after pd rises, from 143 to 164 mV away
-                                       (row ``pd_vout``, 10 mV, the CI run on a9a787f)
-bias wake-up after pd falls            4.92, 5.55, 7.16 and 4.53 us at tt, ss_hot, ss_cold and ff_cold, bias
+vout in power-down                     within 0.002 mV of vcm 10 us after pd rises, from 146 to 163 mV away
+                                       (row ``pd_vout``, 10 mV, the CI run on df94c74)
+bias wake-up after pd falls            4.97, 5.55, 7.17 and 4.50 us at tt, ss_hot, ss_cold and ff_cold, bias
                                        lines and current within 1% (row ``pd_bias_wake``, 50 us,
-                                       the CI run on a9a787f)
+                                       the CI run on df94c74)
 least gap after pd falls anywhere      7.18 ns at ff_cold and 17.15 ns at ss_hot, 30 release instants
                                        (row ``pd_gap_min``, 5 ns, ``signoff/haclin_phase_gen.toml`` in
-                                       the CI run on a9a787f)
+                                       the CI run on df94c74)
 recovery of the whole filter           within 1 mV of its final offset 1574 us (tt) and 1578 us
                                        (ss_cold) after pd falls, from the states where a long
                                        power-down leaves them, and 991 and 1002 us from states at
                                        vss (``make power-down-records`` on the tree of 0d0e0b8)
+cost in operation                      against the CI run on 228cc7d, before power-down, the 10 kHz
+                                       gain at tt -0.8717 against -0.874 dB (0.0023 dB) and the power
+                                       1.3455 against 1.3425 mW (3.0 uW), in the CI run on df94c74
 =====================================  ================================================================
 
 Clock range
@@ -208,13 +212,13 @@ scaled by fclk/545 kHz, hold from 272 kHz to 1.09 MHz.
 ========  ==============================================================  ==========================
 End       Bound                                                           Figure
 ========  ==============================================================  ==========================
-1.09 MHz  settling of the 9.17 kHz section within the shorter phase at    slack 11.80 ns
+1.09 MHz  settling of the 9.17 kHz section within the shorter phase at    slack 17.47 ns
           ss_cold, the tightest of the six
 272 kHz   leakage droop of the held nodes over a period at ss_hot         gain change 0.00001 dB
 ========  ==============================================================  ==========================
 
 Both figures are our own CI rows (``clock_high_settle_slack_9k17`` at least 0 ns and
-``clock_low_droop_gain`` at most 0.05 dB) in the CI run on @CIRUN@. The range stops near
+``clock_low_droop_gain`` at most 0.05 dB) in the CI run on df94c74. The range stops near
 1.133 MHz, where the 9.17 kHz section's slack reaches zero (5.18 ns at 1.12 MHz, -2.67 ns at
 1.14 MHz). At the low end the droop costs offset, 0.23 mV at ss_hot and 0.30 mV at ff, 1.98 V and
 85 C, and no gain. The model meets every response row at both ends, and the whole filter on
@@ -242,8 +246,8 @@ sum_sh         82,923      two OTAs in parallel, 26 switches and a dummy switch 
 =============  ==========  ===========================================================
 
 The seven signal-path cells come to 583,981 um2, phase_gen to 11,172 um2 and bias_ref to
-5,789 um2 (``signoff/haclin_phase_gen.toml`` and ``signoff/haclin_bias_ref.toml`` in the CI run on a9a787f),
-so the whole filter is about 0.60 mm2 before top-level wiring.
+5,758 um2 (``signoff/haclin_phase_gen.toml`` and ``signoff/haclin_bias_ref.toml`` in the CI run
+on df94c74), so the whole filter is about 0.60 mm2 before top-level wiring.
 
 .. image:: plots/cells.png
 
@@ -251,22 +255,15 @@ Open items
 ----------
 
 Two rows of the specification are open, both on ``signoff/pending`` after three recorded
-attempts: the OTA settling of the 9.17 kHz section (425.1 ns at ss_cold and 411.6 ns at ss_hot)
-and of the 12.5 kHz section (415.6 ns at ss_cold and 404.8 ns at ss_hot), against 400 ns, in the
-CI run on a9a787f. In phi2 each of these negative sections holds its output against sum_sh's
+attempts: the OTA settling of the 9.17 kHz section (419.4 ns at ss_cold and 415.0 ns at ss_hot)
+and of the 12.5 kHz section (412.3 ns at ss_cold and 407.5 ns at ss_hot), against 400 ns, in the
+CI run on df94c74. In phi2 each of these negative sections holds its output against sum_sh's
 virtual ground through its Cs, and follows that node's recovery. A third sum_sh OTA brings both
 under 400 ns but the power at tt to 1.434 mW, over the 1.4 mW row.
-
-Power-down costs more in operation than our own target allows. Against the CI run on 228cc7d,
-before power-down, the 10 kHz gain at tt moved by 0.008 dB (-0.8661 against -0.874 dB), within
-0.01 dB, but the power at tt by 72.7 uW (1.2698 against 1.3425 mW), against 5 uW, and the
-settling at ss_cold rose by 6 to 10 ns, all in the CI run on a9a787f. The reference's own current
-was set back to 25.89 uA at tt after its devices were put in fingers, but the currents of the
-mirrored bias lines were not checked, and the cause has not been isolated.
 
 Items of our own on the list: the capacitor units miss the rounding targets of the plan (pole
 angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%), although the least
 delay in the model is met over every corner and sample. The in-band rejection of vdd (27.9 dB)
-and of vcm (10.4 dB) misses our own 40 dB target, and was not recorded again after power-down.
-The whole filter's recovery from a long power-down misses its 1.5 ms aim by 5%, and the clock
-range's records at 272 kHz must be run again. CI took longer than its 40 minute aim.
+and of vcm (10.4 dB) misses our own 40 dB target, and was not recorded again after power-down
+or on the drawn phase_gen and bias_ref. The whole filter's recovery from a long power-down
+misses its 1.5 ms aim by 5%.

@@ -1150,6 +1150,29 @@ ff_cold --samples 0`` on be367e5, whose netlists are those of fd8a1ae. It read -
 to 29 minutes, and the bench's time-out (``minutes`` in ``signoff/haclin.toml``) is set at twice
 the longer of those.
 
+CI's time
+~~~~~~~~~
+
+Every bench run of the five configurations shares the 8 cores, so CI's length follows its CPU
+time more than any one bench. The CI run on a9a787f took 62 min 13 s with 476 min 25 s of user
+CPU time for its children. By the ngspice wall time of each run, ``sum_taps`` (with its planted
+fault's runs) held about 40% of it, the model bench 29% and ``section_taps`` 17%. Run alone on
+the netlists of that run, one section of ``sum_taps`` at tt took 36 s at reltol 1e-5 and 72 s at
+1e-6, one of ``section_taps`` 86 s, one model tap-arrival run 4 s at tt and 14.6 s at ff_cold,
+and one settling deck 95 s, 35 s of it the tighter-tolerance run. What changed, with the checks
+that each still answers:
+
+- ``sum_taps`` over 4 periods with the step in period 2 (from 7 and 4): the held vout is within
+  16 uV of its level by period 1 at ff_cold, and the weights moved by 0.03% at most.
+- ``section_taps`` over 12 periods (from 22): cut to 12 periods, the runs of a9a787f gave the
+  right shift with at most 3% of the response left and every wrong one 13% or more.
+- The tighter-tolerance settling run in the 7.5 kHz deck only (Settling, above).
+- The model's tap-arrival runs clocked by ideal phases (Parameters, above).
+- ``haclin.toml`` at ``-j 12``, so that each of its four faults has three cores; with ``-j 8``
+  the model fault ran two points at a time and ended 16 minutes after the faults began.
+
+The CI run on df94c74 then took 34 min 54 s with 262 min 60 s of user CPU time, and passed.
+
 Drawn cells
 ~~~~~~~~~~~
 

@@ -513,3 +513,30 @@ tap moves vout by 48 mV or more in that run). Read again from the stored runs of
 points of that CI run, every tap lands in phase 2 with its sign, and ``signoff sim
 signoff/haclin.toml model --corner ff_cold --samples 2`` gave 263.796 us of least group delay at
 sample 1 (limit 260).
+
+Model fault missed when mismatch samples left out the tap arrivals
+------------------------------------------------------------------
+
+To cut CI's time, a mismatch sample of the model bench once took the design's tap signs, phases
+and delays and left out its six tap-arrival runs, on the ground that mismatch cannot move a tap
+by a phase; only the nominal run of each corner measured them. The CI run on 5c30db6 then
+failed in ``haclin.toml``'s faults: ``group_delay_min`` holds samples only, so the planted fault
+(the high corrector summed on the wrong phase) was judged on 32 mismatch samples, each of which
+took the design's timing and read 263.29 to 264.21 us, a pass. Mend: every run measures the
+arrivals again, and clocks sum_sh with ideal phases for them, since its own switches set the
+phase and sample in which a tap lands. At ff_cold one arrival run took 2.1 s of CPU against
+14.6 s with phase_gen and read the same phase and sign; the nominal run and two samples took
+123 s of CPU against 331 s with phase_gen and gave the figures of the run that had left the
+arrivals out (263.819 us least delay at sample 1), and with the fault patched in a copy the model
+read 219.0 us at tt samples 1 and 2 (``signoff sim ... model``, tree of df94c74).
+
+CI over its 40 minute aim
+-------------------------
+
+With power-down, the clock range and the two drawn cells, the CI run on a9a787f took 62 min 13 s
+(476 min 25 s of user CPU time) against our own 40 minutes, and the run on 3c08e94 52 min 44 s.
+The benches of many short runs side by side (``sum_taps``, ``section_taps``, the model's block
+runs) held most of the CPU time, and the faults ran two cores each after the whole spec check.
+Cause and mend are in the design notes (CI's time): shorter tap runs, the tighter-tolerance
+settling run in one deck, ideal phases for the model's tap arrivals and three cores a fault.
+The CI run on df94c74 took 34 min 54 s and passed.

@@ -16,8 +16,8 @@ SOURCES = {
     "settle": "extracted section and sum_sh",
     "sum_loop": "extracted sum_sh",
     "ota_loop": "transistors, drawn cells extracted",
-    "bias_start": "schematic",
-    "noise": "estimate from .noise and kT/C, schematic",
+    "bias_start": "extracted bias_ref",
+    "noise": "estimate from .noise and kT/C, OTA schematic",
 }
 ROW_SOURCES = {"model_agreement": "transistors against the model, same corner"}
 
