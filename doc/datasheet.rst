@@ -263,7 +263,7 @@ under 400 ns but the power at tt to 1.434 mW, over the 1.4 mW row.
 
 Items of our own on the list: the capacitor units miss the rounding targets of the plan (pole
 angle 0.051%, radius 6.8e-5 and residue 0.72% against 0.02%, 3e-5 and 0.3%), although the least
-delay in the model is met over every corner and sample. The in-band rejection of vdd (27.9 dB)
-and of vcm (10.4 dB) misses our own 40 dB target, and was not recorded again after power-down
-or on the drawn phase_gen and bias_ref. The whole filter's recovery from a long power-down
+delay in the model is met over every corner and sample. The in-band rejection of vdd (27.8 dB)
+and of vcm (10.4 dB) misses our own 40 dB target (``make rejection`` at tt on the tree of
+87da09a, every cell drawn). The whole filter's recovery from a long power-down
 misses its 1.5 ms aim by 5%.

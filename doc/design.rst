@@ -482,6 +482,13 @@ vdd of phase_gen alone        -35.18     -30.71     -25.45     -84.87, -86.16
 The figures are gains, so the rejection in band is 27.9 dB from vdd and 10.4 dB from vcm, both
 short of 40 dB. A fit of the same records from 0.5 to 1.5 ms moved every figure by 0.1 dB at most.
 
+Recorded again with every cell drawn, phase_gen and bias_ref extracted too and power-down built
+(``make -j5 rejection`` on the tree of 87da09a; 2409 to 2587 s of ngspice each), the whole
+filter read -35.08, -27.78 and -24.88 dB from vdd, -44.35, -10.42 and -16.52 dB from vcm with vin
+following, and -34.44, -30.65 and -25.44 dB from phase_gen's supply alone, at 1, 9 and 50 kHz.
+The floors at 3 and 20 kHz were -64.0 to -73.6 dB. In band the drawn cells changed the
+rejection by 0.2 dB at most, so the paths below stand as they were found.
+
 The vdd path is the clock. With the tones on phase_gen's supply alone the filter gives -30.7 dB in
 band, and the rest of the cells together give -38.0 dB, taken as the difference of the two runs'
 fitted phasors. The high level of every phase line is vdd, so the channel and overlap charge that
@@ -494,8 +501,7 @@ other cells give -38.0 dB by themselves. We did not build it with power-down. An
 phase_gen's rail must pass its 18 uA of average supply current with little drop, say 18 mV
 through 1 kohm, and to take 12 dB off at 9 kHz its corner must sit near 2.2 kHz, which needs about
 70 nF. A regulator for the rail would take tens of uA of its own and a loop that holds the phase
-edges' current pulses. Neither mend is built, and the rejection has not been recorded again on the
-drawn phase_gen and bias_ref.
+edges' current pulses. Neither mend is built.
 
 The runs with the tones on bias_ref alone and on the sections and sum_sh alone do not cut a path.
 They part the OTAs' supply from the bias lines that are referenced to it, so each reads a large

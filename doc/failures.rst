@@ -409,7 +409,8 @@ in the signal path, half-size dummies on the complementary phases at the virtual
 top-plate switches, and the other, a quiet rail for phase_gen, are both still to be built. The
 vcm path lies mostly in the OTAs: the 9.17 kHz section alone went from -18.1 to -32.6 dB with
 ideal OTAs and only to -20.1 dB with ideal switches, but which effect of the OTA it is has not
-been found. Both targets stay on ``signoff/pending``.
+been found. Both targets stay on ``signoff/pending``. Recorded again with every cell drawn
+(``make -j5 rejection`` on the tree of 87da09a) they read 27.8 dB and 10.4 dB at 9 kHz.
 
 OTA gain at the top of the swing lost to the fingers
 ----------------------------------------------------

@@ -116,13 +116,14 @@ runs were clocked by ideal phases, and `haclin.toml` took twelve runs at once, t
 each of its four faults (design notes and `doc/failures.rst`).
 
 Supply and vcm rejection at tt (`make rejection`, gain from a 20 mV tone to vout read against the
-vcm source, vin still or following vcm, every signal-path cell extracted) and the model against
-the transistors across the band (`make tone-sweep`) were run on the tree of ae17cc5:
+vcm source, vin still or following vcm, every cell drawn and extracted) was run on the tree of
+87da09a, and the model against the transistors across the band (`make tone-sweep`) on the tree
+of ae17cc5:
 
 | Record | 1 kHz | 7.5 kHz | 8.75 kHz | 9 kHz | 10 kHz | 11.25 kHz | 12.5 kHz | 50 kHz |
 |---|---|---|---|---|---|---|---|---|
-| vdd to vout (dB) | -35.9 | | | -27.9 | | | | -24.9 |
-| vcm to vout - vcm, vin following (dB) | -42.3 | | | -10.4 | | | | -16.6 |
+| vdd to vout (dB) | -35.1 | | | -27.8 | | | | -24.9 |
+| vcm to vout - vcm, vin following (dB) | -44.4 | | | -10.4 | | | | -16.5 |
 | model less transistors (dB) | | 0.0275 | 0.0176 | | 0.0091 | 0.0162 | 0.0096 | |
 
 Both rejections miss our own 40 dB target in band and are listed in `signoff/pending`. The vdd
