@@ -54,8 +54,8 @@ def run_each(corner, title, periods, step_period, options, step="5n", ideal=Fals
 # The model's own short run: the step in period 2 and two periods after it. Signs and the phase
 # in which each tap lands need no tight tolerance, since the smallest tap moves vout by 48 mV.
 # The phase and sample in which a tap lands are set by sum_sh's switches, so the run clocks sum_sh
-# with ideal phases: at ff_cold a run took 2.1 s of CPU against 14.6 s with phase_gen, and read
-# the same arrival (CI run on 5c30db6). sum_taps and section_taps keep the drawn phase_gen.
+# with ideal phases: at ff_cold a run took 2.1 s of CPU against 14.6 s for the same deck with
+# phase_gen from the CI run on 5c30db6, and read the same arrival. sum_taps and section_taps keep the drawn phase_gen.
 ARRIVAL_PERIODS = 4
 ARRIVAL_STEP_PERIOD = 2
 
@@ -74,7 +74,7 @@ def first_arrival(ends, step_period):
     moved = np.array([ends[j] - ends[first - 2 + j % 2] for j in range(first, len(ends))])
     # At this run's loose tolerance the held vout wanders by up to 12 mV from one phase end to
     # the next (ff_cold, mismatch sample 1), more than a tenth of the step. The tap has landed
-    # where vout has moved by half its largest move, which is never less than 20 mV.
+    # where vout has moved by half its largest move, 24 mV or more for the smallest tap.
     threshold = max(THRESHOLD * STEP, np.max(np.abs(moved)) / 2)
     for j, move in enumerate(moved):
         if abs(move) > threshold:
