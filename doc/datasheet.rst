@@ -45,8 +45,9 @@ analog ground                vcm = vdd/2 from the chip's reference. The benches 
 input source                 the benches drive vin through 1 kohm. The input sees c_in of every
                              section (11 units of 100 fF) switched each period.
 full scale                   0.5 Vpp for a sine and 0.4 Vpp for any other waveform, about vcm
-output load                  5 pF. vout is driven by the sum_sh OTA, so a resistive load is not
-                             allowed.
+output load                  5 pF, and no less. The sum_sh OTA is compensated by this load, and
+                             its phase margin is shown at 5 pF alone. vout is driven by the
+                             sum_sh OTA, so a resistive load is not allowed.
 output timing                vout settles in the phi2 after vin is sampled, so the stair is
                              centred one period after the sample. It dips briefly when Cd
                              connects early in phi1, so read it near the end of phi2 (the

@@ -167,12 +167,13 @@ section slowest at 347 ns, with the 7.5 kHz one run without its wiring.
 With every section drawn, each has its own deck (``benches/settle_SECTION.sp``, written by
 ``benches/settle_decks.py`` from one template), and each section's output drives the drawn sum_sh
 through the 40 fF wire estimate. The decks also judge OTA1 in the following phi2, up to that
-phase's end, because c_couple samples out then. In a negative section that phase is where sum_sh
+phase's end, because c_couple samples out then. In that phi2, OTA1's output is judged against
+0.05% of out - vcm at the end of the phase. In a negative section that phase is where sum_sh
 takes the section: its Cs ties the section's output to sum_sh's virtual ground, and the output
 follows that node's recovery at about Cs over (gm times feedback factor of OTA1, times sum_sh's
-time constant), 7% with one OTA in sum_sh. The figures below are the row's (the slowest of OTA1
-in phi1, OTA2 in phi1 and OTA1 in phi2), extracted and merged, from the release sign-off of
-``signoff/haclin_biquad.toml`` on fd8a1ae:
+time constant), 7% with one OTA in sum_sh. The row is judged on the largest transfer alone.
+The figures below are the row's (the slowest of OTA1 in phi1, OTA2 in phi1 and OTA1 in phi2),
+extracted and merged, from the release sign-off of ``signoff/haclin_biquad.toml`` on fd8a1ae:
 
 ==========  ========  ========  ========  ========  ==========================
 Section     tt        ss_hot    ss_cold   ff_cold   Slowest at ss_cold

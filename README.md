@@ -156,7 +156,7 @@ holds the six sections and sum_sh side by side to scale, as `make cell-records` 
 | Port | Direction | Description |
 |---|---|---|
 | vin | input | signal, around vcm; full scale 0.5 Vpp sine or 0.4 Vpp any waveform |
-| vout | output | held output, valid at the end of phi2; drives 5 pF |
+| vout | output | held output, valid at the end of phi2; needs a 5 pF load |
 | vcm | input | analog ground at vdd/2 |
 | clk | input | 545 kHz clock, 50% duty; 272 kHz to 1.09 MHz with the response scaled |
 | pd | input | power-down, high for power-down; vout is held at vcm |
