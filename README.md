@@ -108,8 +108,11 @@ filter reads -0.7997 dB with the model within 0.0038 dB.
 `signoff/pending` holds, besides the two settling rows, our own capacitor rounding target
 (`units:rounding`: the error budget with every part taken against us gives a least delay of
 259.74 us, although the model over every corner and sample gives 263.34 us), our own 40 dB
-targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection:vcm_9k`) and
-the recovery's 1.5 ms aim (`power_down:recovery`).
+targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection:vcm_9k`),
+the recovery's 1.5 ms aim (`power_down:recovery`), and two parts not built yet: the six
+sections' settling at the process skew (`skew`) and the whole filter drawn as one macro
+(`macro`). Their locked limits (`haclin_skew.limits.toml`, `haclin_macro.limits.toml`) are
+copied, and no configuration includes them yet.
 
 Run time. The whole filter at ff_cold is the longest bench: in the CI run on df94c74 its ngspice
 took 1431 s at ff_cold and 572 to 678 s at the other corners. Alone, with nothing else on the
