@@ -43,9 +43,10 @@ SIGNOFF PASS haclin_phase_gen: 5 passed; not applicable: lef, rebuilt, goals, fa
 SIGNOFF PASS haclin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-`.ci/run` on 06ee178, after which only docs, records and the pending list's reasons changed,
-passed again the same way (exit 0) in 32 min 24 s, with 244 min 59 s of user and 3 min 57 s of
-system CPU time for its children, and every figure of its five reports equal to df94c74's.
+`.ci/run` on 8a4f94b, after which only the README and the pending list changed, passed again
+the same way (exit 0) in 25 min 19 s on 8 cores, with 175 min 4 s of user and 3 min 36 s of
+system CPU time for its children. The datasheet's rows written from that run equal those of
+df94c74, and so does every figure in the table below.
 
 `haclin.toml` met 39 of 39 rows at four corners with all nine cells extracted, the power-down
 rows included, and caught 4 of 4 planted faults. `haclin_biquad.toml` is open on the settling of
