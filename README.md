@@ -32,7 +32,7 @@ signoff labels the rows of `haclin.toml` "on the schematic", as that file is of 
 its runs netlist the drawn cells extracted.
 
 The CI run on df94c74 (`.ci/run` in a fresh clone with an empty HOME and `../shared` beside
-it), passed (exit 0) in 34 min 54 s on 8 cores, with 262 min 60 s of user and 4 min 12 s of
+it) passed (exit 0) in 34 min 54 s on 8 cores, with 262 min 60 s of user and 4 min 12 s of
 system CPU time for its children. Its last lines for the five configurations:
 
 ```
