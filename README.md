@@ -113,7 +113,9 @@ targets for the in-band rejection of vdd and vcm (`rejection:vdd_9k`, `rejection
 the recovery's 1.5 ms aim (`power_down:recovery`), and two parts not built yet: the six
 sections' settling at the process skew (`skew`) and the whole filter drawn as one macro
 (`macro`). Their locked limits (`haclin_skew.limits.toml`, `haclin_macro.limits.toml`) are
-copied, and no configuration includes them yet.
+copied, and no configuration includes them yet. `ci:time` records that CI's CPU time (178.7
+CPU-min on 8a4f94b) is over the 170 CPU-min budget, and that its job counts are set for 8 cores
+rather than taken from `nproc`.
 
 Run time. The whole filter at ff_cold is the longest bench: in the CI run on df94c74 its ngspice
 took 1431 s at ff_cold and 572 to 678 s at the other corners. Alone, with nothing else on the
